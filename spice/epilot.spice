@@ -1,0 +1,42 @@
+* ----------------------------------------------------------------------------
+* epilot.spice    Tripler macro top level with lumped passives
+* ----------------------------------------------------------------------------
+
+.include epilot_coil.spice
+.include epilot_xfmr.spice
+.include epilot_prescaler.spice
+
+.subckt epilot vdd vss refp refn lop lon b0 b1 b2 b3 div_en divout
+
+* ----------------------------------------------------------------------------
+* Blocks
+* ----------------------------------------------------------------------------
+
+xbias  vdd vss div_en vcm nb_osc nb_buf nb_div                 epilot_bias
+xxfmr  refp refn gp gn vcm                                     epilot_xfmr
+xcore  vdd vss gp gn tankp tankn nb_osc b0 b1 b2 b3            epilot_core
+xcoil  tankp tankn vdd                                         epilot_coil
+xbuf   vdd vss tankp tankn lop lon nb_buf                      epilot_buffer
+xpre   vdd vss lop lon nb_div div_en divout                    epilot_prescaler
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+
+* Core: tank to coil and buffer, gates to transformer
+cw_tankp   tankp   vss  25f
+cw_tankn   tankn   vss  25f
+cw_gp      gp      vss  10f
+cw_gn      gn      vss  10f
+
+* Bias: reference lines across the macro
+cw_vcm     vcm     vss  10f
+cw_nb_osc  nb_osc  vss  10f
+cw_nb_buf  nb_buf  vss  10f
+cw_nb_div  nb_div  vss  20f
+
+* Buffer: outputs to the mixer edge and prescaler
+cw_lop     lop     vss  15f
+cw_lon     lon     vss  15f
+
+.ends epilot

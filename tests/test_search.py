@@ -1,0 +1,169 @@
+# ----------------------------------------------------------------------------
+# test_search.py    Known answers and failures of the bank and edge searches
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from epilot.search import SearchError, adler_fit, find_edge, nearest_code
+
+
+class Bank:
+    """A synthetic bank f = 2600 - 18 * code MHz that counts its reads; overrides by code."""
+
+    def __init__(self, slope=18.0, **override):
+        self.slope = slope
+        self.override = {int(k[1:]): v for k, v in override.items()}     # c7=None -> code 7
+        self.reads = []
+
+    def __call__(self, code):
+        self.reads.append(code)
+        if code in self.override:
+            return self.override[code]
+        return 2600.0 - self.slope * code
+
+
+def brute_nearest(target):
+    f = [2600.0 - 18 * c for c in range(16)]
+    return min(range(16), key=lambda c: (abs(f[c] - target), c))
+
+
+# ----------------------------------------------------------------------------
+# nearest_code
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("target, code", [
+    (2442.0, 9),          # 2438 is 4 away, 2456 is 14: the higher code
+    (2470.0, 7),          # 2474 is 4 away, 2456 is 14: the lower code
+    (2456.0, 8),          # on a code
+    (2465.0, 7),          # tie between 2474 and 2456: the lower code
+    (2300.0, 15),         # below code 15 (2330)
+    (2700.0, 0),          # above code 0 (2600)
+])
+def test_nearest_code_known_answers(target, code):
+    bank = Bank()
+    found, f_free, readings = nearest_code(bank, target, 100.0)
+    assert found == code
+    assert f_free == 2600.0 - 18 * code
+    assert bank.reads[:2] == [0, 15]
+    assert readings == {c: 2600.0 - 18 * c for c in bank.reads}
+    assert len(bank.reads) <= 7 and len(set(bank.reads)) == len(bank.reads)
+
+
+def test_nearest_code_every_target_in_few_reads():
+    for target in np.arange(2310.0, 2620.0, 0.5):
+        bank = Bank()
+        found, _, readings = nearest_code(bank, target, 100.0)
+        assert found == brute_nearest(target), target
+        assert len(readings) == len(bank.reads) <= 7
+
+
+@pytest.mark.parametrize("bank, words", [
+    (Bank(c0=None), "code 0 does not oscillate"),
+    (Bank(c15=None), "code 15 does not oscillate"),
+    (Bank(c7=None), "code 7 does not oscillate"),           # met on the way to 2442
+    (Bank(c11=2500.0), "does not fall"),                    # 2402 expected; above code 7's 2474
+    (Bank(c9=2474.0), "does not fall"),                     # equal to code 7: not strictly falling
+    (Bank(slope=0.5), "spans 7.5 MHz"),                      # a divider oscillating on its own
+])
+def test_nearest_code_failures(bank, words):
+    with pytest.raises(SearchError, match=words):
+        nearest_code(bank, 2442.0, 100.0)
+
+
+# ----------------------------------------------------------------------------
+# find_edge
+# ----------------------------------------------------------------------------
+
+def test_find_edge_lower():
+    edge_true = 2371.3
+    locked_at = lambda f: f >= edge_true
+    edge, probes = find_edge(locked_at, 2442.0, 2300.0)
+    assert probes[:2] == [(2442.0, True), (2300.0, False)]
+    assert edge_true <= edge <= edge_true + 2.0              # conservative: inside the true edge
+    assert (edge, True) in probes
+    assert all(locked == locked_at(f) for f, locked in probes)
+    assert len(probes) <= 2 + math.ceil(math.log2(142 / 2.0))
+
+
+def test_find_edge_upper():
+    edge_true = 2512.7
+    edge, probes = find_edge(lambda f: f <= edge_true, 2442.0, 2600.0, resolution_mhz=2.0)
+    assert probes[:2] == [(2442.0, True), (2600.0, False)]
+    assert edge_true - 2.0 <= edge <= edge_true
+    finer, _ = find_edge(lambda f: f <= edge_true, 2442.0, 2600.0, resolution_mhz=0.1)
+    assert edge_true - 0.1 <= finer <= edge_true
+
+
+@pytest.mark.parametrize("inside, outside", [
+    (2360.0, 2300.0),     # lower edge: inside does not lock
+    (2442.0, 2380.0),     # lower edge: outside locks
+])
+def test_find_edge_bracket_failures_lower(inside, outside):
+    with pytest.raises(SearchError, match="on or beyond"):
+        find_edge(lambda f: f >= 2371.3, inside, outside)
+
+
+@pytest.mark.parametrize("inside, outside", [
+    (2520.0, 2600.0),     # upper edge: inside does not lock
+    (2442.0, 2500.0),     # upper edge: outside locks
+])
+def test_find_edge_bracket_failures_upper(inside, outside):
+    with pytest.raises(SearchError, match="on or beyond"):
+        find_edge(lambda f: f <= 2512.7, inside, outside)
+
+
+# ----------------------------------------------------------------------------
+# adler_fit
+# ----------------------------------------------------------------------------
+
+CENTRE, HALF, PHASE0 = 2442.0, 65.0, 25.0
+FREQS = np.array([2390.0, 2410.0, 2442.0, 2475.0, 2500.0])
+
+
+def adler_phases(freqs, sign=1.0, centre=CENTRE, half=HALF, phase0=PHASE0):
+    return phase0 + sign * np.degrees(np.arcsin((freqs - centre) / half))
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1), [2, 0, 4, 1, 3]])
+def test_adler_fit_recovers_rising_phase_in_any_order(order):
+    centre, half, phase0 = adler_fit(FREQS[order], adler_phases(FREQS)[order])
+    assert centre == pytest.approx(CENTRE, abs=1e-6)
+    assert half == pytest.approx(HALF, abs=1e-6)
+    assert phase0 == pytest.approx(PHASE0, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_adler_fit_falling_phase_puts_phase0_opposite(order):
+    # phase = 25 - asin(...): the half range stays positive, phase0 moves by 180 degrees
+    centre, half, phase0 = adler_fit(FREQS[order], adler_phases(FREQS, sign=-1.0)[order])
+    assert centre == pytest.approx(CENTRE, abs=1e-6)
+    assert half == pytest.approx(HALF, abs=1e-6)
+    assert phase0 == pytest.approx(PHASE0 - 180.0, abs=1e-6)
+
+
+def test_adler_fit_three_points_wrapped_and_noisy():
+    f3 = np.array([2400.0, 2450.0, 2490.0])
+    p3 = adler_phases(f3, phase0=170.0)                  # crosses 180 degrees
+    centre, half, phase0 = adler_fit(f3, p3 - 360.0 * (p3 > 180.0))
+    assert (centre, half) == pytest.approx((CENTRE, HALF), abs=1e-6)
+    assert phase0 == pytest.approx(170.0, abs=1e-6)
+    noise = np.array([0.2, -0.15, 0.1, -0.2, 0.15])
+    centre, half, phase0 = adler_fit(FREQS, adler_phases(FREQS) + noise)
+    assert centre == pytest.approx(CENTRE, abs=1.0)
+    assert half == pytest.approx(HALF, abs=1.0)
+    assert phase0 == pytest.approx(PHASE0, abs=0.5)
+
+
+@pytest.mark.parametrize("freqs, phases", [
+    ([2400.0, 2480.0], [0.0, 40.0]),                       # two points
+    ([2400.0, 2440.0, 2480.0], [10.0, 10.0, 10.0]),        # one phase: degenerate
+    ([2442.0, 2442.0, 2442.0], [-30.0, 0.0, 30.0]),       # frequency does not move: no half range
+    ([2400.0, 2440.0, float("nan")], [0.0, 10.0, 20.0]),
+    ([2400.0, 2440.0, 2480.0], [0.0, 10.0]),
+])
+def test_adler_fit_failures(freqs, phases):
+    with pytest.raises(SearchError):
+        adler_fit(freqs, phases)
