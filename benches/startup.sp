@@ -1,0 +1,57 @@
+Epilot bias start-up from a slow and a fast supply ramp
+* ----------------------------------------------------------------------------
+* startup.sp    Bias start-up from slow and fast supply ramps
+* ----------------------------------------------------------------------------
+
+.include spice/epilot_bias.spice
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+
+* The fast supply is held at 0 V until 110 us and then ramps in 10 ns. Both
+* instances are then at full supply in one window after both ramps, and the
+* slow one, settled for 15 us, gives the final value.
+vslow       supply_slow 0          pwl(0 0 100u {vdd})
+vfast       supply_fast 0          pwl(0 0 110u 0 110.01u {vdd})
+
+* Bias supply current, a fixed multiple of the reference current
+vmeter_slow supply_slow bias_slow  0
+vmeter_fast supply_fast bias_fast  0
+
+* ----------------------------------------------------------------------------
+* Bias under test
+* ----------------------------------------------------------------------------
+
+xslow       bias_slow 0 0 vcm_slow osc_slow buf_slow div_slow  epilot_bias
+xfast       bias_fast 0 0 vcm_fast osc_fast buf_fast div_fast  epilot_bias
+
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+
+* Oscillator tail as the core draws it, buffer tail and an 8-unit divider tail
+xosc_slow   supply_slow osc_slow 0 0  sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xosc_fast   supply_fast osc_fast 0 0  sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xbuf_slow   supply_slow buf_slow 0 0  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=124 m=124
+xbuf_fast   supply_fast buf_fast 0 0  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=124 m=124
+xdiv_slow   supply_slow div_slow 0 0  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=8 m=8
+xdiv_fast   supply_fast div_fast 0 0  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=8 m=8
+
+* ----------------------------------------------------------------------------
+* Analysis and figures
+* ----------------------------------------------------------------------------
+
+* window integrates the time after 115 us during which the slow instance draws
+* 1 uA or less or the fast one is more than 10 % away from it. A single
+* measure then gives started without printing any intermediate figure.
+bwindow     0 window  i='time > 115u ? ((i(vmeter_slow) > 1u) && (abs(i(vmeter_fast) - i(vmeter_slow)) < 0.1 * i(vmeter_slow)) ? 0 : 1) : 0'
+cwindow     window 0  1
+rwindow     window 0  1e15
+
+.tran 10n 125u
+
+.meas tran started find par('v(window) < 1n ? 1 : 0') at=125u
+.meas tran iref_ua find par('i(vmeter_slow) * 1e6') at=108u
+
+.end

@@ -1,0 +1,76 @@
+* ----------------------------------------------------------------------------
+* epilot_bias.spice    Replica bias, tail references and start-up
+* ----------------------------------------------------------------------------
+
+.subckt epilot_bias vdd vss div_en vcm nb_osc nb_buf nb_div
+
+* ----------------------------------------------------------------------------
+* Reference core
+* ----------------------------------------------------------------------------
+
+* xn_ref, a finger of the injection pair, sets ref to its Vgs and the loop
+* forces ref / R into the mirror. Every output current therefore follows the
+* strength of the pair over process and temperature. The unit u is 6.3 uA.
+xp_diode  pgate   pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2      $ gm/ID 10: 2.29 uA/um at L 0.5, 2 u
+xp_ref    ref     pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2      $ as xp_diode, 2 u into the resistor
+xp_drain  drain   pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=4 m=4      $ as xp_diode, 4 u into the replica
+xn_ref    drain   ref     vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ gm/ID 10: 5.9 uA/um at L 0.5, one pair finger
+xn_amp    pgate   drain   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16                $ gm/ID 15: 3.16 uA/um at L 0.5
+xr_ref    ref     vss     vss       sky130_fd_pr__res_high_po w=1 l=232                                                    $ 76 kohm, the width of the buffer load
+
+* Miller compensation across the replica. The series resistor moves the
+* zero into the left half plane, which the loop needs for its phase margin.
+xc_comp   drain   comp              sky130_fd_pr__cap_mim_m3_1 w=35 l=35                                                   $ 2.5 pF
+xr_comp   comp    ref     vss       sky130_fd_pr__res_high_po w=1 l=45                                                     $ 15 kohm
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+
+* After release only the pull-up current is left in this branch.
+xp_pullup start   vss     vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ weak pull-up, 0.4 to 1.2 uA
+xn_sense  start   ref     vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ releases as ref nears the thin-oxide threshold
+xn_kick   pgate   start   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ long, limits the kick to about 20 uA
+
+* ----------------------------------------------------------------------------
+* Pair gate bias
+* ----------------------------------------------------------------------------
+
+* vcm is the Vgs of a pair finger at low density minus I x R. The subthreshold
+* part of the offset grows with temperature and the I x R part follows the
+* threshold, so the two largely cancel. The offset is set by xr_offset alone,
+* and every 100 um of its length lowers vcm by about 18 mV.
+xp_vcm    replica pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                  $ long channel, about u/34
+xn_vcm    vcm     replica vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ gm/ID 15: 1.48 uA/um at L 0.5, run 40 times lower
+xr_offset replica vcm     vss       sky130_fd_pr__res_high_po w=0.35 l=835                                                 $ 0.8 Mohm
+xc_vcm    vcm     vss               sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                                   $ 1.5 pF
+
+* ----------------------------------------------------------------------------
+* Oscillator tail
+* ----------------------------------------------------------------------------
+
+* The core tail (W 80, nf 16, drain at 1 V) carries 16.8 times this unit
+* rather than 16, so 14 u gives the 1.5 mA.
+xp_osc    nb_osc  pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=14 m=14    $ as xp_diode, 14 u
+xn_osc    nb_osc  nb_osc  vss  vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ gm/ID 8: 14.4 uA/um at L 0.5, one tail unit
+xc_osc    nb_osc  vss               sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                   $ 1 pF against drain ripple at twice the LO
+
+* ----------------------------------------------------------------------------
+* Buffer tail
+* ----------------------------------------------------------------------------
+
+xp_buf    nb_buf  pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=4 m=4      $ as xp_diode, 4 u
+xn_buf    nb_buf  nb_buf  vss  vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ gm/ID 12: 6.04 uA/um at L 0.5, one buffer tail unit
+
+* ----------------------------------------------------------------------------
+* Divider tail
+* ----------------------------------------------------------------------------
+
+xp_inv    div_off div_en  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ enable inverter
+xn_inv    div_off div_en  vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ enable inverter
+xp_div    div_src pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=8 m=8      $ as xp_diode, 8 u
+xp_switch nb_div  div_off div_src vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16           $ drops 0.14 to 0.26 V, xp_div stays saturated
+xn_div    nb_div  nb_div  vss  vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ gm/ID 10: 9.22 uA/um at L 0.5, one divider tail unit
+xn_clamp  nb_div  div_off vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ holds nb_div at vss while off
+
+.ends epilot_bias

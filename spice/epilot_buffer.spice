@@ -1,0 +1,43 @@
+* ----------------------------------------------------------------------------
+* epilot_buffer.spice    LO buffer from the tank to the mixer
+* ----------------------------------------------------------------------------
+
+.subckt epilot_buffer vdd vss inp inn outp outn nb_buf
+
+* ----------------------------------------------------------------------------
+* Input coupling
+* ----------------------------------------------------------------------------
+
+* The tank sits at vdd, so the gates are AC-coupled and biased at 0.72 vdd.
+* That keeps the tail in saturation at 1.62 V and the pair out of triode at
+* the top of the swing.
+xc_inp    inp     gate_p            sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                   $ 0.52 pF, about 10 times the gate
+xc_inn    inn     gate_n            sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                   $ as xc_inp
+xr_gate_p common  gate_p  vss       sky130_fd_pr__res_high_po w=0.5 l=40                                                   $ 27 kohm, corner near 11 MHz
+xr_gate_n common  gate_n  vss       sky130_fd_pr__res_high_po w=0.5 l=40                                                   $ as xr_gate_p
+
+* Gate common mode
+xr_top    vdd     common  vss       sky130_fd_pr__res_high_po w=1 l=100                                                    $ divider, 15 uA
+xr_bottom common  vss     vss       sky130_fd_pr__res_high_po w=1 l=260                                                    $ divider
+xc_common common  vss               sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                   $ 0.52 pF
+
+* ----------------------------------------------------------------------------
+* Pair and loads
+* ----------------------------------------------------------------------------
+
+xn_pair_p outn    gate_p  tail vss  sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74            $ gm/ID 8: 39.2 uA/um at L 0.15, steers 95 % of the tail at 0.32 V
+xn_pair_n outp    gate_n  tail vss  sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74            $ as xn_pair_p
+
+* Each load is 16 units of 4.3 kohm in parallel, 267 ohm. The units have the
+* width of the reference resistor in epilot_bias, so that I x R holds over
+* the poly corners.
+xr_load_p vdd     outn    vss       sky130_fd_pr__res_high_po w=1 l=12 mult=16 m=16                                        $ 267 ohm
+xr_load_n vdd     outp    vss       sky130_fd_pr__res_high_po w=1 l=12 mult=16 m=16                                        $ as xr_load_p
+
+* ----------------------------------------------------------------------------
+* Tail
+* ----------------------------------------------------------------------------
+
+xn_tail   tail    nb_buf  vss  vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=124 m=124 $ gm/ID 12: 6.04 uA/um at L 0.5, 124 units, 3 mA
+
+.ends epilot_buffer
