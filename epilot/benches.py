@@ -26,7 +26,7 @@ CENTRE_MHZ = 2442.0
 # Free-running frequency minus the centre of the lock range, found once at
 # typical by the range bench. The injected pair pulls the tank down, so the
 # tester aims the free-running frequency this far above the band centre.
-PULL_MHZ = 55.0
+PULL_MHZ = 50.0
 # Least fall of the free-running frequency from code 0 to code 15 before a
 # code is accepted. A bank that does not move means the reading is not the LO.
 MIN_SPAN_MHZ = 250.0
@@ -37,8 +37,8 @@ DIVOUT_FARAD = 50e-15
 STEP = 5e-12
 FREE_STOP = 100e-9
 FREE_WINDOW = (50e-9, 100e-9)
-LOCK_STOP = 300e-9
-LOCK_WINDOW = (150e-9, 300e-9)
+LOCK_STOP = 250e-9
+LOCK_WINDOW = (150e-9, 250e-9)
 TCLK_HZ = 25e6
 TCLK_CYCLES = 6
 WHOLE_STOP = 440e-9
@@ -266,15 +266,18 @@ MOST_STEPS = 6
 
 
 def bracket(locked_at, predicted, outward):
-    """A checked (inside, outside) pair about a predicted edge, stepped outward or inward when it misses."""
+    """A checked (inside, outside) pair about a predicted edge. A bracket that misses is stepped
+    outward or inward by a step that doubles each time."""
     inside, outside = predicted - outward * BRACKET_MHZ, predicted + outward * BRACKET_MHZ
+    step = 2 * BRACKET_MHZ
     for _ in range(MOST_STEPS):
         if locked_at(outside):
-            inside, outside = outside, outside + 2 * outward * BRACKET_MHZ
+            inside, outside = outside, outside + outward * step
         elif not locked_at(inside):
-            inside, outside = inside - 2 * outward * BRACKET_MHZ, inside
+            inside, outside = inside - outward * step, inside
         else:
             return inside, outside
+        step *= 2
     raise BenchError(f"no bracket found within {MOST_STEPS} steps of {predicted:.1f} MHz")
 
 

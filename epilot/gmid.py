@@ -60,7 +60,8 @@ wrdata sweep.txt {probe}[gm] {probe}[gds] {probe}[cgg] {probe}[id]
 
 def at_gm_id(rows, target):
     """The row interpolated at one gm/ID, on the strong-inversion side of the peak."""
-    gm_id = rows[:, 2]
+    # The leakage floor near Vgs = 0 gives a false peak, so look above 0.2 V
+    gm_id = np.where(rows[:, 0] >= 0.2, rows[:, 2], 0.0)
     top = int(np.argmax(gm_id))
     falling = rows[top:]
     order = np.argsort(falling[:, 2])

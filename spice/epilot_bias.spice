@@ -42,7 +42,7 @@ xn_kick   pgate   start   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0
 * and every 100 um of its length lowers vcm by about 18 mV.
 xp_vcm    replica pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                  $ long channel, about u/34
 xn_vcm    vcm     replica vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ gm/ID 15: 1.48 uA/um at L 0.5, run 40 times lower
-xr_offset replica vcm     vss       sky130_fd_pr__res_high_po w=0.35 l=835                                                 $ 0.8 Mohm
+xr_offset replica vcm     vss       sky130_fd_pr__res_high_po w=0.35 l=975                                                 $ 0.93 Mohm
 xc_vcm    vcm     vss               sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                                   $ 1.5 pF
 
 * ----------------------------------------------------------------------------
