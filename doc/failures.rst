@@ -37,8 +37,10 @@ At a gate bias of 0.5 V with a 1.0 mA tail the locked band ran from 2270 to
 about 2500 MHz with the free-running frequency at 2492 MHz. The injection ratio
 was close to one, where the range grows steeply with the bias and the pull is
 large. A change of 50 mV in the gate bias moved the lower edge by more than
-60 MHz. The tail was raised to 1.25 mA and the gate bias lowered to 0.45 V,
-which gave about 160 MHz of range with 48 MHz of pull.
+60 MHz. In the scratch runs a 1.25 mA tail with 0.45 V of gate bias gave about
+160 MHz of range with 48 MHz of pull. The integrated macro keeps the 1.5 mA
+tail of the bias block and sets the gate bias by the length of xr_offset in
+epilot_bias (note 6).
 
 4. Range bench ran off its bracket
 ==================================
@@ -49,3 +51,25 @@ strong injection the phase no longer follows the relation near the edges, so a
 fixed bracket of 8 MHz either side failed. The bracket is now checked first and
 stepped outward or inward, with a step that doubles each time, before the
 bisection starts.
+
+5. Bank missed the slow corner
+==============================
+
+With the bias and buffer blocks in place, the lock bench at ss_cold found code
+0 free-running at 2417 MHz, below the 2492 MHz that the code search aims at, so
+the part locked at 2400 MHz but slipped at 2484 MHz and the whole bench failed.
+The high capacitor corner and the slow transistors add about 6 % to the tank
+capacitance. The fixed tank capacitor was cut from 0.65 to 0.58 pF and every
+bank bit was enlarged by 14 %, which put code 0 at 2528 MHz at ss_cold and code
+15 at 2395 MHz at ff_hot. The average step at ff_hot is now 29 MHz, over the
+26 MHz budget, which the lock range absorbs.
+
+6. Lower lock edge marginal at the slow corner
+==============================================
+
+With 0.45 V of gate bias at typical (0.505 V at ss_cold) the range bench at
+ss_cold found the lower edge at 2393.5 MHz with the tester's code, 6.5 MHz
+from the band edge. The injection ratio at the slow corner was too low for the
+pull and the bank step together. xr_offset was shortened from 1115 to 975 um,
+which raises the gate bias to 0.476 V at typical, 0.537 V at ss_cold and
+0.378 V at ff_hot.

@@ -26,7 +26,7 @@ CENTRE_MHZ = 2442.0
 # Free-running frequency minus the centre of the lock range, found once at
 # typical by the range bench. The injected pair pulls the tank down, so the
 # tester aims the free-running frequency this far above the band centre.
-PULL_MHZ = 50.0
+PULL_MHZ = 45.0
 # Least fall of the free-running frequency from code 0 to code 15 before a
 # code is accepted. A bank that does not move means the reading is not the LO.
 MIN_SPAN_MHZ = 250.0

@@ -211,14 +211,23 @@ def tone(t, y, freq, t_start, t_stop):
     return complex(_dft(t, y, [freq], t_start, t_stop)[0])
 
 
-def _period_phasors(t, y, f_ref, harmonic, t_start, t_stop):
-    """Complex amplitude at harmonic*f_ref over each whole reference period of the window."""
-    t, y = _series(t, y)
+def _reference(f_ref):
     f_ref = float(f_ref)
     if not (math.isfinite(f_ref) and f_ref > 0):
         raise MeasureError(f"reference frequency must be positive, not {f_ref}")
-    if int(harmonic) != harmonic or harmonic < 1:
-        raise MeasureError(f"harmonic must be a positive integer, not {harmonic}")
+    return f_ref
+
+
+def _whole(name, value):
+    if int(value) != value or value < 1:
+        raise MeasureError(f"{name} must be a positive integer, not {value}")
+
+
+def _period_phasors(t, y, f_ref, harmonic, t_start, t_stop):
+    """Complex amplitude at harmonic*f_ref over each whole reference period of the window."""
+    t, y = _series(t, y)
+    f_ref = _reference(f_ref)
+    _whole("harmonic", harmonic)
     t_start, t_stop = _span(t, t_start, t_stop)
     periods = int(math.floor((t_stop - t_start) * f_ref + 1e-9))
     if periods < 1:
@@ -288,11 +297,8 @@ def lock_verdict(t, y, f_ref, t_start, t_stop, free_running_ok, max_drift_deg=5.
 def harmonics(t, y, f_ref, t_start, n_periods, orders=(1, 2, 3, 4, 5)):
     """Peak amplitudes of k*f_ref for k in orders, by coherent DFT over n_periods reference periods."""
     t, y = _series(t, y)
-    f_ref = float(f_ref)
-    if not (math.isfinite(f_ref) and f_ref > 0):
-        raise MeasureError(f"reference frequency must be positive, not {f_ref}")
-    if int(n_periods) != n_periods or n_periods < 1:
-        raise MeasureError(f"n_periods must be a positive integer, not {n_periods}")
+    f_ref = _reference(f_ref)
+    _whole("n_periods", n_periods)
     orders = [int(k) for k in orders]
     if not orders or min(orders) < 1:
         raise MeasureError(f"orders must be positive integers, not {orders}")
