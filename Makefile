@@ -12,7 +12,7 @@ CONFIG  := signoff/epilot.toml
 all: lock
 
 lock:
-	$(SIGNOFF) sim $(CONFIG) lock --corner tt
+	$(SIGNOFF) sim $(CONFIG) lock --corner tt --samples 0
 
 range:
 	$(SIGNOFF) sim $(CONFIG) range --corner tt

@@ -93,7 +93,7 @@ part stands on the pending list.
 ===============================
 
 Three more cases were raised against the test procedure and the counter. Each
-held for the plan as written.
+held for the plan as written, which had no guard against them.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +118,10 @@ held for the plan as written.
        shows a believable count and the forced tank passes the locked counts.
      - serious
      - A code is accepted only after the free-running reading falls from code 0
-       to code 15 by at least 250 MHz.
+       to code 15 by at least 250 MHz. In the built prescaler the undriven
+       divider self-oscillates near 3.33 GHz at every corner, and at typical
+       the TSPC chain does not follow it, so divout stays low (scratch
+       prescaler runs by hand, not part of CI).
      - The short-span case of the code-search tests; the same rule in every
        bench's code search.
    * - 12

@@ -27,8 +27,9 @@ With a 160 um pair biased at 0.62 V (a conduction angle near 135 degrees) the
 lock bench read hrr1 of 20.9 dBc at 2484 MHz, against a limit of 20 dBc. The
 pair's fundamental drain current was 3.3 times its third harmonic and flows
 into the tank's 29 ohm at the reference frequency. The gate bias was lowered to
-0.45 V (98 degrees, the peak of Id3/Idmax) with the pair widened to 200 um,
-which cuts the fundamental to 2.3 times the third harmonic.
+0.50 V (110 degrees) with the pair widened to 200 um, which cut the fundamental
+to 2.5 times the third harmonic and gave 22.7 dBc with a stand-in buffer. With
+the final buffer and 0.476 V of bias (note 6) the worst is 26.4 dBc.
 
 3. Lock range far wider on the low side
 ========================================
@@ -73,3 +74,16 @@ from the band edge. The injection ratio at the slow corner was too low for the
 pull and the bank step together. xr_offset was shortened from 1115 to 975 um,
 which raises the gate bias to 0.476 V at typical, 0.537 V at ss_cold and
 0.378 V at ff_hot.
+
+7. Benches over their CPU budget
+================================
+
+In the whole sign-off of commit 41a862d on 8 busy cores, the lock bench took
+about 5.2 minutes a corner (budget 2.5), the range bench 22.5 minutes (budget
+12) and the whole bench 5 minutes (budget 4), about 153 CPU-minutes in all
+against 132 planned. Each run loads the models again (about 8 s), a 250 ns
+locked run of the whole macro at a 5 ps step takes about 70 s, and the range
+bench needs 23 runs because the edges lie 20 to 60 MHz outside Adler's
+prediction. A 10 ps step halved the time but moved the free-running frequency
+by 8.6 MHz, so it was not taken. The fix is not made yet and the item stands on
+the pending list.

@@ -52,9 +52,9 @@ The macro's ports are listed below.
 
 ## 3. Results
 
-The figures below come from one whole sign-off run, `signoff run
-signoff/epilot.toml` on commit 41a862d, which ended SIGNOFF OPEN with every
-transistor row met. All are from the schematic with estimated wire loads,
+The figures below come from the CI run of commit 9a6773b in a clean clone
+(`bash .ci/run`, which runs `make check` and so `signoff run
+signoff/epilot.toml`). It ended SIGNOFF OPEN with every transistor row met. All are from the schematic with estimated wire loads,
 since no block is drawn yet. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
 0 C, high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors and
 capacitors).
@@ -84,8 +84,10 @@ ripple below ground on its drain.
 
 The pre-generator's normalised third-harmonic drain current peaks at
 Id3/Idmax = 0.136 at a conduction angle of 98 degrees (gate bias 0.45 V), from
-`make conduction` at tt on the pair of commit 41a862d. The reference paper's
-Section III finds its peak at 100 degrees. The pair runs at about 105 degrees (0.476 V).
+`make conduction` at tt on the pair of commit 9a6773b. Chen and Wu find their
+peak at 100 degrees (Design and Analysis of CMOS Subharmonic Injection-Locked
+Frequency Triplers, Section III). The pair runs at about 105 degrees, with a
+gate bias of 0.476 V.
 
 ![Id3/Idmax against conduction angle](doc/conduction_angle.png)
 
@@ -117,8 +119,7 @@ Every bench runs the whole macro in ngspice with every analog block as
 transistors. The lock, range and whole benches are Python commands
 (`python3 -m epilot.benches NAME`) that pick the bank code as the tester
 does: the reference is turned off, the code whose free-running frequency is
-nearest 2442 MHz plus a pull of 45 MHz (found once at typical by the range
-bench) is kept, and only after the bank has been seen to fall by at least
+nearest 2442 MHz plus a pull of 45 MHz is kept, and only after the bank has been seen to fall by at least
 250 MHz from code 0 to code 15. A run counts as locked when that code
 oscillates with the reference off and the phase of the LO against three times
 the reference, taken once per whole reference period, drifts by less than 5
@@ -126,10 +127,13 @@ degrees over at least 100 ns. The startup bench is a plain deck. The planted
 fault tests/faults/bias_startup.patch ties the start-up device's gate to the
 wrong node and must fail the startup row.
 
+The pull is the 45.4 MHz that the range bench measured at typical.
+
 The design review of the plan and of the test procedure is kept in
 doc/design_review.rst, and each design failure met so far in
 doc/failures.rst.
 
-The whole sign-off of commit 41a862d took 1604 s in its spec check on 8
-cores (about 150 CPU-minutes of benches, over the plan's 132 for the whole
-project), which is a finding for the next stage.
+The CI run of commit 9a6773b took 1671 s for `make check` on 8 cores, 1662 s
+of it in the spec check. That is about 153 CPU-minutes of benches against a
+budget of 132 CPU-minutes for the whole project. The overrun is noted in doc/failures.rst and stands on
+the pending list.
