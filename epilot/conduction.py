@@ -49,20 +49,23 @@ set wr_vecnames
 """
 
 
+def figures(time, drain, overdrive, f_ref=F_REF, start=SETTLE, periods=PERIODS):
+    """(conduction angle in degrees, Id3/Idmax, Id3) of one bias point. Idmax is the peak-to-peak
+    drain current and the angle is the share of the window with the gate above threshold."""
+    stop = start + periods / f_ref
+    third = measure.harmonics(time, drain, f_ref, start, periods, orders=(3,))[3]
+    window = (time >= start) & (time <= stop)
+    swing = float(np.ptp(drain[window]))
+    _, above = measure.uniform(time[window], overdrive[window], 1e-12)
+    return 360.0 * float(np.mean(above > 0)), third / swing if swing > 0 else 0.0, third
+
+
 def analyse(folder):
     rows = []
     for index, bias in enumerate(BIASES):
         data = measure.load_wrdata(folder / f"sweep{index}")
-        time = data["time"]
-        drain = -data["i(vtankp)"]
         overdrive = data["v(gp)"] - data["v(xcore.cs)"] - data[f"{DEVICE}[vth]".lower()]
-        start, stop = SETTLE, SETTLE + PERIODS / F_REF
-        third = measure.harmonics(time, drain, F_REF, start, PERIODS, orders=(3,))[3]
-        window = (time >= start) & (time <= stop)
-        swing = float(np.ptp(drain[window]))
-        grid, above = measure.uniform(time[window], overdrive[window], 1e-12)
-        conducting = float(np.mean(above > 0))
-        rows.append((bias, 360.0 * conducting, third / swing if swing > 0 else 0.0, third))
+        rows.append((bias, *figures(data["time"], -data["i(vtankp)"], overdrive)))
     return rows
 
 

@@ -49,21 +49,35 @@ wrdata sweep.txt {probe}[gm] {probe}[gds] {probe}[cgg] {probe}[id]
     tag = f"{device}_l{length:.2f}"
     ngspice.run(deck, folder / tag, "sweep")
     lines = (folder / tag / "sweep.txt").read_text().split("\n")[1:]
-    data = np.array([[float(word) for word in line.split()] for line in lines if line.strip()])
-    if data.shape[0] < 100 or data.shape[1] != 5 or not np.all(np.isfinite(data)):
-        raise ngspice.SimulationError(f"{tag}: the sweep gave {data.shape} values")
+    try:
+        data = [[float(word) for word in line.split()] for line in lines if line.strip()]
+    except ValueError as error:
+        raise ngspice.SimulationError(f"{tag}: {error}") from None
+    return tag, table(data)
+
+
+def table(data):
+    """Rows of vgs, ID/W, gm/ID, gm/gds, fT and Cgg/W from the columns vgs, gm, gds, cgg, id."""
+    data = np.array(data, dtype=float)
+    if data.ndim != 2 or data.shape[0] < 100 or data.shape[1] != 5 or not np.all(np.isfinite(data)):
+        raise ngspice.SimulationError(f"the sweep gave {data.shape} values, not 100 or more rows of 5 finite numbers")
     vgs, gm, gds, cgg, current = abs(data[:, 0]), data[:, 1], data[:, 2], data[:, 3], abs(data[:, 4])
     keep = current > 1e-12
-    rows = np.column_stack([vgs, current / WIDTH, gm / current, gm / gds, gm / (2 * np.pi * cgg) / 1e9, cgg / WIDTH * 1e15])[keep]
-    return tag, rows
+    return np.column_stack([vgs, current / WIDTH, gm / current, gm / gds, gm / (2 * np.pi * cgg) / 1e9, cgg / WIDTH * 1e15])[keep]
+
+
+def strong_side(rows):
+    """The rows from the gm/ID peak up. The leakage floor near Vgs = 0 gives a false peak, so the
+    peak is sought above 0.2 V."""
+    gm_id = np.where(rows[:, 0] >= 0.2, rows[:, 2], 0.0)
+    return rows[int(np.argmax(gm_id)):]
 
 
 def at_gm_id(rows, target):
-    """The row interpolated at one gm/ID, on the strong-inversion side of the peak."""
-    # The leakage floor near Vgs = 0 gives a false peak, so look above 0.2 V
-    gm_id = np.where(rows[:, 0] >= 0.2, rows[:, 2], 0.0)
-    top = int(np.argmax(gm_id))
-    falling = rows[top:]
+    """The row interpolated at one gm/ID on the strong-inversion side, or None above the peak."""
+    falling = strong_side(rows)
+    if target > falling[:, 2].max():
+        return None
     order = np.argsort(falling[:, 2])
     return [float(np.interp(target, falling[order, 2], falling[order, column])) for column in range(rows.shape[1])]
 
@@ -85,9 +99,10 @@ def main():
             table.writerow(header)
             table.writerows([f"{value:.6g}" for value in row] for row in rows)
         for target in TARGETS:
-            if target > rows[:, 2].max():
+            found = at_gm_id(rows, target)
+            if found is None:
                 continue
-            vgs, density, _, gain, ft, cgg = at_gm_id(rows, target)
+            vgs, density, _, gain, ft, cgg = found
             summary.append(f"{device:<16}{length:>6.2f}{target:>7}{vgs:>8.3f}{density * 1e6:>12.3f}{gain:>9.1f}{ft:>9.1f}{cgg:>13.3f}")
     (folder / "summary.txt").write_text("\n".join(summary) + "\n")
     print("\n".join(summary))
