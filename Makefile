@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/epilot.toml
 
-.PHONY: all lock test check signoff gmid conduction range whole startup clean
+.PHONY: all lock test check signoff gmid conduction range whole startup stability crossings setup clean
 
 # Typical lock result
 all: lock
@@ -22,6 +22,18 @@ whole:
 
 startup:
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
+
+stability:
+	$(SIGNOFF) sim $(CONFIG) stability --corner tt
+
+# Crossings of the corner ranges and the reference at -1 and +1 dBm, once
+crossings:
+	$(SIGNOFF) sim benches/crossings.toml lock startup stability --samples 0 --out build/crossings/corners
+	$(SIGNOFF) sim $(CONFIG) lock --samples 0 --at ref_dbm=-1,1 --out build/crossings/power
+
+# Python packages that the benches, tests and make targets import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Unit tests of the measurement code, then the whole sign-off
 check: test signoff

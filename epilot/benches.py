@@ -35,14 +35,26 @@ SOURCE_OHM = 50.0           # each side
 LOAD_FARAD = 200e-15        # mixer load, each side
 DIVOUT_FARAD = 50e-15
 STEP = 5e-12
-FREE_STOP = 100e-9
-FREE_WINDOW = (50e-9, 100e-9)
-LOCK_STOP = 250e-9
-LOCK_WINDOW = (150e-9, 250e-9)
+
+# Simulated time of each run. The tank starts within 5 ns of its kick and
+# holds its frequency to 0.1 MHz from 12 ns on. Locked at either band edge,
+# the phase settles within 15 ns at typical, so the 100 ns lock window opens
+# at 50 ns. divout needs about 20 ns more than the tank to settle.
+FREE_STOP = 30e-9
+FREE_WINDOW = (12e-9, 30e-9)
+DIVOUT_STOP = 60e-9
+DIVOUT_WINDOW = (25e-9, 60e-9)
+DIVIDE = 16
+LOCK_STOP = 150e-9
+LOCK_WINDOW = (50e-9, 150e-9)
 TCLK_HZ = 25e6
 TCLK_CYCLES = 6
-WHOLE_STOP = 440e-9
+WHOLE_STOP = 320e-9
 WHOLE_REF_HZ = 814e6
+
+# Range bench: each edge is predicted from the free-running frequency, the
+# pull and this half range (typical, 0 dBm), then bracketed and bisected.
+HALF_RANGE_MHZ = 95.0
 
 
 class BenchError(Exception):
@@ -61,9 +73,6 @@ def figure(name, value):
 # Set-up
 # ----------------------------------------------------------------------------
 
-CORNERS = {"tt": ("tt", 1.8, 27), "ss_cold": ("ss", 1.62, 0), "ff_hot": ("ff", 1.98, 70)}
-
-
 @dataclass
 class Setup:
     folder: Path
@@ -71,32 +80,36 @@ class Setup:
     netlist: Path
     vdd: float
     corner: str
+    emf: float = EMF_PEAK
     runs: int = 0
     devices: list = field(default_factory=list)
 
 
-def setup(name, corner=None):
-    """Header and cells from the sign-off run, or made here for a run by hand."""
-    if os.environ.get("SIGNOFF_HEADER"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, cells = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        vdd, corner = float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", "")
-    else:
-        corner = corner or "tt"
-        if corner not in CORNERS:
-            raise BenchError(f"no corner {corner}; there are {', '.join(CORNERS)}")
-        process, vdd, temp = CORNERS[corner]
-        folder = ROOT / "build" / "bench" / f"{name}_{corner}"
-        folder.mkdir(parents=True, exist_ok=True)
-        header, cells = folder / "header.spice", folder / "cells.spice"
-        header.write_text(f"{ngspice.kit_library(process)}\n.temp {temp}\n.param vdd={vdd}\n")
-        cells.write_text("\n".join((ROOT / "spice" / f"{leaf}.spice").read_text() for leaf in LEAVES))
+def reference_emf(dbm):
+    """Peak differential EMF of a source of dbm available power into 100 ohm differential."""
+    return EMF_PEAK * 10 ** (dbm / 20)
+
+
+def setup():
+    """Header and cells of the sign-off run. A run by hand goes through signoff sim, so that it
+    carries the sign-off's models and .spiceinit."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+               if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set: run the bench through signoff sim")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, cells = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    vdd, corner = float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", "")
+    try:
+        dbm = float(os.environ.get("SIGNOFF_REF_DBM") or 0.0)
+    except ValueError:
+        raise BenchError(f"ref_dbm reads {os.environ['SIGNOFF_REF_DBM']!r}, not a number") from None
     subcircuits = netlist.read_files([cells, *(ROOT / "spice" / f"{level}.spice" for level in LEVELS)])
     ports = "vdd vss refp refn lop lon b0 b1 b2 b3 div_en divout".split()
     devices = netlist.devices(subcircuits, "epilot", "xdut", ports)
     if not devices:
         raise BenchError("the macro holds no kit transistor")
-    return Setup(folder, header, cells, vdd, corner, devices=devices)
+    return Setup(folder, header, cells, vdd, corner, emf=reference_emf(dbm), devices=devices)
 
 
 def bits(code):
@@ -169,19 +182,51 @@ def differential(data):
 # ----------------------------------------------------------------------------
 
 def free_running(setup, code, div_en=0):
-    """Free-running LO frequency in MHz with the reference off, or None if the tank is dead."""
-    data, _ = simulate(setup, f"free{code}", code, 0.0, 0.0, div_en, FREE_STOP, 0.0)
-    time, lo = differential(data)
-    hertz = measure.frequency(time, lo, *FREE_WINDOW)
-    say(f"code {code}: free running at {'dead' if hertz is None else f'{hertz / 1e6:.1f} MHz'}")
+    """Free-running LO frequency in MHz with the reference off, or None if the tank is dead.
+    In test mode it is read as the tester reads it, from divout."""
+    if div_en:
+        data, _ = simulate(setup, f"free{code}", code, 0.0, 0.0, 1, DIVOUT_STOP, 0.0)
+        hertz = divided_frequency(data, setup.vdd)
+    else:
+        data, _ = simulate(setup, f"free{code}", code, 0.0, 0.0, 0, FREE_STOP, 0.0)
+        hertz = measure.frequency(*differential(data), *FREE_WINDOW)
+    say(f"code {code}: free running at {'dead' if hertz is None else f'{hertz / 1e6:.1f} MHz'}"
+        + " (divout)" * div_en)
     return None if hertz is None else hertz / 1e6
 
 
+def divided_frequency(data, vdd):
+    """LO frequency (Hz) from the period of divout, interpolated from its edges, or None."""
+    if "v(divout)" not in data:
+        raise BenchError("the record lacks v(divout)")
+    hertz = measure.frequency(data["time"], data["v(divout)"], *DIVOUT_WINDOW, min_cycles=4,
+                              min_swing=vdd / 2, level=vdd / 2)
+    return None if hertz is None else DIVIDE * hertz
+
+
+@dataclass
+class Choice:
+    code: int
+    f_free: float
+    headroom_high: float
+    headroom_low: float
+
+
 def pick_code(setup, div_en=0):
+    """The tester's code. The headroom is how far the whole bank may move down (high) or up (low)
+    before an end code misses the target."""
+    target = CENTRE_MHZ + PULL_MHZ
     code, f_free, readings = search.nearest_code(lambda code: free_running(setup, code, div_en),
-                                                 CENTRE_MHZ + PULL_MHZ, MIN_SPAN_MHZ)
+                                                 target, MIN_SPAN_MHZ)
     say(f"code {code} chosen at {f_free:.1f} MHz after {len(readings)} reads")
-    return code, f_free
+    return Choice(code, f_free, readings[0] - target, target - readings[max(readings)])
+
+
+def print_choice(choice):
+    figure("code", choice.code)
+    figure("f_free_mhz", choice.f_free)
+    figure("headroom_high_mhz", choice.headroom_high)
+    figure("headroom_low_mhz", choice.headroom_low)
 
 
 @dataclass
@@ -194,7 +239,7 @@ class Locked:
 
 def locked_run(setup, code, f_lo_mhz, f_free, stress=False, div_en=0, stop=LOCK_STOP, window=LOCK_WINDOW, tclk=False):
     f_ref = f_lo_mhz * 1e6 / 3
-    data, printed = simulate(setup, f"lock{f_lo_mhz:.0f}", code, f_ref, EMF_PEAK, div_en, stop, window[0] - 10e-9,
+    data, printed = simulate(setup, f"lock{f_lo_mhz:.0f}", code, f_ref, setup.emf, div_en, stop, window[0] - 10e-9,
                              stress=stress, tclk=tclk)
     time, lo = differential(data)
     result = measure.lock_verdict(time, lo, f_ref, *window, free_running_ok=f_free is not None)
@@ -221,9 +266,9 @@ def supply_ma(run, window=LOCK_WINDOW):
 # ----------------------------------------------------------------------------
 
 def bench_lock(setup):
-    code, f_free = pick_code(setup)
-    figure("code", code)
-    figure("f_free_mhz", f_free)
+    choice = pick_code(setup)
+    print_choice(choice)
+    code, f_free = choice.code, choice.f_free
     edges = {2400: locked_run(setup, code, 2400.0, f_free, stress=True),
              2484: locked_run(setup, code, 2484.0, f_free, stress=True)}
     figure("locked_2400", int(edges[2400].result.locked))
@@ -282,17 +327,11 @@ def bracket(locked_at, predicted, outward):
 
 
 def bench_range(setup):
-    code, f_free = pick_code(setup)
-    figure("f_free_mhz", f_free)
-    points = {}
-    for f_lo in (2400.0, 2442.0, 2484.0):
-        run = locked_run(setup, code, f_lo, f_free)
-        if run.result.locked:
-            points[f_lo] = run.phase_deg
-    if len(points) < 3:
-        raise BenchError(f"only {len(points)} of the three band runs locked, so Adler's relation can't be fitted")
-    centre, half, _ = search.adler_fit(list(points), list(points.values()))
-    say(f"Adler's relation puts the lock range at {centre - half:.1f} to {centre + half:.1f} MHz")
+    choice = pick_code(setup)
+    code, f_free = choice.code, choice.f_free
+    print_choice(choice)
+    centre, half = f_free - PULL_MHZ, HALF_RANGE_MHZ
+    say(f"edges predicted at {centre - half:.1f} and {centre + half:.1f} MHz")
 
     probed = {}
 
@@ -332,7 +371,9 @@ def judge_whole(data, f_ref, free_running_ok, vdd, lock_window):
 
 
 def bench_whole(setup):
-    code, f_free = pick_code(setup, div_en=1)
+    choice = pick_code(setup, div_en=1)
+    print_choice(choice)
+    code, f_free = choice.code, choice.f_free
     f_lo = 3 * WHOLE_REF_HZ / 1e6
     start = WHOLE_STOP - TCLK_CYCLES / TCLK_HZ - 20e-9
     run = locked_run(setup, code, f_lo, f_free, div_en=1, stop=WHOLE_STOP, window=(start, WHOLE_STOP), tclk=True)
@@ -348,10 +389,9 @@ BENCHES = {"lock": bench_lock, "range": bench_range, "whole": bench_whole}
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run one bench of the tripler macro.")
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--corner", help="for a run by hand: tt, ss_cold or ff_hot (passives nominal)")
     args = parser.parse_args(argv)
     try:
-        BENCHES[args.bench](setup(args.bench, args.corner))
+        BENCHES[args.bench](setup())
     except (BenchError, measure.MeasureError, search.SearchError, ngspice.SimulationError, netlist.NetlistError) as error:
         print(f"error: {args.bench} bench failed: {error}", file=sys.stderr)
         return 1

@@ -1,18 +1,14 @@
 # ----------------------------------------------------------------------------
-# search.py    Bank code search, Adler fit and lock edges
+# search.py    Bank code search and lock edges
 # ----------------------------------------------------------------------------
 # Frequencies are in MHz and phases in degrees. Every search fails with SearchError rather than
 # return an answer it has not bracketed.
 
 import math
 
-import numpy as np
 
 # nearest_code(): two frequencies this close (MHz) to the target are a tie, won by the lower code.
 TIE_MHZ = 1e-9
-
-# adler_fit(): smallest ratio of the least to the greatest singular value of the fit's matrix.
-CONDITION = 1e-8
 
 
 class SearchError(Exception):
@@ -28,8 +24,8 @@ def nearest_code(read, target_mhz, min_span_mhz, codes=16):
 
     read(code) gives the free-running LO frequency (MHz) or None for a dead oscillator; the
     frequency must fall strictly as the code rises. Codes 0 and codes-1 are read first and must
-    span at least min_span_mhz; then bisection finds the two codes that bracket the target, both
-    read, and the nearer wins (a tie goes to the lower code). A target above code 0 or below the
+    span at least min_span_mhz; then an interpolation search, linear in 1/f^2 as a tank's is, finds
+    the two codes that bracket the target, both read, and the nearer wins (a tie goes to the lower code). A target above code 0 or below the
     last code returns that end code. readings holds every code read, {code: f_mhz}.
     """
     if int(codes) != codes or codes < 2:
@@ -53,6 +49,11 @@ def nearest_code(read, target_mhz, min_span_mhz, codes=16):
             raise SearchError(f"bank frequency does not fall with the code: {dict(sorted(readings.items()))}")
         return value
 
+    def interpolate(low, high):
+        # The tank's 1/f^2 is close to linear in a binary bank's code
+        u_low, u_high, u_target = (1 / readings[low] ** 2, 1 / readings[high] ** 2, 1 / target_mhz ** 2)
+        return int(round(low + (u_target - u_low) / (u_high - u_low) * (high - low)))
+
     first, last = 0, codes - 1
     f_first = measure(first)
     f_last = measure(last)
@@ -65,7 +66,7 @@ def nearest_code(read, target_mhz, min_span_mhz, codes=16):
         return last, f_last, readings
     low, high = first, last          # readings[low] > target > readings[high]
     while high - low > 1:
-        middle = (low + high) // 2
+        middle = min(max(interpolate(low, high), low + 1), high - 1)
         value = measure(middle)
         if value == target_mhz:
             return middle, value, readings
@@ -76,46 +77,6 @@ def nearest_code(read, target_mhz, min_span_mhz, codes=16):
     if abs(readings[low] - target_mhz) <= abs(readings[high] - target_mhz) + TIE_MHZ:
         return low, readings[low], readings
     return high, readings[high], readings
-
-
-# ----------------------------------------------------------------------------
-# Adler fit
-# ----------------------------------------------------------------------------
-
-def adler_fit(freqs_mhz, phases_deg):
-    """(centre_mhz, half_range_mhz, phase0_deg) of Adler's relation fitted to three or more locked runs.
-
-    The relation is sin(phase - phase0) = (f - centre) / half_range, with f the locked LO
-    frequency and phase the output phase against 3*f_ref (period_phases, averaged). Sign
-    convention: half_range is always positive, so phase0 carries the slope. If the phase rises
-    with f, phase0 is the phase read at the centre; if it falls, phase0 is 180 degrees from it.
-    The lock edges are centre - half_range and centre + half_range, where the phase stands 90
-    degrees from phase0. phase0 is returned in (-180, 180].
-
-    Written as f = centre + a*sin(phase) + b*cos(phase), with a = half_range*cos(phase0) and
-    b = -half_range*sin(phase0), the relation is linear in (centre, a, b): one least-squares
-    solve, exact for exact data, with no starting guess and no branch of the phase to choose.
-    """
-    f = np.asarray(freqs_mhz, dtype=float)
-    phase = np.radians(np.asarray(phases_deg, dtype=float))
-    if f.ndim != 1 or phase.shape != f.shape:
-        raise SearchError(f"frequencies and phases must be 1-D of equal length, not {f.shape} and {phase.shape}")
-    if len(f) < 3:
-        raise SearchError(f"Adler fit needs three or more runs, not {len(f)}")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(phase))):
-        raise SearchError("NaN or infinite frequency or phase")
-    matrix = np.column_stack((np.ones_like(f), np.sin(phase), np.cos(phase)))
-    singular = np.linalg.svd(matrix, compute_uv=False)
-    if singular[-1] < CONDITION * singular[0]:
-        raise SearchError("degenerate Adler fit: the phases do not take three distinct values")
-    (centre, a, b), *_ = np.linalg.lstsq(matrix, f, rcond=None)
-    half_range = math.hypot(a, b)
-    if not half_range > 1e-9 * max(1.0, abs(centre)):
-        raise SearchError("degenerate Adler fit: the frequency does not move with the phase")
-    phase0 = math.degrees(math.atan2(-b, a))
-    if phase0 <= -180.0:
-        phase0 += 360.0
-    return float(centre), float(half_range), float(phase0)
 
 
 # ----------------------------------------------------------------------------

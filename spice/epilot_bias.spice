@@ -15,8 +15,15 @@ xp_diode  pgate   pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.
 xp_ref    ref     pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2      $ as xp_diode, 2 u into the resistor
 xp_drain  drain   pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=4 m=4      $ as xp_diode, 4 u into the replica
 xn_ref    drain   ref     vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ gm/ID 10: 5.9 uA/um at L 0.5, one pair finger
-xn_amp    pgate   drain   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16                $ gm/ID 15: 3.16 uA/um at L 0.5
+xn_amp    pgate   amp_in  vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16                $ gm/ID 15: 3.16 uA/um at L 0.5
+xr_amp    drain   amp_in  vss       sky130_fd_pr__res_high_po w=1 l=5                                                      $ 1.8 kohm gate stopper, the loop-gain break point
 xr_ref    ref     vss     vss       sky130_fd_pr__res_high_po w=1 l=232                                                    $ 76 kohm, the width of the buffer load
+
+* xp_drain closes an inner positive loop (drain, xn_amp, pgate, xp_drain) of
+* about +28 dB. It can't latch, because pgate also drives xp_ref, and the
+* path through ref and xn_ref returns to drain with the opposite sign and
+* gm(xn_ref) R(xr_ref) / 2 times the gain, 7.8 to 11.2 over the corners.
+* Only the zero-current state is left, and the start-up branch leaves it.
 
 * Miller compensation across the replica. The series resistor moves the
 * zero into the left half plane, which the loop needs for its phase margin.

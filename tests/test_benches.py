@@ -9,8 +9,8 @@ from epilot import benches, netlist
 
 F_REF = 814e6
 VDD = 1.8
-STOP = 440e-9
-WINDOW = (180e-9, STOP)
+STOP = benches.WHOLE_STOP
+WINDOW = (STOP - benches.TCLK_CYCLES / 25e6 - 20e-9, STOP)
 
 
 def record(lo_offset=0.0, divide=16.0, tclk=25e6, lo_amplitude=0.5):
@@ -76,3 +76,55 @@ def test_missing_stress_figure_fails():
     devices = [netlist.Device("a", "sky130_fd_pr__nfet_01v8", "d", "g", "s")]
     with pytest.raises(benches.BenchError):
         benches.worst_stress(devices, [{}])
+
+
+# ----------------------------------------------------------------------------
+# Reference power, divout reading, edge brackets
+# ----------------------------------------------------------------------------
+
+def test_reference_emf_follows_available_power():
+    assert benches.reference_emf(0.0) == pytest.approx(0.894)
+    assert benches.reference_emf(-6.0206) == pytest.approx(0.447, rel=1e-4)
+    assert benches.reference_emf(1.0) / benches.reference_emf(-1.0) == pytest.approx(10 ** 0.1)
+
+
+def divout_record(f_lo, stop=benches.DIVOUT_STOP, swing=VDD):
+    time = np.arange(0, stop + 1e-12, 5e-12)
+    return {"time": time, "v(divout)": swing * (np.sin(2 * np.pi * f_lo / 16 * time + 0.4) > 0)}
+
+
+@pytest.mark.parametrize("f_lo", [2.17e9, 2.442e9, 2.83e9])
+def test_divout_reads_the_lo_frequency(f_lo):
+    assert benches.divided_frequency(divout_record(f_lo), VDD) == pytest.approx(f_lo, rel=2e-4)
+
+
+def test_divout_stuck_or_missing():
+    assert benches.divided_frequency(divout_record(2.4e9, swing=0.1), VDD) is None
+    stuck = divout_record(2.4e9)
+    stuck["v(divout)"][:] = VDD
+    assert benches.divided_frequency(stuck, VDD) is None
+    with pytest.raises(benches.BenchError):
+        benches.divided_frequency({"time": stuck["time"]}, VDD)
+
+
+@pytest.mark.parametrize("edge, outward, predicted", [
+    (2336.9, -1, 2337.5),       # lower edge, prediction in its bracket
+    (2364.7, -1, 2353.0),       # lower edge, prediction 11.7 MHz outside
+    (2524.9, +1, 2548.0),       # upper edge, prediction 23 MHz outside
+    (2548.3, +1, 2528.0),       # upper edge, prediction 20 MHz inside
+])
+def test_bracket_holds_the_edge(edge, outward, predicted):
+    probed = []
+
+    def locked_at(f_lo):
+        probed.append(f_lo)
+        return (f_lo - edge) * outward < 0
+
+    inside, outside = benches.bracket(locked_at, predicted, outward)
+    assert (inside - edge) * outward < 0 < (outside - edge) * outward
+    assert len(probed) <= 4
+
+
+def test_bracket_gives_up_on_a_dead_part():
+    with pytest.raises(benches.BenchError, match="no bracket"):
+        benches.bracket(lambda f_lo: False, 2340.0, -1)

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from epilot.search import SearchError, adler_fit, find_edge, nearest_code
+from epilot.search import SearchError, find_edge, nearest_code
 
 
 class Bank:
@@ -49,7 +49,7 @@ def test_nearest_code_known_answers(target, code):
     assert f_free == 2600.0 - 18 * code
     assert bank.reads[:2] == [0, 15]
     assert readings == {c: 2600.0 - 18 * c for c in bank.reads}
-    assert len(bank.reads) <= 7 and len(set(bank.reads)) == len(bank.reads)
+    assert len(bank.reads) <= 5 and len(set(bank.reads)) == len(bank.reads)
 
 
 def test_nearest_code_every_target_in_few_reads():
@@ -57,15 +57,29 @@ def test_nearest_code_every_target_in_few_reads():
         bank = Bank()
         found, _, readings = nearest_code(bank, target, 100.0)
         assert found == brute_nearest(target), target
-        assert len(readings) == len(bank.reads) <= 7
+        assert len(readings) == len(bank.reads) <= 5
+
+
+def tank_bank(code):
+    """Free-running MHz of a 5 nH tank with 0.70 pF fixed and a 25 fF binary step."""
+    return 1e-6 / (2 * math.pi * math.sqrt(5e-9 * (0.70e-12 + 25e-15 * code)))
+
+
+def test_nearest_code_of_a_tank_in_four_reads():
+    codes = [tank_bank(code) for code in range(16)]
+    for target in np.arange(codes[15] + 0.25, codes[0], 0.5):
+        reads = []
+        found, _, _ = nearest_code(lambda code: reads.append(code) or tank_bank(code), target, 100.0)
+        assert found == min(range(16), key=lambda code: (abs(codes[code] - target), code)), target
+        assert len(reads) <= 4, (target, reads)
 
 
 @pytest.mark.parametrize("bank, words", [
     (Bank(c0=None), "code 0 does not oscillate"),
     (Bank(c15=None), "code 15 does not oscillate"),
-    (Bank(c7=None), "code 7 does not oscillate"),           # met on the way to 2442
-    (Bank(c11=2500.0), "does not fall"),                    # 2402 expected; above code 7's 2474
-    (Bank(c9=2474.0), "does not fall"),                     # equal to code 7: not strictly falling
+    (Bank(c8=None), "code 8 does not oscillate"),           # met on the way to 2442
+    (Bank(c9=2500.0), "does not fall"),                     # 2438 expected; above code 8's 2456
+    (Bank(c9=2456.0), "does not fall"),                     # equal to code 8: not strictly falling
     (Bank(slope=0.5), "spans 7.5 MHz"),                      # a divider oscillating on its own
 ])
 def test_nearest_code_failures(bank, words):
@@ -113,57 +127,3 @@ def test_find_edge_bracket_failures_lower(inside, outside):
 def test_find_edge_bracket_failures_upper(inside, outside):
     with pytest.raises(SearchError, match="on or beyond"):
         find_edge(lambda f: f <= 2512.7, inside, outside)
-
-
-# ----------------------------------------------------------------------------
-# adler_fit
-# ----------------------------------------------------------------------------
-
-CENTRE, HALF, PHASE0 = 2442.0, 65.0, 25.0
-FREQS = np.array([2390.0, 2410.0, 2442.0, 2475.0, 2500.0])
-
-
-def adler_phases(freqs, sign=1.0, centre=CENTRE, half=HALF, phase0=PHASE0):
-    return phase0 + sign * np.degrees(np.arcsin((freqs - centre) / half))
-
-
-@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1), [2, 0, 4, 1, 3]])
-def test_adler_fit_recovers_rising_phase_in_any_order(order):
-    centre, half, phase0 = adler_fit(FREQS[order], adler_phases(FREQS)[order])
-    assert centre == pytest.approx(CENTRE, abs=1e-6)
-    assert half == pytest.approx(HALF, abs=1e-6)
-    assert phase0 == pytest.approx(PHASE0, abs=1e-6)
-
-
-@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
-def test_adler_fit_falling_phase_puts_phase0_opposite(order):
-    # phase = 25 - asin(...): the half range stays positive, phase0 moves by 180 degrees
-    centre, half, phase0 = adler_fit(FREQS[order], adler_phases(FREQS, sign=-1.0)[order])
-    assert centre == pytest.approx(CENTRE, abs=1e-6)
-    assert half == pytest.approx(HALF, abs=1e-6)
-    assert phase0 == pytest.approx(PHASE0 - 180.0, abs=1e-6)
-
-
-def test_adler_fit_three_points_wrapped_and_noisy():
-    f3 = np.array([2400.0, 2450.0, 2490.0])
-    p3 = adler_phases(f3, phase0=170.0)                  # crosses 180 degrees
-    centre, half, phase0 = adler_fit(f3, p3 - 360.0 * (p3 > 180.0))
-    assert (centre, half) == pytest.approx((CENTRE, HALF), abs=1e-6)
-    assert phase0 == pytest.approx(170.0, abs=1e-6)
-    noise = np.array([0.2, -0.15, 0.1, -0.2, 0.15])
-    centre, half, phase0 = adler_fit(FREQS, adler_phases(FREQS) + noise)
-    assert centre == pytest.approx(CENTRE, abs=1.0)
-    assert half == pytest.approx(HALF, abs=1.0)
-    assert phase0 == pytest.approx(PHASE0, abs=0.5)
-
-
-@pytest.mark.parametrize("freqs, phases", [
-    ([2400.0, 2480.0], [0.0, 40.0]),                       # two points
-    ([2400.0, 2440.0, 2480.0], [10.0, 10.0, 10.0]),        # one phase: degenerate
-    ([2442.0, 2442.0, 2442.0], [-30.0, 0.0, 30.0]),       # frequency does not move: no half range
-    ([2400.0, 2440.0, float("nan")], [0.0, 10.0, 20.0]),
-    ([2400.0, 2440.0, 2480.0], [0.0, 10.0]),
-])
-def test_adler_fit_failures(freqs, phases):
-    with pytest.raises(SearchError):
-        adler_fit(freqs, phases)
