@@ -2,32 +2,34 @@
 # Makefile    Epilot build, benches and sign-off
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIG  := signoff/epilot.toml
+PYTHON         ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+SIGNOFF        ?= signoff
+CONFIG         := signoff/epilot.toml
+CORE           := signoff/epilot_core.toml
 
-.PHONY: all lock test check signoff gmid conduction range whole startup stability crossings setup clean
+.PHONY: all lock test check signoff gds extracted layout_png gmid conduction range whole startup stability crossings setup clean
 
 # Typical lock result
 all: lock
 
-lock:
+lock: extracted
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt --samples 0
 
-range:
+range: extracted
 	$(SIGNOFF) sim $(CONFIG) range --corner tt
 
-whole:
+whole: extracted
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
 
-startup:
+startup: extracted
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
 
-stability:
+stability: extracted
 	$(SIGNOFF) sim $(CONFIG) stability --corner tt
 
 # Crossings of the corner ranges and the reference at -1 and +1 dBm, once
-crossings:
+crossings: extracted
 	$(SIGNOFF) sim benches/crossings.toml lock startup stability --samples 0 --out build/crossings/corners
 	$(SIGNOFF) sim $(CONFIG) lock --samples 0 --at ref_dbm=-1,1 --out build/crossings/power
 
@@ -41,8 +43,20 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extracted
+	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
+
+# The drawn core, its extraction with merged fingers, and its picture
+gds:
+	$(PYTHON) layout/epilot_core.py
+
+extracted: gds
+	$(SIGNOFF) extract $(CORE) epilot_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/epilot_core.spice build/extracted/epilot_core_merged.spice
+
+layout_png: gds
+	$(KLAYOUT_PYTHON) layout/render_png.py build/gds/epilot_core.gds doc/epilot_core_layout.png
 
 # Sizing tables and the pre-generator sweep
 gmid:

@@ -31,8 +31,12 @@ xm5   tail   nb_osc  vss   vss  sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6
 * Tank capacitance
 * ----------------------------------------------------------------------------
 
-* Fixed part, across the tank
-xcfix tankp  tankn         sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9                                                  $ 0.58 pF
+* Fixed part, across the tank in two antiparallel halves, so that each tank
+* node carries one top and one bottom plate. The extracted core adds about
+* 120 fF per tank node, so the fixed part is 0.49 pF and the tester's code
+* sits near the middle of the bank.
+xcfixa tankp  tankn        sky130_fd_pr__cap_mim_m3_1 w=15.4 l=7.7                                                   $ 0.244 pF
+xcfixb tankn  tankp        sky130_fd_pr__cap_mim_m3_1 w=15.4 l=7.7                                                   $ as xcfixa
 
 * Off switches are biased at vdd/2. Biased at vdd, their drains would reach
 * vdd plus the coupled swing, over the 1.8 V rating.

@@ -1,0 +1,644 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# epilot_core.py    Layout of the Epilot core, written with gdstk
+# ----------------------------------------------------------------------------
+
+import datetime
+import math
+import os
+import subprocess
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "gds" / "epilot_core.gds"
+DEVICES = ROOT / "build" / "gds" / "epilot_core_devices"
+
+# ----------------------------------------------------------------------------
+# Device sizes, copied from spice/epilot_core.spice (um)
+# ----------------------------------------------------------------------------
+
+SIZES = {
+    "xm1":   dict(w=200,   l=0.5,   nf=40),
+    "xm2":   dict(w=200,   l=0.5,   nf=40),
+    "xr1":   dict(w=10,    l=2.9),
+    "xm3":   dict(w=24,    l=0.15,  nf=8),
+    "xm4":   dict(w=24,    l=0.15,  nf=8),
+    "xm5":   dict(w=80,    l=0.5,   nf=16),
+    "xcfixa": dict(w=15.4, l=7.7),
+    "xcfixb": dict(w=15.4, l=7.7),
+    "xrm1":  dict(w=0.35,  l=100),
+    "xrm2":  dict(w=0.35,  l=100),
+    "xc0p":  dict(w=4.45,  l=4.45),
+    "xs0p":  dict(w=10,    l=0.15,  nf=2),
+    "xr0p":  dict(w=0.35,  l=150),
+    "xc1p":  dict(w=6.35,  l=6.35),
+    "xs1p":  dict(w=20,    l=0.15,  nf=4),
+    "xr1p":  dict(w=0.35,  l=150),
+    "xc2p":  dict(w=9.05,  l=9.05),
+    "xs2p":  dict(w=40,    l=0.15,  nf=8),
+    "xr2p":  dict(w=0.35,  l=150),
+    "xc3p":  dict(w=12.87, l=12.87),
+    "xs3p":  dict(w=80,    l=0.15,  nf=16),
+    "xr3p":  dict(w=0.35,  l=150),
+}
+
+# The n side of the bank is the mirror image of the p side, so its devices
+# (xc0n, xs0n, xr0n and so on) take the sizes of their p partners.
+
+# Bias resistors are drawn as straight 25 um segments in series
+SEGMENT = 25.0
+
+# ----------------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# ----------------------------------------------------------------------------
+
+DIFF, TAP, POLY, LICON = (65, 20), (65, 44), (66, 20), (66, 44)
+LI, MCON, M1, VIA1 = (67, 20), (67, 44), (68, 20), (68, 44)
+M2, VIA2, M3, VIA3 = (69, 20), (69, 44), (70, 20), (70, 44)
+M4, VIA4, M5 = (71, 20), (71, 44), (72, 20)
+NSDM, PSDM, NPC, HVI, HVNTM = (93, 44), (94, 20), (95, 20), (75, 20), (125, 20)
+METALS = [LI, M1, M2, M3, M4, M5]
+LABELS = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5), M5: (72, 5)}
+PINS = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16), M5: (72, 16)}
+
+# Cut size, spacing and the enclosure kept on both sides, from lower metal up
+CUTS = [(MCON, 0.17, 0.19, 0.06), (VIA1, 0.15, 0.17, 0.085), (VIA2, 0.20, 0.20, 0.085),
+        (VIA3, 0.20, 0.20, 0.09), (VIA4, 0.80, 0.80, 0.31)]
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+class Canvas:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space, margin=0.0):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        nx = max(1, int((x1 - x0 - 2 * margin + space) / (size + space) + 1e-6))
+        ny = max(1, int((y1 - y0 - 2 * margin + space) / (size + space) + 1e-6))
+        pitch = size + space
+        sx = snap((x0 + x1) / 2 - (nx * pitch - space) / 2)
+        sy = snap((y0 + y1) / 2 - (ny * pitch - space) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                self.rect(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
+
+    def stack(self, x0, y0, x1, y1, low, high):
+        """Metal on every level from low to high over one box, with cut arrays between."""
+        for level in range(low, high + 1):
+            self.rect(METALS[level], x0, y0, x1, y1)
+        for level in range(low, high):
+            layer, size, space, margin = CUTS[level]
+            self.cuts(layer, x0, y0, x1, y1, size, space, margin)
+
+    def label(self, layer, text, x, y, half=0.1):
+        self.rect(PINS[layer], x - half, y - half, x + half, y + half)
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABELS[layer][0], texttype=LABELS[layer][1]))
+
+
+# ----------------------------------------------------------------------------
+# Finger arrays
+# ----------------------------------------------------------------------------
+
+def row_width(diffs, length, thick=False):
+    return len(diffs) * (0.29 if thick else 0.33) + (len(diffs) - 1) * length
+
+
+class Fingers:
+    """Gate fingers on one diffusion strip, with an m2 bus for each listed net.
+
+    Each gate is (net, side): side "t" or "b" is the end whose contact bar it
+    joins, and "dummy" ties the finger to its outer diffusion.
+    """
+
+    def __init__(self, canvas, x, y, width, length, diffs, gates, buses, thick=False, short=()):
+        self.c = canvas
+        self.short = set(short)
+        self.w, self.l = width, length
+        self.thick = thick
+        self.sd = 0.29 if thick else 0.33
+        self.x0, self.y0 = x, y
+        self.y1 = y + width
+        self.gx = []
+        self.dx = []
+        position = x
+        for i in range(len(diffs)):
+            self.dx.append(position + self.sd / 2)
+            position += self.sd
+            if i < len(gates):
+                self.gx.append(position + length / 2)
+                position += length
+        self.x1 = position
+        self.diffs, self.gates = diffs, gates
+        self.bus = {}
+        self.draw(buses)
+
+    def draw(self, buses):
+        c, w, y0, y1 = self.c, self.w, self.y0, self.y1
+        c.rect(DIFF, self.x0, y0, self.x1, y1)
+        c.rect(NSDM, self.x0 - 0.125, y0 - 0.125, self.x1 + 0.125, y1 + 0.125)
+        if self.thick:
+            c.rect(HVI, self.x0 - 0.185, y0 - 0.185, self.x1 + 0.185, y1 + 0.185)
+            c.rect(HVNTM, self.x0 - 0.185, y0 - 0.185, self.x1 + 0.185, y1 + 0.185)
+
+        # source and drain columns
+        count = int((w - 0.18 + 0.17) / 0.34)
+        start = y0 + (w - (count * 0.34 - 0.17)) / 2
+        mcount = int((w - 0.12 + 0.19) / 0.36)
+        mstart = y0 + (w - (mcount * 0.36 - 0.19)) / 2
+        spacing = w / len(buses)
+        for x, net in zip(self.dx, self.diffs):
+            for j in range(count):
+                c.rect(LICON, x - 0.085, start + j * 0.34, x + 0.085, start + j * 0.34 + 0.17)
+            ya, yb = y0, y1
+            if net in self.short:
+                k = buses.index(net)
+                ya, yb = y0 + spacing * (k + 0.5) - 0.45, y0 + spacing * (k + 0.5) + 0.45
+            for j in range(mcount):
+                if mstart + j * 0.36 >= ya + 0.06 - 1e-6 and mstart + j * 0.36 + 0.17 <= yb - 0.06 + 1e-6:
+                    c.rect(MCON, x - 0.085, mstart + j * 0.36, x + 0.085, mstart + j * 0.36 + 0.17)
+            c.rect(LI, x - 0.085, y0 + 0.01, x + 0.085, y1 - 0.01)
+            c.rect(M1, x - 0.145, ya, x + 0.145, yb)
+
+        # buses across the row
+        height = min(0.6, spacing - 0.4)
+        for k, net in enumerate(buses):
+            yc = y0 + spacing * (k + 0.5)
+            self.bus[net] = (yc - height / 2, yc + height / 2)
+            c.rect(M2, self.x0 - 0.1, yc - height / 2, self.x1 + 0.1, yc + height / 2)
+            for x, dnet in zip(self.dx, self.diffs):
+                if dnet == net:
+                    c.rect(VIA1, x - 0.075, yc - 0.075, x + 0.075, yc + 0.075)
+
+        # gates and their bars
+        self.bars = {}
+        for side in ("t", "b"):
+            xs = [x for x, (net, s) in zip(self.gx, self.gates) if s == side]
+            if xs:
+                self.bars[side] = self.bar(side, min(xs) - self.l / 2, max(xs) + self.l / 2)
+        for i, (x, (net, side)) in enumerate(zip(self.gx, self.gates)):
+            top = side in ("t", "dummy")
+            bottom = side == "b"
+            c.rect(POLY, x - self.l / 2, y0 - (0.68 if bottom else 0.13), x + self.l / 2, y1 + (0.68 if top else 0.13))
+            if side == "dummy":
+                outer = self.dx[i] if i == 0 else self.dx[i + 1]
+                half = max(self.l / 2, 0.165)
+                self.bar("t", x - half, x + half, metal=False)
+                c.rect(LI, outer - 0.085, y1 - 0.2, outer + 0.085, y1 + 0.68)
+                c.rect(LI, min(outer - 0.085, x - half), y1 + 0.35, max(outer + 0.085, x + half), y1 + 0.68)
+
+        # one implant box per row of gate contacts, to avoid npc slivers
+        for side in ("t", "b"):
+            if side in self.bars or (side == "t" and any(s == "dummy" for _, s in self.gates)):
+                ya, yb = (y1 + 0.33, y1 + 0.70) if side == "t" else (y0 - 0.70, y0 - 0.33)
+                c.rect(NPC, self.gx[0] - 0.3, ya, self.gx[-1] + 0.3, yb)
+
+    def bar(self, side, xa, xb, metal=True):
+        c = self.c
+        if side == "t":
+            ya, yb = self.y1 + 0.35, self.y1 + 0.68
+        else:
+            ya, yb = self.y0 - 0.68, self.y0 - 0.35
+        c.rect(POLY, xa, ya, xb, yb)
+        c.rect(LI, xa, ya, xb, yb)
+        n = max(1, int((xb - xa - 0.1 + 0.17) / 0.34))
+        sx = (xa + xb) / 2 - (n * 0.34 - 0.17) / 2
+        for j in range(n):
+            c.rect(LICON, sx + j * 0.34, ya + 0.08, sx + j * 0.34 + 0.17, yb - 0.08)
+        if not metal:
+            return None
+        ma, mb = (ya - 0.02, yb + 0.15) if side == "t" else (ya - 0.15, yb + 0.02)
+        m = max(1, int((xb - xa - 0.12 + 0.19) / 0.36))
+        sx = (xa + xb) / 2 - (m * 0.36 - 0.19) / 2
+        for j in range(m):
+            c.rect(MCON, sx + j * 0.36, ya + 0.08, sx + j * 0.36 + 0.17, yb - 0.08)
+        c.rect(M1, xa, ma, xb, mb)
+        c.rect(M2, xa, ma, xb, mb)
+        c.cuts(VIA1, xa, ma, xb, mb, 0.15, 0.17, 0.09)
+        return (ma, mb)
+
+
+def tap_ring(canvas, x0, y0, x1, y1, width=0.6):
+    """p+ substrate ring on li and m1, inner edge on the given box."""
+    c = canvas
+    for (a, b, d, e) in ((x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
+                         (x0 - width, y0, x0, y1), (x1, y0, x1 + width, y1)):
+        c.rect(TAP, a, b, d, e)
+        c.rect(LI, a, b, d, e)
+        c.rect(M1, a, b, d, e)
+        c.cuts(LICON, a, b, d, e, 0.17, 0.17, 0.13)
+        c.cuts(MCON, a, b, d, e, 0.17, 0.19, 0.13)
+    c.rect(PSDM, x0 - width - 0.125, y0 - width - 0.125, x1 + width + 0.125, y0 + 0.125)
+    c.rect(PSDM, x0 - width - 0.125, y1 - 0.125, x1 + width + 0.125, y1 + width + 0.125)
+    c.rect(PSDM, x0 - width - 0.125, y0 - width - 0.125, x0 + 0.125, y1 + width + 0.125)
+    c.rect(PSDM, x1 - 0.125, y0 - width - 0.125, x1 + width + 0.125, y1 + width + 0.125)
+
+
+# ----------------------------------------------------------------------------
+# Kit generators for capacitors and resistors
+# ----------------------------------------------------------------------------
+
+def generate(requests):
+    """Draw kit devices with Magic's sky130 generators and read them back."""
+    DEVICES.mkdir(parents=True, exist_ok=True)
+    lines = ["proc make {name generator params} {",
+             "  load $name -quiet", "  box 0 0 0 0",
+             "  set p [sky130::${generator}_defaults]",
+             "  foreach {k v} $params { dict set p $k $v }",
+             "  sky130::${generator}_draw $p", "  save $name", "  gds write $name.gds", "}"]
+    for name, generator, params in requests:
+        text = " ".join(f"{k} {v}" for k, v in params.items())
+        lines.append(f"make {name} sky130_fd_pr__{generator} {{{text}}}")
+    lines.append("quit -noprompt")
+    (DEVICES / "generate.tcl").write_text("\n".join(lines) + "\n")
+    rc = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "generate.tcl"], cwd=DEVICES,
+                   check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    cells = {}
+    for name, _, _ in requests:
+        library = gdstk.read_gds(str(DEVICES / f"{name}.gds"))
+        cell = [c for c in library.cells if c.name == name][0]
+        cells[name] = cell
+    return cells
+
+
+def extent(cell, layer):
+    boxes = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
+    return (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes),
+            max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
+
+
+def cap_name(size):
+    return "cap_" + f"{size['w']:g}x{size['l']:g}".replace(".", "p")
+
+
+def segments(size):
+    count = size["l"] / SEGMENT
+    assert abs(count - round(count)) < 1e-6, "bias resistor length must be a multiple of the segment"
+    return int(round(count))
+
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+def build():
+    library = gdstk.Library("epilot_core")
+    top = gdstk.Cell("epilot_core")
+    c = Canvas(top)
+
+    bits = [(f"xc{bit}p", f"xs{bit}p", f"xr{bit}p") for bit in range(4)]
+    assert SIZES["xm1"] == SIZES["xm2"] and SIZES["xm3"] == SIZES["xm4"] and SIZES["xrm1"] == SIZES["xrm2"]
+    requests = [("res_r1", "res_generic_po", dict(w=SIZES["xr1"]["w"], l=SIZES["xr1"]["l"], guard=0))]
+    for name in ["xcfixa", "xcfixb"] + [cap for cap, _, _ in bits]:
+        requests.append((cap_name(SIZES[name]), "cap_mim_m3_1", dict(w=SIZES[name]["w"], l=SIZES[name]["l"])))
+    for name in ["xrm1"] + [res for _, _, res in bits]:
+        assert SIZES[name]["w"] == 0.35, "the bias resistors come from the 0.35 um generator"
+        nx = segments(SIZES[name])
+        requests.append((f"res_hpo_{nx}", "res_high_po_0p35", dict(w=0.35, l=SEGMENT, nx=nx, guard=0)))
+    unique = {}
+    for name, generator, params in requests:
+        unique.setdefault(name, (name, generator, params))
+    devices = generate(list(unique.values()))
+    for cell in devices.values():
+        library.add(cell)
+
+    # ------------------------------------------------------------------------
+    # Pre-generator pair, ABBA by finger with shared sources
+    # ------------------------------------------------------------------------
+
+    size = SIZES["xm1"]
+    order = ["A" if (k % 2 == 0) else "B" for k in range(size["nf"] // 2)]
+    order = order + order[::-1]
+    diffs, gates = ["cs", "cs"], [("cs", "dummy")]
+    for unit in order:
+        drain, gate = ("tankp", ("gp", "t")) if unit == "A" else ("tankn", ("gn", "b"))
+        diffs += [drain, "cs"]
+        gates += [gate, gate]
+    diffs.append("cs")
+    gates.append(("cs", "dummy"))
+
+    # Drain straps stop at their own bus, which keeps the source and gate
+    # wiring off the tank. The pair drains are current sources, so the longer
+    # path through local interconnect costs little.
+    pair = Fingers(c, -row_width(diffs, size["l"], True) / 2, 14.0, size["w"] / size["nf"], size["l"], diffs, gates,
+                   ["cs", "tankn", "tankp"], thick=True, short=("tankp", "tankn"))
+    ring_pair = (pair.x0 - 1.6, pair.y0 - 1.6, pair.x1 + 1.6, pair.y1 + 1.6)
+    tap_ring(c, *ring_pair)
+
+    # ------------------------------------------------------------------------
+    # Cross-coupled pair, two rows in common centroid, tail below
+    # ------------------------------------------------------------------------
+
+    size = SIZES["xm5"]
+    diffs = ["vss"] + ["tail", "vss"] * (size["nf"] // 2)
+    tail = Fingers(c, -row_width(diffs, size["l"]) / 2, ring_pair[3] + 3.6, size["w"] / size["nf"], size["l"], diffs,
+                   [("nb_osc", "t")] * size["nf"], ["vss", "tail"])
+
+    size = SIZES["xm3"]
+    cross = []
+    row_y = tail.y1 + 3.0
+    for row in (["A", "B", "B", "A"], ["B", "A", "A", "B"]):
+        diffs, gates = ["tail", "tail"], [("tail", "dummy")]
+        for unit in row:
+            drain, gate = ("tankp", ("tankn", "t")) if unit == "A" else ("tankn", ("tankp", "b"))
+            diffs += [drain, "tail"]
+            gates += [gate, gate]
+        diffs.append("tail")
+        gates.append(("tail", "dummy"))
+        left, finger = -row_width(diffs, size["l"]) / 2, size["w"] / size["nf"]
+        cross.append(Fingers(c, left, row_y, finger, size["l"], diffs, gates, ["tail", "tankn", "tankp"]))
+        row_y = cross[-1].y1 + 2.6
+    ring_cross = (min(tail.x0, cross[0].x0) - 1.6, tail.y0 - 1.6, max(tail.x1, cross[0].x1) + 1.6, cross[-1].y1 + 1.6)
+    tap_ring(c, *ring_cross)
+
+    # ------------------------------------------------------------------------
+    # Floorplan
+    # ------------------------------------------------------------------------
+
+    trunk = (38.5, 41.5)
+    bus_pitch, bus_height = 1.6, 0.8
+    bus_nets = ["vss", "vmid", "b3", "b2", "b1", "b0", "vdd"]
+    bus_top = 1.5
+    bus = {net: (bus_top - k * bus_pitch - bus_height, bus_top - k * bus_pitch) for k, net in enumerate(bus_nets)}
+    edge = bus["vdd"][0] - 1.5
+    half = bank_half(library, devices, bits, trunk, bus_top, bus["vdd"][0])
+    top.add(gdstk.Reference(half["cell"]))
+    top.add(gdstk.Reference(half["cell"], rotation=math.pi, x_reflection=True))
+
+    # ------------------------------------------------------------------------
+    # Pair wiring
+    # ------------------------------------------------------------------------
+
+    for sign, net in ((-1, "tankp"), (1, "tankn")):
+        ya, yb = pair.bus[net]
+        c.rect(M2, sign * 32.0, ya, sign * trunk[1], yb)
+        c.stack(sign * trunk[0], ya, sign * trunk[1], yb, 2, 4)
+
+    gate_line = 36.5
+    for sign, side in ((-1, "t"), (1, "b")):
+        ya, yb = pair.bars[side]
+        c.rect(M2, sign * 20.0, ya, sign * (gate_line + 0.3), yb)
+        c.stack(sign * (gate_line - 0.3), ya, sign * (gate_line + 0.3), yb, 2, 3)
+        c.rect(M3, sign * (gate_line - 0.3), yb, sign * (gate_line + 0.3), edge)
+
+    # R1 under the pair, on the axis
+    r1 = devices["res_r1"]
+    r1_y = ring_pair[1] - 0.6 - 1.0 - 3.62
+    top.add(gdstk.Reference(r1, (0, r1_y)))
+    ya, yb = pair.bus["cs"]
+    c.stack(-1.5, ya, 1.5, yb, 2, 3)
+    c.rect(M3, -1.5, yb, 1.5, r1_y + 3.0)
+    c.stack(-2.5, r1_y + 1.6, 2.5, r1_y + 3.45, 1, 3)
+    c.stack(-2.5, r1_y - 3.45, 2.5, r1_y - 1.6, 1, 3)
+    c.rect(M3, -1.5, r1_y - 3.0, 1.5, bus["vss"][0])
+    c.stack(-1.5, bus["vss"][0], 1.5, bus["vss"][1], 2, 3)
+
+    # pair ring to ground
+    for sign in (-1, 1):
+        x = sign * 20.0
+        c.stack(x - 0.5, ring_pair[1] - 0.6, x + 0.5, ring_pair[1], 1, 3)
+        c.rect(M3, x - 0.5, ring_pair[1] - 0.3, x + 0.5, bus["vss"][0])
+        c.stack(x - 0.5, bus["vss"][0], x + 0.5, bus["vss"][1], 2, 3)
+        c.rect(M1, sign * 6.5, ring_pair[3], sign * 7.5, ring_cross[1])
+
+    # ------------------------------------------------------------------------
+    # Cross-coupled pair and tail wiring
+    # ------------------------------------------------------------------------
+
+    # one collector on each side, then a single run to the trunk
+    collector = cross[0].x1 + 0.7
+    run_y = (cross[0].bars["t"][1] + cross[1].bars["b"][0]) / 2
+    for sign, net, side in ((-1, "tankp", "b"), (1, "tankn", "t")):
+        xa, xb = sorted((sign * collector, sign * (collector + 0.6)))
+        spans = []
+        for row in cross:
+            for ya, yb in (row.bus[net], row.bars[side]):
+                c.rect(M2, 0, ya, sign * (collector + 0.6), yb)
+                c.stack(xa, ya, xb, yb, 2, 3)
+                spans += [ya, yb]
+        c.rect(M3, xa, min(spans), xb, max(spans))
+        c.rect(M3, sign * collector, run_y - 0.5, sign * trunk[1], run_y + 0.5)
+        c.stack(sign * trunk[0], run_y - 0.5, sign * trunk[1], run_y + 0.5, 3, 4)
+    for row in cross:
+        ya, yb = row.bus["tail"]
+        c.stack(-0.5, ya, 0.5, yb, 2, 3)
+    ya, yb = tail.bus["tail"]
+    c.stack(-0.5, ya, 0.5, yb, 2, 3)
+    c.rect(M3, -0.5, ya, 0.5, cross[-1].bus["tail"][1])
+
+    ya, yb = tail.bus["vss"]
+    for sign in (-1, 1):
+        c.rect(M2, sign * 6.0, ya, sign * (ring_cross[2] + 0.6), yb)
+        c.cuts(VIA1, sign * ring_cross[2], ya, sign * (ring_cross[2] + 0.6), yb, 0.15, 0.17, 0.085)
+
+    ya, yb = tail.bars["t"]
+    c.rect(M2, 3.0, ya, 4.3, yb)
+    c.stack(3.7, ya, 4.3, yb, 2, 3)
+    c.rect(M3, 3.7, yb, 4.3, edge)
+
+    # ------------------------------------------------------------------------
+    # Fixed capacitor, tank trunks and straps
+    # ------------------------------------------------------------------------
+
+    # Two halves in antiparallel, the upper one mirrored, so that each tank
+    # node carries one top plate and one bottom plate
+    assert SIZES["xcfixa"] == SIZES["xcfixb"]
+    cfix = devices[cap_name(SIZES["xcfixa"])]
+    plate = extent(cfix, M3)
+    upper = top_plate(cfix)
+    cfix_y = ring_cross[3] + 0.6 + 1.5 - plate[1]
+    for sign in (1, -1):
+        if sign > 0:
+            top.add(gdstk.Reference(cfix, (0, cfix_y)))
+        else:
+            top.add(gdstk.Reference(cfix, (0, cfix_y), rotation=math.pi, x_reflection=True))
+        c.rect(M4, -sign * trunk[1], cfix_y - 1.5, sign * (upper[0] + 1.0), cfix_y + 1.5)
+        c.rect(M3, sign * (plate[2] - 0.5), cfix_y - 2.0, sign * trunk[1], cfix_y + 2.0)
+        xa, xb = sorted((sign * trunk[0], sign * trunk[1]))
+        c.stack(xa, cfix_y - 2.0, xb, cfix_y + 2.0, 3, 4)
+        last_y = cfix_y
+        cfix_y += plate[3] - plate[1] + 3.0
+
+    core_top = max(last_y + plate[3], half["top"]) + 2.0
+    for sign, net in ((-1, "tankp"), (1, "tankn")):
+        xa, xb = sorted((sign * trunk[0], sign * trunk[1]))
+        c.rect(M4, xa, half["trunk_bottom"], xb, core_top)
+        c.rect(M5, xa, half["trunk_bottom"], xb, core_top)
+        c.cuts(VIA4, xa, half["trunk_bottom"], xb, core_top, 0.8, 0.8, 0.31)
+        c.label(M5, net, (xa + xb) / 2, core_top - 1.0, 1.0)
+
+    # ------------------------------------------------------------------------
+    # Bottom buses and ports
+    # ------------------------------------------------------------------------
+
+    reach = half["lines"]["divider"] + 1.0
+    for net, (ya, yb) in bus.items():
+        xa = -reach
+        xb = -30.0 if net == "vdd" else reach
+        c.rect(M2, xa, ya, xb, yb)
+        c.label(M2, net, xa + 1.0, (ya + yb) / 2, 0.2)
+    for sign in (-1, 1):
+        for net, x in half["lines"].items():
+            target = net if net != "divider" else ("vdd" if sign < 0 else "vss")
+            ya, yb = bus[target]
+            c.stack(sign * x - 0.3, ya, sign * x + 0.3, yb, 2, 3)
+    for net, x in (("gp", -gate_line), ("nb_osc", 4.0), ("gn", gate_line)):
+        c.label(M3, net, x, edge + 0.3, 0.2)
+
+    return library, top
+
+
+def top_plate(cap):
+    """Box of the m4 plate that lies over the MIM layer."""
+    capm = extent(cap, (89, 44))
+    for polygon in cap.polygons:
+        if (polygon.layer, polygon.datatype) == M4:
+            (xa, ya), (xb, yb) = polygon.bounding_box()
+            if xa < capm[2] and xb > capm[0]:
+                return (xa, ya, xb, yb)
+    raise ValueError("no top plate")
+
+
+CHAINS = {}
+
+
+def resistor_chain(library, segment_cell, count):
+    """Segments joined in series by m1, both ends at the bottom with an m2 pad."""
+    if segment_cell.name in CHAINS:
+        return CHAINS[segment_cell.name]
+    chain = gdstk.Cell(segment_cell.name + "_chain")
+    chain.add(gdstk.Reference(segment_cell))
+    c = Canvas(chain)
+    pitch = 0.83
+    centres = [(i - (count - 1) / 2) * pitch for i in range(count)]
+    for i in range(count - 1):
+        y = 12.445 if i % 2 == 0 else -14.55
+        c.rect(M1, centres[i] - 0.125, y, centres[i + 1] + 0.125, y + 2.105)
+    for x in (centres[0], centres[-1]):
+        c.rect(M1, x - 0.16, -14.55, x + 0.16, -13.9)
+        c.rect(VIA1, x - 0.075, -14.3, x + 0.075, -14.15)
+        c.rect(M2, x - 0.3, -14.55, x + 0.3, -13.9)
+    library.add(chain)
+    CHAINS[segment_cell.name] = (chain, centres)
+    return chain, centres
+
+
+def bank_half(library, devices, bits, trunk, bus_top, bus_bottom):
+    """One side of the bank, drawn for the n side and mirrored for the p side.
+
+    Vertical m3 lines carry the bits, ground, vmid and the far end of the
+    divider resistor (vdd on the p side, vss on the n side) down to the buses.
+    """
+    cell = gdstk.Cell("bank_half")
+    c = Canvas(cell)
+    cap_x = trunk[1] + 1.5
+    cap_width = max(devices[cap_name(SIZES[cap])].bounding_box()[1][0] * 2 for cap, _, _ in bits)
+    switch_x = cap_x + cap_width + 3.0
+    switch_width = max(SIZES[s]["nf"] * (SIZES[s]["l"] + 0.33) + 0.33 for _, s, _ in bits)
+    line_names = ["b0", "b1", "b2", "b3", "vss", "vmid", "divider"]
+    line_x0 = switch_x + switch_width + 2.5
+    lines = {net: line_x0 + k * 1.4 for k, net in enumerate(line_names)}
+    res_x = lines["divider"] + 2.0 + 14.78
+    reach = {net: bus_top for net in line_names}
+
+    def stub(net, ya, yb, x_from):
+        x = lines[net]
+        c.rect(M2, min(x_from, x - 0.3), ya, max(x_from, x + 0.3), yb)
+        c.stack(x - 0.3, ya, x + 0.3, yb, 2, 3)
+        reach[net] = max(reach[net], yb)
+
+    # divider resistor row
+    nx = segments(SIZES["xrm1"])
+    chain, centres = resistor_chain(library, devices[f"res_hpo_{nx}"], nx)
+    y = bus_top + 2.0 + 2.0
+    cell.add(gdstk.Reference(chain, (res_x, y), rotation=-math.pi / 2))
+    trunk_bottom = 1e9
+    for net, centre in (("vmid", centres[0]), ("divider", centres[-1])):
+        yc = y - centre
+        c.rect(M2, res_x - 14.55, yc - 0.3, res_x - 13.9, yc + 0.3)
+        stub(net, yc - 0.3, yc + 0.3, res_x - 14.0)
+    y += 4.0
+
+    # one row for each bit, capacitor next to the trunk
+    tap_x = switch_x - 2.6
+    tap_bottom = y
+    for bit, (cap, switch, resistor) in reversed(list(enumerate(bits))):
+        capacitor = devices[cap_name(SIZES[cap])]
+        (cxa, cya), (cxb, cyb) = capacitor.bounding_box()
+        height = max(cyb - cya, 8.0)
+        yc = y + height / 2
+        cap_origin = (cap_x - cxa, yc - (cya + cyb) / 2)
+        cell.add(gdstk.Reference(capacitor, cap_origin))
+        upper = top_plate(capacitor)
+        c.rect(M4, trunk[0] + 1.0, cap_origin[1] + upper[1], cap_origin[0] + upper[0] + 1.0, cap_origin[1] + upper[3])
+        trunk_bottom = min(trunk_bottom, cap_origin[1] + upper[1])
+
+        size = SIZES[switch]
+        nf = size["nf"]
+        diffs = ["vss"] + ["x", "vss"] * (nf // 2)
+        fingers = Fingers(c, switch_x, yc - 2.5, size["w"] / nf, size["l"], diffs,
+                          [(f"b{bit}", "t")] * nf, ["vss", "x"])
+        xa, xb = fingers.bus["x"]
+        c.rect(M2, switch_x - 1.5, xa, switch_x, xb)
+        c.stack(switch_x - 1.5, xa, switch_x - 0.6, xb, 2, 3)
+        c.rect(M3, cap_origin[0] + cxb - 0.5, xa, switch_x - 0.6, xb)
+
+        ya, yb = fingers.bars["t"]
+        stub(f"b{bit}", ya, yb, fingers.gx[-1])
+        ya, yb = fingers.bus["vss"]
+        stub("vss", ya, yb, fingers.x1)
+        c.rect(M2, tap_x, ya, switch_x, yb)
+        c.cuts(VIA1, tap_x, ya, tap_x + 0.6, yb, 0.15, 0.17, 0.085)
+
+        count = segments(SIZES[resistor])
+        chain, centres = resistor_chain(library, devices[f"res_hpo_{count}"], count)
+        xbus = sum(fingers.bus["x"]) / 2
+        res_y = xbus + centres[0]
+        cell.add(gdstk.Reference(chain, (res_x, res_y), rotation=-math.pi / 2))
+        c.rect(M2, fingers.x1, xa, res_x - 13.9, xb)
+        yv = res_y - centres[-1]
+        c.rect(M2, res_x - 14.55, yv - 0.3, res_x - 13.9, yv + 0.3)
+        stub("vmid", yv - 0.3, yv + 0.3, res_x - 14.0)
+        y += height + 2.5
+
+    for net, x in lines.items():
+        c.rect(M3, x - 0.3, bus_bottom - 0.2, x + 0.3, reach[net])
+
+    # substrate strip beside the switches
+    c.rect(TAP, tap_x, tap_bottom, tap_x + 0.6, y - 2.5)
+    c.rect(LI, tap_x, tap_bottom, tap_x + 0.6, y - 2.5)
+    c.rect(M1, tap_x, tap_bottom, tap_x + 0.6, y - 2.5)
+    c.rect(PSDM, tap_x - 0.125, tap_bottom - 0.125, tap_x + 0.725, y - 2.375)
+    c.cuts(LICON, tap_x, tap_bottom, tap_x + 0.6, y - 2.5, 0.17, 0.17, 0.13)
+    c.cuts(MCON, tap_x, tap_bottom, tap_x + 0.6, y - 2.5, 0.17, 0.19, 0.13)
+    library.add(cell)
+    return dict(cell=cell, lines=lines, top=y, trunk_bottom=trunk_bottom)
+
+
+def main():
+    library, top = build()
+    library.add(top)
+    OUT.parent.mkdir(parents=True, exist_ok=True)
+    # A fixed time stamp keeps the GDS byte for byte the same between builds
+    library.write_gds(str(OUT), timestamp=datetime.datetime(1970, 1, 1))
+
+
+if __name__ == "__main__":
+    main()
