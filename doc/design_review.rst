@@ -133,3 +133,115 @@ held for the plan as written, which had no guard against them.
        gate falls, longer than the synchroniser delay, and is cleared in the
        cycle of start.
      - Not built yet: the counter stands on the pending list with this rule.
+
+3. Findings on the first circuit
+================================
+
+The first circuit was read as netlists, logs and waveforms and run at five
+crossings, at 0 dBm plus and minus 3 dB, with its bias loop broken, and with
+added tank capacitance. The revised plan was read once more for the model and
+the tester. The table below gives each finding with its fix and cover. Figures
+named in it come from the runs given in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 13
+     - The bias reference closes a Miller-compensated loop with no stability
+       bench. Inside it, xn_amp, pgate and xp_drain form a positive loop of
+       about +28 dB.
+     - serious
+     - A gate stopper xr_amp gives the loop a break point. The stability bench
+       takes the loop gain there by Tian's method with the DC loop closed and
+       the block loaded as in the macro. The positive loop is outweighed 7.8
+       to 11.2 times by the path through ref, as the block's comments state.
+     - bias_stability at every corner; the crossings run.
+   * - 14
+     - The schematic benches took 153 CPU-minutes, leaving no room for the
+       extracted core, and CI may have 2 cores.
+     - serious
+     - Every run is budgeted in simulated time (doc/failures.rst, note 8).
+       The extracted core is simulated with its fingers merged (note 9).
+     - The CI time and each bench's CPU time in the README; cpu_budget on the
+       pending list until it holds.
+   * - 15
+     - At ss_cold the tester's code was 1 of 15, and layout parasitics lower
+       the bank.
+     - serious
+     - The fixed tank capacitor is resized for the extracted core (note 10).
+       The lock, range and whole benches print the code with its headroom in
+       MHz at both ends of the bank.
+     - code, headroom_high_mhz and headroom_low_mhz at every corner and
+       crossing.
+   * - 16
+     - vout is 512 mV at ff, 1.98 V, 70 C with high resistors and capacitors,
+       and at typical it falls from 757 mV at 2400 MHz to 620 mV at 2484 MHz.
+     - moderate
+     - The buffer's loads are 206 ohm with the pole near 3.9 GHz, its tail
+       4.7 mA and its pair 40 um, so it limits. The old buffer passed on the
+       tank's own swing, which is smallest at high poly resistance (note 12).
+     - vout at every corner and crossing.
+   * - 17
+     - The CML divider's bias mirror reaches 2.003 V and the on bank switches
+       2.00 V, over the 1.98 V budget of 1.8 V devices.
+     - moderate
+     - A 1 pF capacitor holds the divider's clock_bias, so its mirror reads
+       1.981 V at ff, 1.98 V, 0 C (note 13). The on bank switches stay at
+       2.00 to 2.01 V, written down as an exception in the README (note 14).
+     - vstress_v at every corner and crossing.
+   * - 18
+     - At -3 dBm the typical lock range shrinks to 43 MHz and neither band
+       edge locks.
+     - serious for the product
+     - vcm is raised 22 mV, past the peak of Id3/Idmax, where the third
+       harmonic falls 2.8 to 3.1 dB per dB of drive rather than 3.2 to 3.6
+       (note 15).
+     - The crossings run at -1 and +1 dBm at every corner.
+   * - 19
+     - A chirped reference reads the range 26 to 34 MHz too wide, because the
+       locked state self-modulates near the edges.
+     - method
+     - The range stays a bisection of static runs.
+     - The range bench.
+   * - 20
+     - Hand runs without the sign-off's .spiceinit read the LO 3 to 8 MHz
+       low.
+     - minor
+     - The benches run only through ``signoff sim`` (note 11).
+     - The bench scripts refuse to run without the sign-off's environment.
+   * - 21
+     - ``make conduction`` imports matplotlib, which a fresh machine lacks.
+     - minor
+     - requirements.txt lists every package that a make target imports.
+       ``make setup`` installs them and CI runs it.
+     - CI on a clean clone.
+   * - 22
+     - The tester counts codes 0 and 15 through divout, about 2.1 to 2.8 GHz,
+       while the benches drove the prescaler only at 2442 MHz.
+     - moderate
+     - The whole bench's code search reads divout in test mode, codes 0 and 15
+       first, from the period between its edges.
+     - main and main_typ at every corner.
+   * - 23
+     - Magic extracts a device per finger, so the macro's runs slow down
+       several times.
+     - moderate
+     - One extracted corner was timed before the budget was set, and the
+       fingers are merged before simulation (note 9).
+     - The CI time in the README.
+   * - 24
+     - The model would centre its range on the free-running frequency, 45 to
+       53 MHz above the transistors' centre, where sin(phi) exceeds one at
+       ss_cold. 200 model seeds that repeat transients are unaffordable.
+       In-circuit injection can't be probed in the extracted core. Taking
+       x = I3·H0 understates K fourfold.
+     - serious
+     - Rules for the model: centre less a computed pull, seeds of DC and AC
+       runs only, I3 read at the core's ports, x = 4·I3·H0.
+     - Not built yet: the model stands on the pending list with these rules.

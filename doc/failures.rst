@@ -85,5 +85,102 @@ against 132 planned. Each run loads the models again (about 8 s), a 250 ns
 locked run of the whole macro at a 5 ps step takes about 70 s, and the range
 bench needs 23 runs because the edges lie 20 to 60 MHz outside Adler's
 prediction. A 10 ps step halved the time but moved the free-running frequency
-by 8.6 MHz, so it was not taken. The fix is not made yet and the item stands on
-the pending list.
+by 8.6 MHz, so it was not taken. The fix is described in note 8.
+
+8. Benches shortened in simulated time
+======================================
+
+The fix for note 7 budgets every run in simulated nanoseconds. Runs of the
+macro at typical showed that the tank starts within 5 ns of its kick and
+holds its frequency to 0.1 MHz from 12 ns on, and that a locked run at either
+band edge settles its phase within 15 ns. A free-running read is therefore 30
+ns long (100 ns before), a locked run 150 ns with its 100 ns lock window from
+50 ns (250 ns before), and the whole bench 320 ns (440 ns before). The code
+search interpolates in 1/f^2 between the codes it has read, as a tank's
+frequency follows, and needs four reads where bisection needed six. The range
+bench no longer fits Adler's relation to three band runs, whose edges lay 20
+to 60 MHz off. It predicts each edge from the free-running frequency, the
+pull and a typical half range, and checks and bisects the bracket as before.
+At typical on the schematic the range bench read 186 MHz against 190.3 MHz
+with the longer runs, because the upper edge probe at 2525.4 MHz drifted 5.2
+degrees in its window.
+
+9. Extracted core six times slower
+==================================
+
+Magic extracts a device per gate finger, so the core grew from 13 transistors
+to 178. A 30 ns free-running read of the macro took 58 CPU-seconds with that
+netlist, against 8 with the schematic core. Fingers that share model, length,
+gate, bulk and channel nets are now merged into one instance by
+layout/merge_fingers.py, with widths, junction areas and perimeters summed,
+and every extracted capacitor is kept. The same read then took 9 CPU-seconds
+and the free-running frequencies agreed within 0.7 MHz at eight corners and
+crossings.
+
+10. Extracted tank capacitance three times its budget
+=====================================================
+
+The first drawn core added 119.8 fF to tankp and 126.4 fF to tankn, against a
+budget of 40 fF per node. About 59 fF per node is Magic's metal4 to metal3
+overlap rule applied under the MIM top plates, where the plate shields it,
+and the rest is finger coupling in the two pairs and the tank trunks. With it
+code 0 of the macro fell to 2421 MHz at ss_cold, below the 2487 MHz that the
+code search aims at. The fixed tank capacitor was cut from 0.58 to 0.49 pF
+and split into two antiparallel halves, which also evens out 7 fF of bottom
+plate capacitance between the tank nodes. The code search's interpolated
+choice then falls at 2.4 (ss_cold), 2.9 (ff with high resistors and
+capacitors), 6.7 (tt), 12.1 (ss with low resistors and capacitors) and 12.2
+(ff_hot), from free-running reads of codes 0 and 15 of the macro with the
+extracted core.
+
+11. Hand runs read the LO low
+=============================
+
+A bench run by hand through ``python3 -m epilot.benches NAME --corner`` wrote
+no .spiceinit with ngbehavior=hsa, and its LO read 3 to 8 MHz below the
+sign-off's. The hand-run path is removed. The bench scripts now refuse to run
+outside ``signoff sim``, which supplies the models, the corner and the
+.spiceinit.
+
+12. LO amplitude short at high poly resistance
+==============================================
+
+The lock bench read 512 mV at ff, 1.98 V, 70 C with high resistors and
+capacitors on the schematic, 553 mV there with the extracted core and 568 mV
+at ff, 1.62 V, 70 C. The buffer did not limit, so its output followed the
+tank, whose swing is smallest at high poly resistance where every bias
+current is low. Its 267 ohm loads with about 250 fF on each output also put
+the pole at 3.0 GHz. The loads are now 206 ohm (pole at 3.9 GHz), the tail
+4.7 mA and the pair 40 um. The lowest of nine corners and crossings then read
+680 mV (runs of the lock bench by hand with the extracted core).
+
+13. Divider bias mirror over its rating
+=======================================
+
+With the divider off, xbias_mirror in epilot_cmldiv reached 2.003 V at ff,
+1.98 V, 0 C. Its drain (clock_bias) rests at vdd and its gate at vss, and the
+LO's common mode reached clock_bias through the 20 kohm clock bias resistors.
+A 1 pF capacitor from clock_bias to vss brings it to 1.981 V.
+
+14. Bank switch gates at the supply
+===================================
+
+An on bank switch reaches 1.997 to 2.007 V at ff, 1.98 V. Its gate is the bit
+pin at vdd, while its drain swings about 15 mV below ground as it carries the
+bank's share of the tank current. Feeding each gate from its pin through a
+4.9 kohm and 150 kohm divider, at 0.968 of the pin, gave 1.935 V on the
+schematic at ff_hot with no change of code, amplitude or rejection at
+ss_cold. The divider adds eight resistors to the drawn core and is not drawn
+yet, so the overshoot stands as an exception in the README.
+
+15. Lock lost with 1 dB less reference
+======================================
+
+At -1 dBm the slow corner lost 2400 MHz with the extracted core, and on the
+schematic typical also lost 2484 MHz. The pair's third harmonic fell 3.2 to
+3.6 dB for each dB of drive, and the slow corner's code left its free run
+15 MHz above the aim. vcm was raised 22 mV (xr_offset of 850 um), which gives
+2.8 to 3.1 dB per dB. Every corner then locked at both band edges at -1 and
++1 dBm in runs of the lock bench by hand. The third harmonic still varies 1.5
+times from ss_cold to ff at 0 C because vcm falls 1.4 mV/K, and ff at 1.98 V
+and 0 C keeps the least first-harmonic rejection (20.9 dBc).

@@ -46,10 +46,13 @@ xn_kick   pgate   start   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0
 * vcm is the Vgs of a pair finger at low density minus I x R. The subthreshold
 * part of the offset grows with temperature and the I x R part follows the
 * threshold, so the two largely cancel. The offset is set by xr_offset alone,
-* and every 100 um of its length lowers vcm by about 18 mV.
+* and every 100 um of its length lowers vcm by about 18 mV. vcm is 0.49 V at
+* typical, past the Id3/Idmax peak, where the pair's third harmonic falls only
+* 2.8 dB for each dB less reference, so the slow corner still locks at
+* 2400 MHz with 1 dB less drive.
 xp_vcm    replica pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                  $ long channel, about u/34
 xn_vcm    vcm     replica vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ gm/ID 15: 1.48 uA/um at L 0.5, run 40 times lower
-xr_offset replica vcm     vss       sky130_fd_pr__res_high_po w=0.35 l=975                                                 $ 0.93 Mohm
+xr_offset replica vcm     vss       sky130_fd_pr__res_high_po w=0.35 l=850                                                 $ 0.85 Mohm
 xc_vcm    vcm     vss               sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                                   $ 1.5 pF
 
 * ----------------------------------------------------------------------------
@@ -66,8 +69,8 @@ xc_osc    nb_osc  vss               sky130_fd_pr__cap_mim_m3_1 w=22 l=22        
 * Buffer tail
 * ----------------------------------------------------------------------------
 
-xp_buf    nb_buf  pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=4 m=4      $ as xp_diode, 4 u
-xn_buf    nb_buf  nb_buf  vss  vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ gm/ID 12: 6.04 uA/um at L 0.5, one buffer tail unit
+xp_buf    nb_buf  pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=6 m=6      $ as xp_diode, 6 u
+xn_buf    nb_buf  nb_buf  vss  vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ gm/ID 11: 7.6 uA/um at L 0.5, one buffer tail unit
 
 * ----------------------------------------------------------------------------
 * Divider tail

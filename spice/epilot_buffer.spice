@@ -25,19 +25,21 @@ xc_common common  vss               sky130_fd_pr__cap_mim_m3_1 w=16 l=16        
 * Pair and loads
 * ----------------------------------------------------------------------------
 
-xn_pair_p outn    gate_p  tail vss  sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74            $ gm/ID 8: 39.2 uA/um at L 0.15, steers 95 % of the tail at 0.32 V
-xn_pair_n outp    gate_n  tail vss  sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74            $ as xn_pair_p
+xn_pair_p outn    gate_p  tail vss  sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74              $ gm/ID 6.3: 58.6 uA/um at L 0.15, steers 95 % of the tail at 0.36 V
+xn_pair_n outp    gate_n  tail vss  sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74              $ as xn_pair_p
 
-* Each load is 16 units of 4.3 kohm in parallel, 267 ohm. The units have the
+* Each load is 16 units of 3.3 kohm in parallel, 206 ohm. The units have the
 * width of the reference resistor in epilot_bias, so that I x R holds over
-* the poly corners.
-xr_load_p vdd     outn    vss       sky130_fd_pr__res_high_po w=1 l=12 mult=16 m=16                                        $ 267 ohm
-xr_load_n vdd     outp    vss       sky130_fd_pr__res_high_po w=1 l=12 mult=16 m=16                                        $ as xr_load_p
+* the poly corners. The mixer, prescaler, wire and drains put about 250 fF
+* on each output. The load is kept low, which holds the pole near 3.9 GHz,
+* and the tail current is raised to keep the swing.
+xr_load_p vdd     outn    vss       sky130_fd_pr__res_high_po w=1 l=9 mult=16 m=16                                         $ 206 ohm
+xr_load_n vdd     outp    vss       sky130_fd_pr__res_high_po w=1 l=9 mult=16 m=16                                         $ as xr_load_p
 
 * ----------------------------------------------------------------------------
 * Tail
 * ----------------------------------------------------------------------------
 
-xn_tail   tail    nb_buf  vss  vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=124 m=124 $ gm/ID 12: 6.04 uA/um at L 0.5, 124 units, 3 mA
+xn_tail   tail    nb_buf  vss  vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=124 m=124 $ gm/ID 11: 7.6 uA/um at L 0.5, 124 units, 4.7 mA
 
 .ends epilot_buffer

@@ -12,11 +12,14 @@
 xcouple_p     inp         clkp        sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2                                          $ 80 fF, 89 % of the pin swing on the gates
 xcouple_n     inn         clkn        sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2                                          $ 80 fF, 89 % of the pin swing on the gates
 
-* clock gates 0.4 V below vdd
+* Clock gates 0.4 V below vdd. With the divider off, clock_bias rests at vdd
+* and the mirror's gate at vss, so the LO's common mode on clock_bias would
+* take the mirror past 1.98 V. xbias_filter holds it off.
 xbias_mirror  clock_bias  nb_div      vss   vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ one unit, 50 uA
 xbias_drop    vdd         clock_bias  vss        sky130_fd_pr__res_high_po w=0.35 l=7.07                                  $ 8 kohm
 xbias_p       clock_bias  clkp        vss        sky130_fd_pr__res_high_po w=0.35 l=19.13                                 $ 20 kohm, 90 MHz corner with the coupling
 xbias_n       clock_bias  clkn        vss        sky130_fd_pr__res_high_po w=0.35 l=19.13                                 $ 20 kohm, 90 MHz corner with the coupling
+xbias_filter  clock_bias  vss                    sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                     $ 1 pF, 66 ohm at the LO
 
 * ----------------------------------------------------------------------------
 * Master latch, tracks while clkp is high
