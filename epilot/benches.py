@@ -6,6 +6,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -394,6 +395,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         BENCHES[args.bench](setup())
+        ngspice_time = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figure("cpu_s", ngspice_time.ru_utime + ngspice_time.ru_stime)
     except (BenchError, measure.MeasureError, search.SearchError, ngspice.SimulationError, netlist.NetlistError) as error:
         print(f"error: {args.bench} bench failed: {error}", file=sys.stderr)
         return 1

@@ -23,19 +23,20 @@ xpre   vdd vss lop lon nb_div div_en divout                    epilot_prescaler
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 
-* Core: tank to coil and buffer, gates to transformer
-cw_tankp   tankp   vss  25f
-cw_tankn   tankn   vss  25f
-cw_gp      gp      vss  10f
-cw_gn      gn      vss  10f
+* The core is drawn and brings its own wiring. These stand for the top-level
+* routes that are not drawn yet.
+cw_tankp   tankp   vss  25f    $ route, core to coil and buffer
+cw_tankn   tankn   vss  25f    $ route, core to coil and buffer
+cw_gp      gp      vss  10f    $ route, transformer to core
+cw_gn      gn      vss  10f    $ route, transformer to core
 
-* Bias: reference lines across the macro
+* Bias lines across the macro
 cw_vcm     vcm     vss  10f
 cw_nb_osc  nb_osc  vss  10f
 cw_nb_buf  nb_buf  vss  10f
 cw_nb_div  nb_div  vss  20f
 
-* Buffer: outputs to the mixer edge and prescaler
+* Buffer outputs to the mixer edge and prescaler
 cw_lop     lop     vss  15f
 cw_lon     lon     vss  15f
 
