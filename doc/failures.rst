@@ -184,3 +184,14 @@ schematic typical also lost 2484 MHz. The pair's third harmonic fell 3.2 to
 +1 dBm in runs of the lock bench by hand. The third harmonic still varies 1.5
 times from ss_cold to ff at 0 C because vcm falls 1.4 mV/K, and ff at 1.98 V
 and 0 C keeps the least first-harmonic rejection (20.9 dBc).
+
+16. Benches still over their CPU budget
+=======================================
+
+In the CI run of commit b4a33ed the command benches took 86 CPU-minutes with
+the extracted core (lock 38.0, range 35.9, whole 12.1), against about 70
+planned for all benches of the macro. A locked run of 150 ns costs about 60
+CPU-seconds with the extracted core, against 35 with the schematic core, and
+the range bench needs 10 to 12 of them a corner for its two brackets and
+bisections to 2 MHz. `make check` took 993 s on 8 cores, inside its 30-minute
+aim. The item stays on the pending list.

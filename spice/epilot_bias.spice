@@ -46,7 +46,7 @@ xn_kick   pgate   start   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0
 * vcm is the Vgs of a pair finger at low density minus I x R. The subthreshold
 * part of the offset grows with temperature and the I x R part follows the
 * threshold, so the two largely cancel. The offset is set by xr_offset alone,
-* and every 100 um of its length lowers vcm by about 18 mV. vcm is 0.49 V at
+* and every 100 um of its length lowers vcm by about 18 mV. vcm is 0.50 V at
 * typical, past the Id3/Idmax peak, where the pair's third harmonic falls only
 * 2.8 dB for each dB less reference, so the slow corner still locks at
 * 2400 MHz with 1 dB less drive.

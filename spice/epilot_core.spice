@@ -10,7 +10,7 @@
 
 * Class-C pair, gates below threshold through the transformer centre tap. The
 * drains ride at vdd plus the tank swing while the gates swing below ground,
-* so the pair is thick oxide. At 0.49 V of gate bias and 0.6 V of gate swing
+* so the pair is thick oxide. At 0.50 V of gate bias and 0.6 V of gate swing
 * it conducts a little past the 98 degree peak of Id3/Idmax.
 xm1   tankp  gp      cs    vss  sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2      $ gm/ID 5 at the pulse peak: 19.7 uA/um, 0.36 mA of Id3
 xm2   tankn  gn      cs    vss  sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2      $ as xm1

@@ -25,7 +25,9 @@ count of the LO in test mode.
 ```
 
 Each block is one hand-written subcircuit under spice/. The coil and the
-input transformer are lumped models and are never drawn.
+input transformer are lumped models and are never drawn. The core
+(epilot_core) is drawn by layout/epilot_core.py, and every other block is
+simulated from its schematic with estimated wire loads.
 
 | Cell | Contents |
 |---|---|
@@ -35,7 +37,7 @@ input transformer are lumped models and are never drawn.
 | epilot_cmldiv | AC-coupled CML divide-by-2 with CMOS output |
 | epilot_tspc | TSPC divide-by-2 |
 | epilot_prescaler | one cmldiv and three tspc (level above) |
-| epilot | top level with coil, transformer and estimated wire loads |
+| epilot | top level with coil, transformer and the capacitance of the undrawn routes |
 
 ## 2. Ports
 
@@ -52,88 +54,240 @@ The macro's ports are listed below.
 
 ## 3. Results
 
-The figures below come from the CI run of commit 9a6773b in a clean clone
-(`bash .ci/run`, which runs `make check` and so `signoff run
-signoff/epilot.toml`). It ended SIGNOFF OPEN with every transistor row met. All are from the schematic with estimated wire loads,
-since no block is drawn yet. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
-0 C, high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors and
+The figures below come from the CI run of commit b4a33ed in a clean clone
+(`bash .ci/run`, which runs `make check`, so `signoff run` on
+signoff/epilot_core.toml and signoff/epilot.toml). It ended SIGNOFF OPEN with
+every transistor row met. The Source column gives the netlist of each
+figure. In the macro's rows the core is its extracted layout, and the bias
+block, buffer and prescaler are schematics with estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C,
+high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors and
 capacitors).
 
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Whole macro locked at 2442 MHz, divout f_LO/16 (test_ok) | 1 | 1 | 1 | 1 |
-| divout count over 6 tclk periods of 40 ns | 36.6 expected | 36 | 36 | 36 |
-| Locks at 2400 MHz | 1 | 1 | 1 | 1 |
-| Locks at 2484 MHz | 1 | 1 | 1 | 1 |
-| Locking range (MHz) | 120 tt, 110 | 190.3 | 160.2 | 203.6 |
-| Lower and upper lock edge (MHz) | | 2336.9, 2527.3 | 2364.7, 2524.9 | 2344.7, 2548.3 |
-| Pull, free run minus range centre (MHz) | | 45.4 | 53.2 | 46.8 |
-| Bank code chosen by the tester's search | | 6 | 1 | 11 |
-| Free-running frequency at that code (MHz) | | 2477.5 | 2498.0 | 2493.3 |
-| Worst of 1st, 2nd, 4th harmonic rejection (dBc) | 20 | 26.8 | 26.4 | 26.4 |
-| LO amplitude, peak differential (mV) | 500 | 620 | 709 | 636 |
-| Supply current, normal mode (mA) | 8.5 at tt | 5.66 | 5.33 | 5.94 |
-| Peak voltage on a 1.8 V device (V) | 1.98 budget | 1.82 | 1.64 | 2.00 |
-| Peak voltage on a 5 V device (V) | 5.5 budget | 2.22 | 1.96 | 2.42 |
-| Bias start-up, fast and slow ramps | 1 | 1 | 1 | 1 |
+| Figure | Source | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Whole macro locked at 2442 MHz, divout f_LO/16 (test_ok) | macro, extracted core | 1 | 1 | 1 | 1 |
+| divout count over 6 tclk periods of 40 ns | macro, extracted core | 36.6 within one | 37 | 37 | 37 |
+| Locks at 2400 MHz | macro, extracted core | 1 | 1 | 1 | 1 |
+| Locks at 2484 MHz | macro, extracted core | 1 | 1 | 1 | 1 |
+| Locking range (MHz) | macro, extracted core | 120 tt, 110 | 294 | 270 | 276 |
+| Lower and upper lock edge (MHz) | macro, extracted core | | 2300.8, 2594.8 | 2300.4, 2570.4 | 2312.1, 2588.1 |
+| Pull, free run minus range centre (MHz) | macro, extracted core | | 29 | 27 | 28 |
+| Bank code chosen by the tester's search | macro, extracted core | 2 to 13 (plan) | 7 | 3 | 12 |
+| Free-running frequency at that code (MHz) | macro, extracted core | | 2476.8 | 2462.4 | 2478.1 |
+| Headroom to code 0 and to code 15 (MHz) | macro, extracted core | | 217.6, 196.0 | 86.9, 321.0 | 366.3, 59.3 |
+| Worst of 1st, 2nd, 4th harmonic rejection (dBc) | macro, extracted core | 20 | 23.8 | 23.6 | 23.6 |
+| LO amplitude, peak differential (mV) | macro, extracted core | 500 | 819 | 802 | 760 |
+| Supply current, normal mode (mA) | macro, extracted core | 8.5 at tt | 7.43 | 6.89 | 7.75 |
+| Peak voltage on a 1.8 V device (V) | macro, extracted core | 1.98 (plan) | 1.82 | 1.65 | 2.00 |
+| Peak voltage on a 5 V device (V) | macro, extracted core | 5.5 (plan) | 2.15 | 1.98 | 2.42 |
+| Bias start-up, fast and slow ramps | bias schematic | 1 | 1 | 1 | 1 |
+| Bias loop phase margin (deg) | bias schematic | 45 | 91.3 | 112.4 | 65.1 |
+| Bias loop gain margin (dB) | bias schematic | 10 (plan) | 14.2 | 11.9 | 11.8 |
+| Bias loop unity-gain frequency (MHz) | bias schematic | | 9.45 | 10.52 | 9.78 |
+| Bank span, code 0 to code 15 (MHz) | extracted core alone | 250 | 452.5 | 447.2 | 453.4 |
 
-The ten fixed mismatch seeds at ss_cold all locked at both band edges, with
-2nd-harmonic rejection between 66.6 and 78.0 dBc (limit 20 dBc). The 1.8 V peak
-at ff_hot is the gate of an on bank switch at the 1.98 V supply, plus 19 mV of
-ripple below ground on its drain.
+The ten fixed mismatch seeds at ss_cold, with the extracted core, all chose
+code 3 and locked at both band edges, with 2nd-harmonic rejection between 61.9
+and 68.0 dBc (limit 20 dBc). The headroom is the distance from the search's
+target to the free-running frequency of code 0 and of code 15, so the bank
+can move that far down or up before an end code misses the target.
+
+The start-up and loop-gain figures come from the bias block alone, which is
+not drawn. The core's own configuration holds the bank span on the extracted
+core alone, with the lumped coil and transformer and a bench bias.
 
 The pre-generator's normalised third-harmonic drain current peaks at
 Id3/Idmax = 0.136 at a conduction angle of 98 degrees (gate bias 0.45 V), from
 `make conduction` at tt on the pair of commit 9a6773b. Chen and Wu find their
 peak at 100 degrees (Design and Analysis of CMOS Subharmonic Injection-Locked
-Frequency Triplers, Section III). The pair runs at about 105 degrees, with a
-gate bias of 0.476 V.
+Frequency Triplers, Section III). The pair now runs a little past that peak,
+with a gate bias of 0.50 V at tt (operating point of the stability deck of
+commit b4a33ed, run by hand), where its third harmonic depends less steeply on
+the reference power.
 
 ![Id3/Idmax against conduction angle](doc/conduction_angle.png)
 
 Rows that are not met yet, and parts not yet built, are listed with their
-reasons in signoff/pending: the Python model and its phase-noise row, the
-counter with its bench and flow, the drawn core, the tester procedure, the
-datasheet and three of the four planted faults.
+reasons in signoff/pending: the Python model and its rows, the counter with
+its bench and flow, the tester procedure, the datasheet, two of the four
+planted faults, and the CPU budget.
 
-## 4. Tools
+### 3.1 Exception: bank switches at the top of the supply
 
-The project needs the machine's ngspice 45, the SKY130 PDK under $PDK_ROOT,
-Python 3 with NumPy and pytest, and `signoff`, the project's sign-off
-command. Only a run whose last line is SIGNOFF PASS is signed off. Until
-every row is met, `signoff run` ends SIGNOFF OPEN and lists what is open in
+An on bank switch has its gate at the bit pin, so at 1.98 V its gate sits at
+the supply while its drain carries the bank's share of the tank current and
+dips 15 to 27 mV below ground. vstress_v therefore reads 2.00 to 2.01 V at ff
+with a 1.98 V supply, 1.4 % over the 1.98 V budget of 1.8 V devices. This is
+accepted for now. A gate divider at 0.968 of the pin brings it to 1.935 V on
+the schematic with no change of code, amplitude or rejection, and it will be
+drawn with the next revision of the core (doc/failures.rst, note 14). With
+that divider in the schematic, the highest 1.8 V device read 1.981 V at
+ff_hot and at ff, 1.98 V, 0 C (lock bench runs by hand).
+
+## 4. Layout
+
+The core is drawn by layout/epilot_core.py, one gdstk script that places
+devices from Magic's sky130 generators and wires them. M1/M2 are
+interdigitated by finger about the axis with dummy fingers at both ends, M3/M4
+are common-centroid in two rows with dummies, and the tail and R1 sit on the
+axis. The bank is one half-cell placed twice, mirrored about the axis, with
+each switch beside its capacitor. Tap rings surround the pair and the
+cross-coupled pair, and the tank nodes leave at the top on 3 um straps of
+metal 4 and metal 5. The fixed tank capacitor is two antiparallel halves, so
+each tank node carries one top plate and one bottom plate.
+
+![Core layout](doc/epilot_core_layout.png)
+
+The layout measures 16,925 um2 and passes Magic's and KLayout's DRC with no
+error and netgen's LVS. Its extraction adds the following capacitance to
+each tank node, summed over every other net (`signoff extract` of commit
+b4a33ed).
+
+| Node | Extracted (fF) | Plan (fF) |
+|---|---|---|
+| tankp | 124.0 | 40 |
+| tankn | 123.4 | 40 |
+
+That is three times the planned 40 fF. From a reading of Magic's sky130A
+technology file, its overlap rule for metal 4 over metal 3 also applies under
+each MIM top plate, which the plate shields, and would account for about half
+of it. No layout change was made to confirm that. The bank was re-centred for
+this extraction (doc/failures.rst, note 10), and the tester's code stays 3 or
+more steps from either end of the bank at every corner and crossing. Magic
+extracts a device per finger, so layout/merge_fingers.py merges the fingers
+of each device before the macro's benches simulate it, keeping every
+extracted capacitor (note 9). The sign-off checks that this netlist matches
+the schematic and keeps Magic's capacitance.
+
+## 5. Crossings
+
+`make crossings` runs the lock, startup and stability benches once at five
+crossings of the corner ranges (benches/crossings.toml), and the lock bench at
+the three corners with the reference at -1 and +1 dBm. It is not part of CI.
+The tables below come from `make crossings` on commit 59420d2, after the
+repairs of doc/failures.rst, notes 12 to 15, once with the extracted core and
+once with `--schematic`. The bias block is not drawn, so its startup and
+stability figures are the same for both cores. The results at the crossings
+are listed first.
+
+| Point | Core | code | locked 2400, 2484 | vout (mV) | hrr_worst (dBc) | vstress_v (V) | phase margin (deg) | started |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 70 C | schematic | 11 | 1, 1 | 601 | 24.6 | 1.643 | 76.9 | 1 |
+| ss, 1.62 V, 70 C | extracted | 7 | 1, 1 | 753 | 25.3 | 1.645 | 76.9 | 1 |
+| ff, 1.98 V, 0 C | schematic | 11 | 1, 1 | 793 | 22.6 | 1.994 | 100.7 | 1 |
+| ff, 1.98 V, 0 C | extracted | 7 | 1, 1 | 859 | 21.5 | 1.995 | 100.7 | 1 |
+| ff, 1.62 V, 70 C | schematic | 11 | 1, 1 | 598 | 24.0 | 1.640 | 73.6 | 1 |
+| ff, 1.62 V, 70 C | extracted | 7 | 1, 1 | 679 | 23.7 | 1.641 | 73.6 | 1 |
+| ss, low R and C, 1.62 V, 0 C | schematic | 15 | 1, 1 | 892 | 22.8 | 1.642 | 92.1 | 1 |
+| ss, low R and C, 1.62 V, 0 C | extracted | 12 | 1, 1 | 912 | 21.9 | 1.645 | 92.1 | 1 |
+| ff, high R and C, 1.98 V, 70 C | schematic | 6 | 1, 1 | 629 | 24.4 | 2.000 | 79.5 | 1 |
+| ff, high R and C, 1.98 V, 70 C | extracted | 3 | 1, 1 | 661 | 23.2 | 2.005 | 79.5 | 1 |
+
+The results with the reference 1 dB below and above 0 dBm follow.
+
+| Point | Core | code | locked 2400, 2484 | vout (mV) | hrr_worst (dBc) | vstress_v (V) |
+|---|---|---|---|---|---|---|
+| tt, -1 dBm | schematic | 11 | 1, 1 | 637 | 25.6 | 1.818 |
+| tt, -1 dBm | extracted | 7 | 1, 1 | 801 | 26.6 | 1.819 |
+| tt, +1 dBm | schematic | 11 | 1, 1 | 752 | 22.0 | 1.820 |
+| tt, +1 dBm | extracted | 7 | 1, 1 | 835 | 21.3 | 1.822 |
+| ss_cold, -1 dBm | schematic | 6 | 1, 1 | 707 | 27.9 | 1.643 |
+| ss_cold, -1 dBm | extracted | 3 | 1, 1 | 759 | 25.9 | 1.647 |
+| ss_cold, +1 dBm | schematic | 6 | 1, 1 | 791 | 23.2 | 1.647 |
+| ss_cold, +1 dBm | extracted | 3 | 1, 1 | 826 | 21.2 | 1.651 |
+| ff_hot, -1 dBm | schematic | 15 | 1, 1 | 575 | 25.0 | 1.998 |
+| ff_hot, -1 dBm | extracted | 12 | 1, 1 | 741 | 26.3 | 1.998 |
+| ff_hot, +1 dBm | schematic | 15 | 1, 1 | 778 | 23.1 | 2.001 |
+| ff_hot, +1 dBm | extracted | 12 | 1, 1 | 777 | 21.0 | 2.002 |
+
+Every point locks at both band edges with both cores. The extracted core,
+which is the product, keeps vout at 661 mV or more, hrr_worst at 21.0 dBc or
+more and its code between 3 and 12. The bank is centred for the extracted
+core's wiring, so the schematic core runs 4 to 5 codes higher. Its code 15 at
+ss with low resistors and capacitors and at ff_hot cannot reach the target,
+and its vout falls to 575 to 598 mV at ff, 1.62 V, 70 C and at ff_hot with
+-1 dBm. The gain margin of the bias loop is 14.0 to 14.8 dB at the five
+crossings. vstress_v above 1.98 V is the exception of section 3.1.
+
+Before the repairs, runs of the lock bench at the same five crossings on the
+first circuit locked everywhere, with vout of 512 to 744 mV and hrr_worst of
+24.5 to 27.1 dBc. At -1 dBm the slow corner then lost 2400 MHz with the
+extracted core.
+
+## 6. Tools
+
+The project needs the machine's ngspice 45, Magic and netgen, the SKY130 PDK
+under $PDK_ROOT, KLayout's Python module in $PYTHON_EXE (for the layout
+picture only), and `signoff`, the project's sign-off command. Python packages
+are listed in requirements.txt and installed by `make setup`, which CI runs
+first. Only a run whose last line is SIGNOFF PASS is signed off. Until every
+row is met, `signoff run` ends SIGNOFF OPEN and lists what is open in
 signoff/pending.
 
-## 5. Use
+## 7. Use
 
-`make` runs the lock bench at typical through `signoff sim`. `make check` runs
-the unit tests of the measurement code and then the whole sign-off
-(`signoff run signoff/epilot.toml`), which is the command that CI runs through
-`.ci/run`. Other targets are `make range`, `make whole`, `make startup` (one
-bench at typical), `make gmid` (the gm/ID tables in build/gmid) and
-`make conduction` (the pre-generator sweep and its plot).
+`make setup` installs the Python packages. `make` runs the lock bench at
+typical through `signoff sim`. `make check` runs the unit tests of the
+measurement code, builds the core's GDS and its extraction, and then runs the
+whole sign-off of the core and of the macro, which is what CI runs through
+`.ci/run`. Other targets are `make range`, `make whole`, `make startup`,
+`make stability` (one bench at typical), `make gds`, `make extracted`,
+`make layout_png`, `make crossings`, `make gmid` (the gm/ID tables in
+build/gmid) and `make conduction` (the pre-generator sweep and its plot).
+Benches run only through `signoff sim` or `signoff run`, which supply the
+models, the corner and ngspice's settings.
 
-## 6. Verification
+## 8. Verification
 
 Every bench runs the whole macro in ngspice with every analog block as
 transistors. The lock, range and whole benches are Python commands
 (`python3 -m epilot.benches NAME`) that pick the bank code as the tester
-does: the reference is turned off, the code whose free-running frequency is
-nearest 2442 MHz plus a pull of 45 MHz is kept, and only after the bank has been seen to fall by at least
-250 MHz from code 0 to code 15. A run counts as locked when that code
-oscillates with the reference off and the phase of the LO against three times
-the reference, taken once per whole reference period, drifts by less than 5
-degrees over at least 100 ns. The startup bench is a plain deck. The planted
-fault tests/faults/bias_startup.patch ties the start-up device's gate to the
-wrong node and must fail the startup row.
+does. The reference is turned off, codes 0 and 15 are read first and must lie
+at least 250 MHz apart, and the code whose free-running frequency is nearest
+2442 MHz plus a pull of 29 MHz is found by interpolation in 1/f^2. The pull is
+the one that the range bench measured at typical on the extracted core. The
+whole bench reads these frequencies from divout in test mode, as the tester
+does, and the others from lop and lon. Each bench prints the code with its
+headroom, the distance from the target to the free-running frequency of code
+0 (headroom_high_mhz) and of code 15 (headroom_low_mhz).
 
-The pull is the 45.4 MHz that the range bench measured at typical.
+A run counts as locked when that code oscillates with the reference off and
+the phase of the LO against three times the reference, taken once per whole
+reference period, drifts by less than 5 degrees over 100 ns from 50 ns on.
+The range bench predicts each edge from the free-running frequency, the pull
+and a half range of 147 MHz, checks the bracket, and bisects it to 2 MHz with
+static runs. The startup and stability benches are plain decks. The
+stability bench breaks the bias loop at the gate stopper of xn_amp and takes
+the loop gain by Tian's method with the DC loop closed.
 
-The design review of the plan and of the test procedure is kept in
-doc/design_review.rst, and each design failure met so far in
-doc/failures.rst.
+Two planted faults are in place. tests/faults/bias_startup.patch ties the
+start-up device's gate to the wrong node and must fail the startup row.
+tests/faults/layout_bank_gate.patch wires the gates of the bit-1 bank switches
+to b2 in the layout script and must fail LVS.
 
-The CI run of commit 9a6773b took 1671 s for `make check` on 8 cores, 1662 s
-of it in the spec check. That is about 153 CPU-minutes of benches against a
-budget of 132 CPU-minutes for the whole project. The overrun is noted in doc/failures.rst and stands on
-the pending list.
+The design review of the plan, of the test procedure and of the first
+circuit is kept in doc/design_review.rst, and each design failure met so far
+in doc/failures.rst.
+
+### 8.1 Simulation time
+
+Every run is budgeted in simulated time at a 5 ps step: 30 ns for a
+free-running read (60 ns from divout), 150 ns for a locked run and 320 ns for
+the whole bench. The CPU time of each bench in the CI run of commit b4a33ed,
+summed over its runs, is given below.
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| lock | 3 corners and 10 seeds | 38.0 |
+| range | 3 corners, 14 to 16 runs each | 35.9 |
+| whole | 3 corners | 12.1 |
+
+`make check` took 993 s on 8 cores. The CPU-minutes above are the sum of
+the cpu_s figure that each command bench prints, the CPU time of its ngspice
+runs. A locked run of the macro with the extracted core costs about 60
+CPU-seconds. The startup and stability decks and the core's own configuration
+were not timed in CI. Hand runs of them took seconds a deck, and about 3
+CPU-minutes for `signoff run signoff/epilot_core.toml`. That makes about 90
+CPU-minutes in all, against the 70 planned for these benches. The range bench
+takes 12 CPU-minutes a corner against 6 planned, so cpu_budget stays on the
+pending list.
