@@ -192,8 +192,8 @@ named in it come from the runs given in the README.
        2.00 V, over the 1.98 V budget of 1.8 V devices.
      - moderate
      - A 1 pF capacitor holds the divider's clock_bias, so its mirror reads
-       1.981 V at ff, 1.98 V, 0 C (note 13). The on bank switches stay at
-       2.00 to 2.01 V, written down as an exception in the README (note 14).
+       1.981 V at ff, 1.98 V, 0 C (note 13). Each bit's switch gates sit at
+       0.968 of the pin through a resistive divider in the core (note 14).
      - vstress_v at every corner and crossing.
    * - 18
      - At -3 dBm the typical lock range shrinks to 43 MHz and neither band

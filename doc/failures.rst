@@ -165,13 +165,12 @@ A 1 pF capacitor from clock_bias to vss brings it to 1.981 V.
 14. Bank switch gates at the supply
 ===================================
 
-An on bank switch reaches 1.997 to 2.007 V at ff, 1.98 V. Its gate is the bit
-pin at vdd, while its drain swings about 15 mV below ground as it carries the
-bank's share of the tank current. Feeding each gate from its pin through a
-4.9 kohm and 150 kohm divider, at 0.968 of the pin, gave 1.935 V on the
-schematic at ff_hot with no change of code, amplitude or rejection at
-ss_cold. The divider adds eight resistors to the drawn core and is not drawn
-yet, so the overshoot stands as an exception in the README.
+An on bank switch reached 1.997 to 2.007 V at ff, 1.98 V. Its gate was the
+bit pin at vdd, while its drain swings about 15 mV below ground as it carries
+the bank's share of the tank current. Each bit's gates are now fed from the
+pin through a divider of 4.9 kohm and 150 kohm, at 0.968 of the pin, drawn in
+the core below the bit buses. On the schematic at ff_hot this gave 1.935 V on
+the switches with no change of code, amplitude or rejection at ss_cold.
 
 15. Lock lost with 1 dB less reference
 ======================================

@@ -42,6 +42,14 @@ SIZES = {
     "xc3p":  dict(w=12.87, l=12.87),
     "xs3p":  dict(w=80,    l=0.15,  nf=16),
     "xr3p":  dict(w=0.35,  l=150),
+    "xg0t":  dict(w=0.35,  l=4),
+    "xg0b":  dict(w=0.35,  l=150),
+    "xg1t":  dict(w=0.35,  l=4),
+    "xg1b":  dict(w=0.35,  l=150),
+    "xg2t":  dict(w=0.35,  l=4),
+    "xg2b":  dict(w=0.35,  l=150),
+    "xg3t":  dict(w=0.35,  l=4),
+    "xg3b":  dict(w=0.35,  l=150),
 }
 
 # The n side of the bank is the mirror image of the p side, so its devices
@@ -308,10 +316,13 @@ def build():
     requests = [("res_r1", "res_generic_po", dict(w=SIZES["xr1"]["w"], l=SIZES["xr1"]["l"], guard=0))]
     for name in ["xcfixa", "xcfixb"] + [cap for cap, _, _ in bits]:
         requests.append((cap_name(SIZES[name]), "cap_mim_m3_1", dict(w=SIZES[name]["w"], l=SIZES[name]["l"])))
-    for name in ["xrm1"] + [res for _, _, res in bits]:
+    for name in ["xrm1"] + [res for _, _, res in bits] + [f"xg{bit}b" for bit in range(4)]:
         assert SIZES[name]["w"] == 0.35, "the bias resistors come from the 0.35 um generator"
         nx = segments(SIZES[name])
         requests.append((f"res_hpo_{nx}", "res_high_po_0p35", dict(w=0.35, l=SEGMENT, nx=nx, guard=0)))
+    assert all(SIZES[f"xg{bit}t"] == SIZES["xg0t"] for bit in range(4))
+    feed = f"res_hpo_l{SIZES['xg0t']['l']:g}"
+    requests.append((feed, "res_high_po_0p35", dict(w=0.35, l=SIZES["xg0t"]["l"], nx=1, guard=0)))
     unique = {}
     for name, generator, params in requests:
         unique.setdefault(name, (name, generator, params))
@@ -374,10 +385,11 @@ def build():
 
     trunk = (38.5, 41.5)
     bus_pitch, bus_height = 1.6, 0.8
-    bus_nets = ["vss", "vmid", "b3", "b2", "b1", "b0", "vdd"]
+    bus_nets = ["vss", "vmid", "gate3", "gate2", "gate1", "gate0", "vdd"]
     bus_top = 1.5
     bus = {net: (bus_top - k * bus_pitch - bus_height, bus_top - k * bus_pitch) for k, net in enumerate(bus_nets)}
-    edge = bus["vdd"][0] - 1.5
+    divider_y = bus["vdd"][0] - 4.9
+    edge = divider_y - 3.2
     half = bank_half(library, devices, bits, trunk, bus_top, bus["vdd"][0])
     top.add(gdstk.Reference(half["cell"]))
     top.add(gdstk.Reference(half["cell"], rotation=math.pi, x_reflection=True))
@@ -493,7 +505,8 @@ def build():
         xa = -reach
         xb = -30.0 if net == "vdd" else reach
         c.rect(M2, xa, ya, xb, yb)
-        c.label(M2, net, xa + 1.0, (ya + yb) / 2, 0.2)
+        if not net.startswith("gate"):
+            c.label(M2, net, xa + 1.0, (ya + yb) / 2, 0.2)
     for sign in (-1, 1):
         for net, x in half["lines"].items():
             target = net if net != "divider" else ("vdd" if sign < 0 else "vss")
@@ -501,6 +514,58 @@ def build():
             c.stack(sign * x - 0.3, ya, sign * x + 0.3, yb, 2, 3)
     for net, x in (("gp", -gate_line), ("nb_osc", 4.0), ("gn", gate_line)):
         c.label(M3, net, x, edge + 0.3, 0.2)
+
+    # ------------------------------------------------------------------------
+    # Gate dividers, under the buses
+    # ------------------------------------------------------------------------
+
+    # Each bit's feed resistor sits beside its 150 kohm chain, bits 1 and 0
+    # on the p side and bits 2 and 3 mirrored on the n side.
+    chain, centres = resistor_chain(library, devices[f"res_hpo_{segments(SIZES['xg0b'])}"],
+                                    segments(SIZES["xg0b"]))
+    single = devices[feed]
+    pad = extent(single, M1)[3]
+    feed_half = single.bounding_box()[1][1]
+    chain_half = chain.bounding_box()[1][1]
+    for sign, slots in ((-1, (1, 0)), (1, (2, 3))):
+        start = 6.0
+        for bit in slots:
+            feed_x = start + feed_half
+            chain_x = feed_x + feed_half + 1.5 + chain_half
+            yg = divider_y - centres[0]
+            yv = divider_y - centres[-1]
+            if sign > 0:
+                top.add(gdstk.Reference(chain, (chain_x, divider_y), rotation=-math.pi / 2))
+                top.add(gdstk.Reference(single, (feed_x, yg), rotation=-math.pi / 2))
+            else:
+                top.add(gdstk.Reference(chain, (-chain_x, divider_y), rotation=-math.pi / 2, x_reflection=True))
+                top.add(gdstk.Reference(single, (-feed_x, yg), rotation=-math.pi / 2, x_reflection=True))
+
+            # feed to chain
+            c.rect(M1, sign * (feed_x + pad - 0.3), yg - 0.125, sign * (chain_x - 14.2), yg + 0.125)
+
+            # gate riser from the chain end
+            xg = chain_x - 14.225
+            c.stack(sign * xg - 0.3, yg - 0.3, sign * xg + 0.3, yg + 0.3, 2, 3)
+            ya, yb = bus[f"gate{bit}"]
+            c.rect(M3, sign * xg - 0.3, yg - 0.3, sign * xg + 0.3, yb)
+            c.stack(sign * xg - 0.3, ya, sign * xg + 0.3, yb, 2, 3)
+
+            # ground riser, one track further out
+            xv = xg + 1.5
+            c.rect(M2, sign * (xg - 0.3), yv - 0.3, sign * (xv + 0.3), yv + 0.3)
+            ya, yb = bus["vss"]
+            c.rect(M3, sign * xv - 0.3, yv - 0.3, sign * xv + 0.3, yb)
+            c.stack(sign * xv - 0.3, yv - 0.3, sign * xv + 0.3, yv + 0.3, 2, 3)
+            c.stack(sign * xv - 0.3, ya, sign * xv + 0.3, yb, 2, 3)
+
+            # bit pin
+            xp = feed_x - pad + 0.325
+            c.rect(M1, sign * xp - 0.325, yg - 0.16, sign * xp + 0.325, yg + 0.16)
+            c.rect(VIA1, sign * xp - 0.075, yg - 0.075, sign * xp + 0.075, yg + 0.075)
+            c.rect(M2, sign * xp - 0.325, edge, sign * xp + 0.325, yg + 0.3)
+            c.label(M2, f"b{bit}", sign * xp, edge + 0.3, 0.2)
+            start = chain_x + chain_half + 1.5
 
     return library, top
 
@@ -543,7 +608,7 @@ def resistor_chain(library, segment_cell, count):
 def bank_half(library, devices, bits, trunk, bus_top, bus_bottom):
     """One side of the bank, drawn for the n side and mirrored for the p side.
 
-    Vertical m3 lines carry the bits, ground, vmid and the far end of the
+    Vertical m3 lines carry the switch gates, ground, vmid and the far end of the
     divider resistor (vdd on the p side, vss on the n side) down to the buses.
     """
     cell = gdstk.Cell("bank_half")
@@ -552,7 +617,7 @@ def bank_half(library, devices, bits, trunk, bus_top, bus_bottom):
     cap_width = max(devices[cap_name(SIZES[cap])].bounding_box()[1][0] * 2 for cap, _, _ in bits)
     switch_x = cap_x + cap_width + 3.0
     switch_width = max(SIZES[s]["nf"] * (SIZES[s]["l"] + 0.33) + 0.33 for _, s, _ in bits)
-    line_names = ["b0", "b1", "b2", "b3", "vss", "vmid", "divider"]
+    line_names = ["gate0", "gate1", "gate2", "gate3", "vss", "vmid", "divider"]
     line_x0 = switch_x + switch_width + 2.5
     lines = {net: line_x0 + k * 1.4 for k, net in enumerate(line_names)}
     res_x = lines["divider"] + 2.0 + 14.78
@@ -594,14 +659,14 @@ def bank_half(library, devices, bits, trunk, bus_top, bus_bottom):
         nf = size["nf"]
         diffs = ["vss"] + ["x", "vss"] * (nf // 2)
         fingers = Fingers(c, switch_x, yc - 2.5, size["w"] / nf, size["l"], diffs,
-                          [(f"b{bit}", "t")] * nf, ["vss", "x"])
+                          [(f"gate{bit}", "t")] * nf, ["vss", "x"])
         xa, xb = fingers.bus["x"]
         c.rect(M2, switch_x - 1.5, xa, switch_x, xb)
         c.stack(switch_x - 1.5, xa, switch_x - 0.6, xb, 2, 3)
         c.rect(M3, cap_origin[0] + cxb - 0.5, xa, switch_x - 0.6, xb)
 
         ya, yb = fingers.bars["t"]
-        stub(f"b{bit}", ya, yb, fingers.gx[-1])
+        stub(f"gate{bit}", ya, yb, fingers.gx[-1])
         ya, yb = fingers.bus["vss"]
         stub("vss", ya, yb, fingers.x1)
         c.rect(M2, tap_x, ya, switch_x, yb)

@@ -43,35 +43,47 @@ xcfixb tankn  tankp        sky130_fd_pr__cap_mim_m3_1 w=15.4 l=7.7              
 xrm1  vdd    vmid    vss   sky130_fd_pr__res_high_po w=0.35 l=100                                                    $ 2 x 100 kohm, 9 uA
 xrm2  vmid   vss     vss   sky130_fd_pr__res_high_po w=0.35 l=100                                                    $ as xrm1
 
+* An on switch carries its bit's tank current and its drain dips about
+* 20 mV below ground at ff. Each gate sits 3 % below its bit pin to keep
+* gate to drain within 1.98 V at the 1.98 V supply.
+xg0t  b0     gate0   vss   sky130_fd_pr__res_high_po w=0.35 l=4                                                      $ 4.9 kohm
+xg0b  gate0  vss     vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                    $ 150 kohm, gate at 0.968 of the pin
+xg1t  b1     gate1   vss   sky130_fd_pr__res_high_po w=0.35 l=4                                                      $ 4.9 kohm
+xg1b  gate1  vss     vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                    $ 150 kohm, gate at 0.968 of the pin
+xg2t  b2     gate2   vss   sky130_fd_pr__res_high_po w=0.35 l=4                                                      $ 4.9 kohm
+xg2b  gate2  vss     vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                    $ 150 kohm, gate at 0.968 of the pin
+xg3t  b3     gate3   vss   sky130_fd_pr__res_high_po w=0.35 l=4                                                      $ 4.9 kohm
+xg3b  gate3  vss     vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                    $ 150 kohm, gate at 0.968 of the pin
+
 * Bit 0, 38 fF per side
 xc0p  tankp  x0p           sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45                                                  $ about 23 MHz a step at typical
 xc0n  tankn  x0n           sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45                                                    $ as xc0p
-xs0p  x0p    b0      vss   vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16           $ triode, 39 ohm on, switch Q 40
-xs0n  x0n    b0      vss   vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16           $ as xs0p
+xs0p  x0p    gate0   vss   vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16           $ triode, 39 ohm on, switch Q 40
+xs0n  x0n    gate0   vss   vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16           $ as xs0p
 xr0p  x0p    vmid    vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                    $ 150 kohm, 6 uA into an on switch
 xr0n  x0n    vmid    vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                      $ as xr0p
 
 * Bit 1
 xc1p  tankp  x1p           sky130_fd_pr__cap_mim_m3_1 w=6.35 l=6.35                                                  $ twice bit 0 with the edge term
 xc1n  tankn  x1n           sky130_fd_pr__cap_mim_m3_1 w=6.35 l=6.35                                                    $ as xc1p
-xs1p  x1p    b1      vss   vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74         $ twice bit 0
-xs1n  x1n    b1      vss   vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74              $ as xs1p
+xs1p  x1p    gate1   vss   vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74         $ twice bit 0
+xs1n  x1n    gate1   vss   vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74              $ as xs1p
 xr1p  x1p    vmid    vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                      $ as xr0p
 xr1n  x1n    vmid    vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                      $ as xr0p
 
 * Bit 2
 xc2p  tankp  x2p           sky130_fd_pr__cap_mim_m3_1 w=9.05 l=9.05                                                  $ four times bit 0
 xc2n  tankn  x2n           sky130_fd_pr__cap_mim_m3_1 w=9.05 l=9.05                                                    $ as xc2p
-xs2p  x2p    b2      vss   vss  sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9          $ four times bit 0
-xs2n  x2n    b2      vss   vss  sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9               $ as xs2p
+xs2p  x2p    gate2   vss   vss  sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9          $ four times bit 0
+xs2n  x2n    gate2   vss   vss  sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9               $ as xs2p
 xr2p  x2p    vmid    vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                      $ as xr0p
 xr2n  x2n    vmid    vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                      $ as xr0p
 
 * Bit 3
 xc3p  tankp  x3p           sky130_fd_pr__cap_mim_m3_1 w=12.87 l=12.87                                                $ eight times bit 0
 xc3n  tankn  x3n           sky130_fd_pr__cap_mim_m3_1 w=12.87 l=12.87                                                  $ as xc3p
-xs3p  x3p    b3      vss   vss  sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22      $ eight times bit 0
-xs3n  x3n    b3      vss   vss  sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22           $ as xs3p
+xs3p  x3p    gate3   vss   vss  sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22      $ eight times bit 0
+xs3n  x3n    gate3   vss   vss  sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22           $ as xs3p
 xr3p  x3p    vmid    vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                      $ as xr0p
 xr3n  x3n    vmid    vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                      $ as xr0p
 
