@@ -54,7 +54,7 @@ The macro's ports are listed below.
 
 ## 3. Results
 
-The figures below come from the CI run of commit b4a33ed in a clean clone
+The figures below come from the CI run of commit 9ac9395 in a clean clone
 (`bash .ci/run`, which runs `make check`, so `signoff run` on
 signoff/epilot_core.toml and signoff/epilot.toml). It ended SIGNOFF OPEN with
 every transistor row met. The Source column gives the netlist of each
@@ -69,26 +69,26 @@ capacitors).
 | divout count over 6 tclk periods of 40 ns | macro, extracted core | 36.6 within one | 37 | 37 | 37 |
 | Locks at 2400 MHz | macro, extracted core | 1 | 1 | 1 | 1 |
 | Locks at 2484 MHz | macro, extracted core | 1 | 1 | 1 | 1 |
-| Locking range (MHz) | macro, extracted core | 120 tt, 110 | 294 | 270 | 276 |
-| Lower and upper lock edge (MHz) | macro, extracted core | | 2300.8, 2594.8 | 2300.4, 2570.4 | 2312.1, 2588.1 |
-| Pull, free run minus range centre (MHz) | macro, extracted core | | 29 | 27 | 28 |
+| Locking range (MHz) | macro, extracted core | 120 tt, 110 | 296 | 272 | 276 |
+| Lower and upper lock edge (MHz) | macro, extracted core | | 2300.7, 2596.7 | 2300.1, 2572.1 | 2312.1, 2588.1 |
+| Pull, free run minus range centre (MHz) | macro, extracted core | | 28 | 26 | 28 |
 | Bank code chosen by the tester's search | macro, extracted core | 2 to 13 (plan) | 7 | 3 | 12 |
-| Free-running frequency at that code (MHz) | macro, extracted core | | 2476.8 | 2462.4 | 2478.1 |
-| Headroom to code 0 and to code 15 (MHz) | macro, extracted core | | 217.6, 196.0 | 86.9, 321.0 | 366.3, 59.3 |
+| Free-running frequency at that code (MHz) | macro, extracted core | | 2476.7 | 2462.1 | 2478.1 |
+| Headroom to code 0 and to code 15 (MHz) | macro, extracted core | | 217.4, 196.0 | 89.4, 321.0 | 363.9, 59.3 |
 | Worst of 1st, 2nd, 4th harmonic rejection (dBc) | macro, extracted core | 20 | 23.8 | 23.6 | 23.6 |
-| LO amplitude, peak differential (mV) | macro, extracted core | 500 | 819 | 802 | 760 |
+| LO amplitude, peak differential (mV) | macro, extracted core | 500 | 820 | 801 | 760 |
 | Supply current, normal mode (mA) | macro, extracted core | 8.5 at tt | 7.43 | 6.89 | 7.75 |
-| Peak voltage on a 1.8 V device (V) | macro, extracted core | 1.98 (plan) | 1.82 | 1.65 | 2.00 |
+| Peak voltage on a 1.8 V device (V) | macro, extracted core | 1.98 (plan) | 1.801 | 1.621 | 1.980 |
 | Peak voltage on a 5 V device (V) | macro, extracted core | 5.5 (plan) | 2.15 | 1.98 | 2.42 |
 | Bias start-up, fast and slow ramps | bias schematic | 1 | 1 | 1 | 1 |
 | Bias loop phase margin (deg) | bias schematic | 45 | 91.3 | 112.4 | 65.1 |
 | Bias loop gain margin (dB) | bias schematic | 10 (plan) | 14.2 | 11.9 | 11.8 |
 | Bias loop unity-gain frequency (MHz) | bias schematic | | 9.45 | 10.52 | 9.78 |
-| Bank span, code 0 to code 15 (MHz) | extracted core alone | 250 | 452.5 | 447.2 | 453.4 |
+| Bank span, code 0 to code 15 (MHz) | extracted core alone | 250 | 453.7 | 448.0 | 455.2 |
 
 The ten fixed mismatch seeds at ss_cold, with the extracted core, all chose
-code 3 and locked at both band edges, with 2nd-harmonic rejection between 61.9
-and 68.0 dBc (limit 20 dBc). The headroom is the distance from the search's
+code 3 and locked at both band edges, with 2nd-harmonic rejection between 60.2
+and 70.8 dBc (limit 20 dBc). The headroom is the distance from the search's
 target to the free-running frequency of code 0 and of code 15, so the bank
 can move that far down or up before an end code misses the target.
 
@@ -112,17 +112,13 @@ reasons in signoff/pending: the Python model and its rows, the counter with
 its bench and flow, the tester procedure, the datasheet, two of the four
 planted faults, and the CPU budget.
 
-### 3.1 Exception: bank switches at the top of the supply
+### 3.1 Device voltages
 
-An on bank switch has its gate at the bit pin, so at 1.98 V its gate sits at
-the supply while its drain carries the bank's share of the tank current and
-dips 15 to 27 mV below ground. vstress_v therefore reads 2.00 to 2.01 V at ff
-with a 1.98 V supply, 1.4 % over the 1.98 V budget of 1.8 V devices. This is
-accepted for now. A gate divider at 0.968 of the pin brings it to 1.935 V on
-the schematic with no change of code, amplitude or rejection, and it will be
-drawn with the next revision of the core (doc/failures.rst, note 14). With
-that divider in the schematic, the highest 1.8 V device read 1.981 V at
-ff_hot and at ff, 1.98 V, 0 C (lock bench runs by hand).
+The highest voltage across a 1.8 V device is the supply itself plus under
+1 mV of ripple, on devices that sit across the rails. The bank switches' gates
+are fed from their bit pins through a divider at 0.968 of the pin, because
+an on switch's drain dips up to 27 mV below ground with the tank current, and
+with its gate at the pin it reached 2.007 V (doc/failures.rst, note 14).
 
 ## 4. Layout
 
@@ -134,14 +130,16 @@ axis. The bank is one half-cell placed twice, mirrored about the axis, with
 each switch beside its capacitor. Tap rings surround the pair and the
 cross-coupled pair, and the tank nodes leave at the top on 3 um straps of
 metal 4 and metal 5. The fixed tank capacitor is two antiparallel halves, so
-each tank node carries one top plate and one bottom plate.
+each tank node carries one top plate and one bottom plate. The gate dividers
+of the bank switches sit in a row under the bit buses, the p side mirrored to
+the n side, and each bit pin is a labelled stub on the bottom edge.
 
 ![Core layout](doc/epilot_core_layout.png)
 
-The layout measures 16,925 um2 and passes Magic's and KLayout's DRC with no
+The layout measures 18,392 um2 and passes Magic's and KLayout's DRC with no
 error and netgen's LVS. Its extraction adds the following capacitance to
-each tank node, summed over every other net (`signoff extract` of commit
-b4a33ed).
+each tank node, summed over every other net (`signoff extract` of commits
+b4a33ed and 9ac9395, which agree).
 
 | Node | Extracted (fF) | Plan (fF) |
 |---|---|---|
@@ -207,7 +205,10 @@ core's wiring, so the schematic core runs 4 to 5 codes higher. Its code 15 at
 ss with low resistors and capacitors and at ff_hot cannot reach the target,
 and its vout falls to 575 to 598 mV at ff, 1.62 V, 70 C and at ff_hot with
 -1 dBm. The gain margin of the bias loop is 14.0 to 14.8 dB at the five
-crossings. vstress_v above 1.98 V is the exception of section 3.1.
+crossings. vstress_v above 1.98 V in these tables comes from the bank
+switches before their gate dividers were drawn. With the dividers the lock
+bench read 1.9803 V at ff with high resistors and capacitors and 1.9807 V at
+ff, 1.98 V, 0 C (runs by hand on commit 9ac9395, extracted core).
 
 Before the repairs, runs of the lock bench at the same five crossings on the
 first circuit locked everywhere, with vout of 512 to 744 mV and hrr_worst of
@@ -263,7 +264,7 @@ the loop gain by Tian's method with the DC loop closed.
 Two planted faults are in place. tests/faults/bias_startup.patch ties the
 start-up device's gate to the wrong node and must fail the startup row.
 tests/faults/layout_bank_gate.patch wires the gates of the bit-1 bank switches
-to b2 in the layout script and must fail LVS.
+to the bit-2 gate line in the layout script and must fail LVS.
 
 The design review of the plan, of the test procedure and of the first
 circuit is kept in doc/design_review.rst, and each design failure met so far
@@ -273,21 +274,21 @@ in doc/failures.rst.
 
 Every run is budgeted in simulated time at a 5 ps step: 30 ns for a
 free-running read (60 ns from divout), 150 ns for a locked run and 320 ns for
-the whole bench. The CPU time of each bench in the CI run of commit b4a33ed,
+the whole bench. The CPU time of each bench in the CI run of commit 9ac9395,
 summed over its runs, is given below.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| lock | 3 corners and 10 seeds | 38.0 |
-| range | 3 corners, 14 to 16 runs each | 35.9 |
-| whole | 3 corners | 12.1 |
+| lock | 3 corners and 10 seeds | 41.6 |
+| range | 3 corners, 14 to 16 runs each | 37.0 |
+| whole | 3 corners | 13.2 |
 
-`make check` took 993 s on 8 cores. The CPU-minutes above are the sum of
+`make check` took 1041 s on 8 cores. The CPU-minutes above are the sum of
 the cpu_s figure that each command bench prints, the CPU time of its ngspice
 runs. A locked run of the macro with the extracted core costs about 60
 CPU-seconds. The startup and stability decks and the core's own configuration
 were not timed in CI. Hand runs of them took seconds a deck, and about 3
-CPU-minutes for `signoff run signoff/epilot_core.toml`. That makes about 90
+CPU-minutes for `signoff run signoff/epilot_core.toml`. That makes about 95
 CPU-minutes in all, against the 70 planned for these benches. The range bench
-takes 12 CPU-minutes a corner against 6 planned, so cpu_budget stays on the
+takes 12.3 CPU-minutes a corner against 6 planned, so cpu_budget stays on the
 pending list.
