@@ -75,7 +75,7 @@ capacitors).
 | Bank code chosen by the tester's search | macro, extracted core | 2 to 13 (plan) | 7 | 3 | 12 |
 | Free-running frequency at that code (MHz) | macro, extracted core | | 2476.7 | 2462.1 | 2478.1 |
 | Headroom to code 0 and to code 15 (MHz) | macro, extracted core | | 217.4, 196.0 | 89.4, 321.0 | 363.9, 59.3 |
-| Worst of 1st, 2nd, 4th harmonic rejection (dBc) | macro, extracted core | 20 | 23.8 | 23.6 | 23.6 |
+| Worst of 1st, 2nd, 4th harmonic rejection (dBc) | macro, extracted core | 20 | 23.8 | 23.6 | 23.5 |
 | LO amplitude, peak differential (mV) | macro, extracted core | 500 | 820 | 801 | 760 |
 | Supply current, normal mode (mA) | macro, extracted core | 8.5 at tt | 7.43 | 6.89 | 7.75 |
 | Peak voltage on a 1.8 V device (V) | macro, extracted core | 1.98 (plan) | 1.801 | 1.621 | 1.980 |
