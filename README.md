@@ -245,9 +245,12 @@ transistors. The lock, range and whole benches are Python commands
 (`python3 -m epilot.benches NAME`) that pick the bank code as the tester
 does. The reference is turned off, codes 0 and 15 are read first and must lie
 at least 250 MHz apart, and the code whose free-running frequency is nearest
-2442 MHz plus a pull of 29 MHz is found by interpolation in 1/f^2. The pull is
-the one that the range bench measured at typical on the extracted core. The
-whole bench reads these frequencies from divout in test mode, as the tester
+2442 MHz plus a pull of 29 MHz is found by interpolation in 1/f^2. The pull,
+and the half range of 147 MHz from which the range bench predicts its edges,
+come from a run of the range bench by hand at typical on the extracted core
+(`signoff sim` on commit 59420d2), which read a pull of 29 MHz and a range of
+294 MHz. The CI run of commit 9ac9395 read 28 MHz and 296 MHz. The whole
+bench reads these frequencies from divout in test mode, as the tester
 does, and the others from lop and lon. Each bench prints the code with its
 headroom, the distance from the target to the free-running frequency of code
 0 (headroom_high_mhz) and of code 15 (headroom_low_mhz).
@@ -256,7 +259,7 @@ A run counts as locked when that code oscillates with the reference off and
 the phase of the LO against three times the reference, taken once per whole
 reference period, drifts by less than 5 degrees over 100 ns from 50 ns on.
 The range bench predicts each edge from the free-running frequency, the pull
-and a half range of 147 MHz, checks the bracket, and bisects it to 2 MHz with
+and the half range, checks the bracket, and bisects it to 2 MHz with
 static runs. The startup and stability benches are plain decks. The
 stability bench breaks the bias loop at the gate stopper of xn_amp and takes
 the loop gain by Tian's method with the DC loop closed.
