@@ -16,7 +16,6 @@ import numpy as np
 from epilot import measure, netlist, ngspice, search
 
 ROOT = ngspice.ROOT
-LEAVES = ["epilot_bias", "epilot_core", "epilot_buffer", "epilot_cmldiv", "epilot_tspc"]
 LEVELS = ["epilot_prescaler", "epilot", "epilot_coil", "epilot_xfmr"]
 
 # ----------------------------------------------------------------------------
@@ -235,7 +234,6 @@ def print_choice(choice):
 @dataclass
 class Locked:
     result: measure.LockResult
-    phase_deg: float
     data: dict
     stress: dict
 
@@ -246,10 +244,9 @@ def locked_run(setup, code, f_lo_mhz, f_free, stress=False, div_en=0, stop=LOCK_
                              stress=stress, tclk=tclk)
     time, lo = differential(data)
     result = measure.lock_verdict(time, lo, f_ref, *window, free_running_ok=f_free is not None)
-    phases = measure.period_phases(time, lo, f_ref, 3, *window)
     say(f"{f_lo_mhz:.1f} MHz: {result.reason}, drift {result.drift_deg:.2f} deg, "
         f"amplitude {result.amplitude * 1e3:.0f} mV")
-    return Locked(result, float(np.mean(phases)), data, printed)
+    return Locked(result, data, printed)
 
 
 def spectrum(run, f_lo_mhz, window=LOCK_WINDOW):

@@ -128,3 +128,19 @@ def test_bracket_holds_the_edge(edge, outward, predicted):
 def test_bracket_gives_up_on_a_dead_part():
     with pytest.raises(benches.BenchError, match="no bracket"):
         benches.bracket(lambda f_lo: False, 2340.0, -1)
+
+
+@pytest.mark.parametrize("code_0_mhz, step_mhz", [
+    (2700.0, 29.0),       # target near the middle of the bank
+    (2540.0, 28.5),       # slow corner, target near code 2
+])
+def test_code_choice_gives_headroom_at_both_ends(monkeypatch, code_0_mhz, step_mhz):
+    bank = {code: code_0_mhz - step_mhz * code for code in range(16)}
+    monkeypatch.setattr(benches, "free_running", lambda setup, code, div_en=0: bank[code])
+    choice = benches.pick_code(None)
+    target = benches.CENTRE_MHZ + benches.PULL_MHZ
+    nearest = min(bank, key=lambda code: abs(bank[code] - target))
+    assert choice.code == nearest and choice.f_free == bank[nearest]
+    assert choice.headroom_high == pytest.approx(code_0_mhz - target)
+    assert choice.headroom_low == pytest.approx(target - bank[15])
+    assert choice.headroom_high > 0 and choice.headroom_low > 0
