@@ -8,7 +8,8 @@ SIGNOFF        ?= signoff
 CONFIG         := signoff/epilot.toml
 CORE           := signoff/epilot_core.toml
 
-.PHONY: all lock test check signoff gds extracted layout_png gmid conduction range whole startup stability crossings setup clean
+.PHONY: all lock test check signoff gds extracted layout_png gmid conduction range whole startup stability crossings setup clean \
+        model yield counter flow plots bank_png power_png spectrum_png phase_noise_png
 
 # Typical lock result
 all: lock
@@ -27,6 +28,19 @@ startup: extracted
 
 stability: extracted
 	$(SIGNOFF) sim $(CONFIG) stability --corner tt
+
+model: extracted
+	$(SIGNOFF) sim $(CONFIG) model --corner ss_cold --samples 0
+
+# Stretch row: the model's lock yield over 200 seeds at the slow corner
+yield: extracted
+	$(SIGNOFF) sim $(CONFIG) model --corner ss_cold --samples 200 --out build/yield
+
+counter:
+	$(SIGNOFF) sim $(CONFIG) counter
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
 
 # Crossings of the corner ranges and the reference at -1 and +1 dBm, once
 crossings: extracted
@@ -64,6 +78,25 @@ gmid:
 
 conduction:
 	$(PYTHON) -m epilot.conduction --out build/conduction --plot doc/conduction_angle.png
+
+# Datasheet curves, each from its own runs outside CI
+plots: conduction bank_png power_png spectrum_png phase_noise_png layout_png
+
+bank_png: extracted
+	$(SIGNOFF) sim benches/plots.toml bank --out build/plots/bank
+	$(PYTHON) -m epilot.plots bank build/plots/bank doc/bank_code.png
+
+power_png: extracted
+	$(SIGNOFF) sim $(CONFIG) range --corner tt,ss_cold --samples 0 --at ref_dbm=-3,-2,-1,0,1,2,3 --out build/plots/power
+	$(PYTHON) -m epilot.plots power build/plots/power doc/lock_range_power.png
+
+spectrum_png: extracted
+	$(SIGNOFF) sim $(CONFIG) lock --corner tt --samples 0 --out build/plots/lock
+	$(PYTHON) -m epilot.plots spectrum build/plots/lock/spec/lock/tt/*_lock2400/wave.txt doc/spectrum_2400.png --f-lo-mhz 2400
+
+phase_noise_png: extracted
+	$(SIGNOFF) sim $(CONFIG) model --corner ss_cold --samples 0 --out build/plots/model
+	$(PYTHON) -m epilot.plots phase_noise build/plots/model/spec/model/ss_cold/phase_noise.txt doc/phase_noise.png
 
 clean:
 	rm -rf build

@@ -194,3 +194,53 @@ CPU-seconds with the extracted core, against 35 with the schematic core, and
 the range bench needs 10 to 12 of them a corner for its two brackets and
 bisections to 2 MHz. `make check` took 993 s on 8 cores, inside its 30-minute
 aim. The item stays on the pending list.
+
+17. Model's locking range half the transistors'
+===============================================
+
+The first cut of the model took Q and H0 from the tank with the reference
+off and read I3 with the tank forced at its free-running swing. At typical it
+gave 152 MHz against the 296 MHz of the range bench, 49 % short of the
+transistors. The admittance that the driven pair adds to the tank has a real
+part of 0.59 mS, against 1.47 mS of the tank itself, so the locked tank has a
+lower H0 and Q and a smaller swing. With the pair's load in the tank (H0 from
+682 to 492 ohm, Q from 8.6 to 6.2), the range was 229 MHz, 23 % short. The
+pair was then forced at the locked swing of 0.40 V instead of the free run's
+0.60 V, which raises I3 from 411 to 426 uA, and the range became 242 MHz,
+18 % short and inside the 20 % of the agreement goal. The rest is the
+amplitude's fall towards the lock edges, which (6) with a fixed V_o does not
+hold (model runs at typical by `signoff sim ... model --corner tt`, before
+this note's commit).
+
+18. Model's pull moved with the tank's phase
+============================================
+
+With the tank forced at one phase against the reference, the pull read from
+the added susceptance was 49 MHz. Forced 90 degrees later it was 10 MHz. The
+driven pair carries a parametric term at twice the LO, so the susceptance
+that it adds depends on the tank's phase. The model now averages two phases
+90 degrees apart, which cancels that term, and reads 31.8 MHz at typical
+against the 28 MHz of the range bench. A window of one reference period
+also moved the pull by 10 MHz, because the transformer's ringing leaks into
+it, so the forced runs are read over two periods after two periods of
+settling.
+
+19. DC sweeps 30 times slower under the sign-off's ngspice mode
+===============================================================
+
+In the HSPICE-compatible mode that the sign-off sets, each point of a DC
+sweep of the model's circuit needed dynamic gmin stepping, about 36 ms a
+point against about 1 ms without it. The self-biased bias block is the
+cause, since a sweep with its outputs held from sources needed none. The
+model bench now holds vcm, nb_osc and nb_buf at their operating point for
+the DC sweeps, the AC runs and .noise, with the block's supply opened, and
+releases them for the forced transients.
+
+20. Counter opened a window on reset
+====================================
+
+The first counter held its clear register high in reset, and the cycle after
+release then opened a window with no start. A start in that window was
+ignored, and done rose on its own. The counter bench's first_window and the
+reset test's released_running and released_dead checks failed. A separate
+register now opens the window, and reset clears it.

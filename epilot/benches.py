@@ -383,7 +383,16 @@ def bench_whole(setup):
     figure("test_ok", test_ok)
 
 
-BENCHES = {"lock": bench_lock, "range": bench_range, "whole": bench_whole}
+def bench_bank(setup):
+    """Free-running frequency at every code, for the datasheet."""
+    for code in range(16):
+        f_free = free_running(setup, code)
+        if f_free is None:
+            raise BenchError(f"code {code}: the tank does not oscillate")
+        figure(f"f_code{code}_mhz", f_free)
+
+
+BENCHES = {"lock": bench_lock, "range": bench_range, "whole": bench_whole, "bank": bench_bank}
 
 
 def main(argv=None):

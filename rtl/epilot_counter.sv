@@ -22,6 +22,7 @@ module epilot_counter #(
 
     logic        start_seen;
     logic        clear;
+    logic        opening;
     logic        gate;
     logic [15:0] remaining;
     logic [2:0]  settle;
@@ -33,6 +34,7 @@ module epilot_counter #(
         if (!rst_n) begin
             start_seen <= 1'b0;
             clear      <= 1'b1;
+            opening    <= 1'b0;
             gate       <= 1'b0;
             remaining  <= '0;
             settle     <= '0;
@@ -41,9 +43,11 @@ module epilot_counter #(
         end else begin
             start_seen <= start;
             clear      <= begin_window;
+            opening    <= begin_window;
 
-            // Window opens the cycle after the clear
-            if (clear) begin
+            // Window opens the cycle after the clear. Reset holds the clear
+            // high too, but opens no window.
+            if (opening) begin
                 gate      <= window != 0;
                 remaining <= window;
                 settling  <= window == 0;

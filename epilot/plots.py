@@ -1,0 +1,165 @@
+# ----------------------------------------------------------------------------
+# plots.py    Datasheet curves from recorded bench runs
+# ----------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from epilot import measure
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+class PlotError(Exception):
+    pass
+
+
+def figures(log):
+    """Every 'name = number' line of a bench's log, by name."""
+    path = Path(log)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    found = {}
+    for name, value in re.findall(r"(?m)^([A-Za-z_]\w*) = (\S+)\s*$", path.read_text()):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise PlotError(f"{path}: {name} reads {value!r}") from None
+    return found
+
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 8, "figure.dpi": 110})
+    return plt
+
+
+# ----------------------------------------------------------------------------
+# Curves
+# ----------------------------------------------------------------------------
+
+def bank(folder, out):
+    """Free-running frequency against code at each corner, from the bank bench."""
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(4.2, 3))
+    for corner in CORNERS:
+        values = figures(Path(folder, "spec/bank", corner, "command.log"))
+        codes = list(range(16))
+        missing = [code for code in codes if f"f_code{code}_mhz" not in values]
+        if missing:
+            raise PlotError(f"{corner}: no frequency for codes {missing}")
+        axes.plot(codes, [values[f"f_code{code}_mhz"] for code in codes], "o-", ms=3, label=corner)
+    axes.axhspan(2400, 2484, color="0.9", label="band")
+    axes.set_xlabel("bank code")
+    axes.set_ylabel("free-running LO (MHz)")
+    axes.grid(alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def power(folder, out):
+    """Lock edges against reference power at tt and ss_cold, from the range bench."""
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(4.2, 3))
+    root = Path(folder, "spec/range")
+    for corner, marker in (("tt", "o"), ("ss_cold", "s")):
+        points = []
+        for run in sorted(root.glob(f"{corner}*")):
+            match = re.search(r"ref_dbm_(-?[\d.]+)$", run.name)
+            if not match:
+                continue
+            values = figures(run / "command.log")
+            if "f_low_mhz" in values and "f_high_mhz" in values:
+                points.append((float(match[1]), values["f_low_mhz"], values["f_high_mhz"]))
+        if not points:
+            raise PlotError(f"{corner}: no range runs in {root}")
+        points.sort()
+        dbm, low, high = np.array(points).T
+        line, = axes.plot(dbm, high, marker + "-", ms=3, label=f"{corner} upper edge")
+        axes.plot(dbm, low, marker + "--", ms=3, color=line.get_color(), label=f"{corner} lower edge")
+    axes.axhspan(2400, 2484, color="0.9")
+    axes.set_xlabel("reference power (dBm)")
+    axes.set_ylabel("lock edge (MHz)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def spectrum(wave, f_lo_mhz, out, window=(50e-9, 150e-9)):
+    """Spectrum of the differential LO over whole reference periods of a locked run."""
+    data = measure.load_wrdata(wave)
+    time, lo = data["time"], data["v(lop)"] - data["v(lon)"]
+    f_ref = f_lo_mhz * 1e6 / 3
+    periods = int((window[1] - window[0]) * f_ref * (1 - 1e-9))
+    stop = window[0] + periods / f_ref
+    grid, values = measure.uniform(time, lo, 1e-12)
+    keep = (grid >= window[0]) & (grid < stop)
+    values = values[keep] * np.hanning(keep.sum())
+    levels = np.abs(np.fft.rfft(values)) * 2 / np.hanning(keep.sum()).sum()
+    freqs = np.fft.rfftfreq(keep.sum(), 1e-12)
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(4.2, 3))
+    carrier = levels.max()
+    axes.plot(freqs / 1e9, 20 * np.log10(np.maximum(levels, 1e-12) / carrier), lw=0.8)
+    for order in (1, 2, 3, 4):
+        axes.axvline(order * f_ref / 1e9, color="0.7", lw=0.5, ls=":")
+    axes.set_xlim(0, 4.5)
+    axes.set_ylim(-80, 5)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("lop - lon (dBc)")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def phase_noise(table, out):
+    """The model's phase noise against offset at both band edges."""
+    path = Path(table)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    rows = np.loadtxt(path)
+    if rows.ndim != 2 or rows.shape[1] != 5:
+        raise PlotError(f"{path}: expected five columns")
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(4.2, 3))
+    axes.semilogx(rows[:, 0], rows[:, 1], label="2400 MHz")
+    axes.semilogx(rows[:, 0], rows[:, 2], "--", label="2484 MHz")
+    axes.semilogx(rows[:, 0], rows[:, 3], ":", label="free running")
+    axes.semilogx(rows[:, 0], rows[:, 4], color="0.6", lw=0.8, label="reference + 9.54 dB")
+    axes.set_ylim(-170, -60)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise, estimate (dBc/Hz)")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw a datasheet curve from recorded runs.")
+    parser.add_argument("curve", choices=["bank", "power", "spectrum", "phase_noise"])
+    parser.add_argument("source")
+    parser.add_argument("out")
+    parser.add_argument("--f-lo-mhz", type=float, default=2400.0)
+    args = parser.parse_args(argv)
+    try:
+        if args.curve == "spectrum":
+            spectrum(args.source, args.f_lo_mhz, args.out)
+        else:
+            {"bank": bank, "power": power, "phase_noise": phase_noise}[args.curve](args.source, args.out)
+    except (PlotError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

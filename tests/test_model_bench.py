@@ -1,0 +1,120 @@
+# ----------------------------------------------------------------------------
+# test_model_bench.py    Block results read by the model bench
+# ----------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from epilot import model, model_bench
+
+CASES = Path(__file__).parent / "cases"
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_table_reads_a_sweep(tmp_path):
+    path = write(tmp_path / "dc.txt", " v-sweep i_port\n -1 2e-3\n 0 0\n 1 -2e-3\n")
+    volts, data = model_bench.table(path, ("i_port",))
+    assert list(volts) == [-1, 0, 1]
+    assert list(data["i_port"]) == [2e-3, 0, -2e-3]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " frequency z_re\n 1e9 1\n 2e9 2\n 3e9 3\n",
+    " frequency z_re z_im\n 1e9 1 2\n 2e9 x 2\n 3e9 3 4\n",
+    " frequency z_re z_im\n 1e9 1 2\n 2e9 2\n 3e9 3 4\n",
+    " frequency z_re z_im\n 1e9 1 2\n 2e9 nan 2\n 3e9 3 4\n",
+])
+def test_garbled_block_result_fails(tmp_path, text):
+    path = write(tmp_path / "ac.txt", text)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.table(path, ("z_re", "z_im"))
+
+
+def test_missing_block_result_fails(tmp_path):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.table(tmp_path / "absent.txt", ("z_re", "z_im"))
+
+
+def test_printed_value():
+    assert model_bench.printed("tank_noise_3 = 2.5e-09\n", "tank_noise_3") == 2.5e-9
+    with pytest.raises(model_bench.BenchError):
+        model_bench.printed("tank_noise_3 = nope\n", "tank_noise_3")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.printed("other = 1\n", "tank_noise_3")
+
+
+# ----------------------------------------------------------------------------
+# The equations on block results with known answers
+# ----------------------------------------------------------------------------
+
+R, L = 700.0, 5e-9
+FREQS = np.linspace(1.6e9, 3.4e9, 721)
+
+
+def capacitance(code):
+    # 2530 MHz at code 0 down by about 20 MHz a code
+    return 1 / ((2 * math.pi * 2530e6) ** 2 * L) * (1 + 0.0165 * code)
+
+
+def blocks(delta_y):
+    tanks = {}
+    for code in range(16):
+        w = 2 * np.pi * FREQS
+        z = 1 / (1 / R + 1j * w * capacitance(code) + 1 / (1j * w * L))
+        tanks[code] = model.tank(FREQS, z)
+    volts = np.linspace(-1.6, 1.6, 321)
+    oscillator = (volts, -1e-3 * np.tanh(volts / 0.2))
+    pair = (volts, 1e-3 * volts ** 3)
+
+    def free_run(amplitude):
+        return 1 / R + 0j, 0j
+
+    def injected(amplitude, admittance_off):
+        return {"i3": 0.25e-3, "delta_y": delta_y, "vi": 1.2, "amplitude": amplitude}
+
+    return tanks, oscillator, pair, free_run, injected
+
+
+def test_evaluate_known_range_and_pull():
+    delta_b = 2 * math.pi * 2442e6 * 10e-15
+    tanks, oscillator, pair, free_run, injected = blocks(complex(0.4e-3, delta_b))
+    figures = model_bench.evaluate(tanks, None, oscillator, None, pair, None, free_run, injected)
+    code = figures["code"]
+    f_r, h0, q = tanks[code]
+    assert figures["f_free_mhz"] == pytest.approx(f_r / 1e6)
+
+    h0_on = 1 / (1 / h0 + 0.4e-3)
+    q_on = q * h0_on / h0
+    v_o = model.amplitude_from_gm(*oscillator, h0_on)
+    k = 0.25e-3 * h0_on / v_o
+    assert figures["rho"] == pytest.approx(k, rel=1e-6)
+    assert figures["lock_range_mhz"] == pytest.approx(f_r / q_on * k / math.sqrt(1 - k * k) / 1e6, rel=1e-6)
+
+    # 10 fF pulls the tank down by half its share of the tank capacitance
+    expected_pull = f_r * 10e-15 / (2 * capacitance(code)) * (f_r / 2442e6)
+    assert figures["pull_mhz"] == pytest.approx(expected_pull / 1e6, rel=0.02)
+    centre = (figures["f_low_mhz"] + figures["f_high_mhz"]) / 2
+    assert centre == pytest.approx(figures["f_free_mhz"] - figures["pull_mhz"], rel=1e-9)
+
+
+def test_evaluate_code_is_the_testers():
+    tanks, oscillator, pair, free_run, injected = blocks(0j)
+    figures = model_bench.evaluate(tanks, None, oscillator, None, pair, None, free_run, injected)
+    resonances = {code: tanks[code][0] for code in tanks}
+    best = min(resonances, key=lambda code: abs(resonances[code] - 2471e6))
+    assert figures["code"] == best
+
+
+def test_evaluate_an_edge_out_of_range_does_not_lock():
+    tanks, oscillator, pair, free_run, injected = blocks(complex(0, 2 * math.pi * 2442e6 * 40e-15))
+    figures = model_bench.evaluate(tanks, None, oscillator, None, pair, None, free_run, injected)
+    assert figures["f_low_mhz"] < 2400 < figures["f_high_mhz"] < 2484
+    assert figures["locks_both"] == 0
