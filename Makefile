@@ -9,7 +9,7 @@ CONFIG         := signoff/epilot.toml
 CORE           := signoff/epilot_core.toml
 
 .PHONY: all lock test check signoff gds extracted layout_png gmid conduction range whole startup stability crossings setup clean \
-        model yield counter flow plots bank_png power_png spectrum_png phase_noise_png
+        model yield counter flow cosim plots bank_png power_png spectrum_png phase_noise_png
 
 # Typical lock result
 all: lock
@@ -41,6 +41,11 @@ counter:
 
 flow:
 	$(SIGNOFF) sim $(CONFIG) flow
+
+# The counter under ngspice on an ideal divout
+cosim:
+	$(PYTHON) -m epilot.cosim build/cosim
+	ngspice -b benches/counter_cosim.sp
 
 # Crossings of the corner ranges and the reference at -1 and +1 dBm, once
 crossings: extracted

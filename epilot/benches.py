@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from epilot import measure, netlist, ngspice, search
+from epilot import cosim, measure, netlist, ngspice, search
 
 ROOT = ngspice.ROOT
 LEVELS = ["epilot_prescaler", "epilot", "epilot_coil", "epilot_xfmr"]
@@ -48,9 +48,11 @@ DIVOUT_WINDOW = (25e-9, 60e-9)
 DIVIDE = 16
 LOCK_STOP = 150e-9
 LOCK_WINDOW = (50e-9, 150e-9)
-TCLK_HZ = 25e6
-TCLK_CYCLES = 6
-WHOLE_STOP = 320e-9
+# The whole bench's counter window: 12 cycles of a 50 MHz tester clock, opened
+# at 60 ns once divout has settled, read when done rises at 390 ns.
+TCLK_HZ = 50e6
+TCLK_CYCLES = 12
+WHOLE_OPENS = 60e-9
 WHOLE_REF_HZ = 814e6
 
 # Range bench: each edge is predicted from the free-running frequency, the
@@ -118,7 +120,7 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def deck(setup, code, f_ref, amplitude, div_en, stop, start, stress=False, tclk=False):
+def deck(setup, code, f_ref, amplitude, div_en, stop, start, stress=False, counter=None, folder=None):
     """One transient of the whole macro. amplitude 0 turns the reference off but for a start-up kick."""
     vdd = setup.vdd
     if amplitude > 0:
@@ -127,7 +129,7 @@ def deck(setup, code, f_ref, amplitude, div_en, stop, start, stress=False, tclk=
         # One 0.3 ns differential kick, so the balanced tank leaves its metastable state
         sources = [f"vrefp srcp 0 pulse(0 {EMF_PEAK / 2} 2n 0.1n 0.1n 0.3n 1)",
                    f"vrefn srcn 0 pulse(0 {-EMF_PEAK / 2} 2n 0.1n 0.1n 0.3n 1)"]
-    saves = ["v(lop)", "v(lon)", "i(vdd)"] + ["v(divout)"] * div_en + ["v(tclk)"] * tclk
+    saves = ["v(lop)", "v(lon)", "i(vdd)"] + ["v(divout)"] * div_en + (cosim.SAVES if counter else [])
     lines = [
         f"* epilot bench run, code {code}",
         f'.include "{setup.header}"',
@@ -145,10 +147,8 @@ def deck(setup, code, f_ref, amplitude, div_en, stop, start, stress=False, tclk=
         f"cdiv divout 0 {DIVOUT_FARAD}",
         "xdut vdd vss refp refn lop lon b0 b1 b2 b3 div_en divout epilot",
     ]
-    if tclk:
-        period = 1 / TCLK_HZ
-        lines.append(f"vtclk tclk 0 pulse(0 {vdd} {period / 2} 0.5n 0.5n {period / 2 - 0.5e-9} {period})")
-        lines.append("rtclk tclk 0 1meg")
+    if counter:
+        lines += cosim.lines(vdd, "divout", counter, folder)
     nodes = []
     if stress:
         nodes = sorted({node for device in setup.devices for node in (device.drain, device.gate, device.source)} - {"0"})
@@ -167,7 +167,11 @@ def simulate(setup, name, *args, **options):
     """Run one deck; returns its waveforms and the stress figure of every device it printed."""
     setup.runs += 1
     folder = setup.folder / f"{setup.runs:02d}_{name}"
-    log = ngspice.run(deck(setup, *args, **options), folder, "run")
+    if options.get("counter"):
+        cosim.compile_counter(folder)
+    log = ngspice.run(deck(setup, *args, folder=folder, **options), folder, "run")
+    if options.get("counter"):
+        cosim.check_log(log)
     if "Transient op finished" in log or "transient op" in log.lower():
         raise BenchError(f"{folder}: the operating point converged only by the transient fallback")
     data = measure.load_wrdata(folder / "wave.txt")
@@ -238,10 +242,10 @@ class Locked:
     stress: dict
 
 
-def locked_run(setup, code, f_lo_mhz, f_free, stress=False, div_en=0, stop=LOCK_STOP, window=LOCK_WINDOW, tclk=False):
+def locked_run(setup, code, f_lo_mhz, f_free, stress=False, div_en=0, stop=LOCK_STOP, window=LOCK_WINDOW, counter=None):
     f_ref = f_lo_mhz * 1e6 / 3
     data, printed = simulate(setup, f"lock{f_lo_mhz:.0f}", code, f_ref, setup.emf, div_en, stop, window[0] - 10e-9,
-                             stress=stress, tclk=tclk)
+                             stress=stress, counter=counter)
     time, lo = differential(data)
     result = measure.lock_verdict(time, lo, f_ref, *window, free_running_ok=f_free is not None)
     say(f"{f_lo_mhz:.1f} MHz: {result.reason}, drift {result.drift_deg:.2f} deg, "
@@ -350,24 +354,20 @@ def bench_range(setup):
     figure("pull_mhz", f_free - (low + high) / 2)
 
 
-def judge_whole(data, f_ref, free_running_ok, vdd, lock_window):
-    """(test_ok, count, f_div_mhz): the LO passes the lock rule and divout counts f_LO/16 within one
-    count over TCLK_CYCLES tester-clock periods."""
-    missing = [name for name in ("time", "v(tclk)", "v(divout)", "v(lop)", "v(lon)") if name not in data]
+def judge_whole(data, f_ref, free_running_ok, vdd, schedule):
+    """(test_ok, count, f_div_mhz): the LO passes the lock rule over the counter's window, and the
+    counter's count is f_LO/16 over that window within one count."""
+    missing = [name for name in ("time", "v(lop)", "v(lon)") if name not in data]
     if missing:
         raise BenchError(f"the record lacks {', '.join(missing)}")
-    time = data["time"]
-    clock = data["v(tclk)"]
-    edges = np.flatnonzero((clock[:-1] < vdd / 2) & (clock[1:] >= vdd / 2))
-    if len(edges) < TCLK_CYCLES + 1:
-        raise BenchError(f"only {len(edges)} tester clock edges in the record")
-    opened, closed = time[edges[0] + 1], time[edges[TCLK_CYCLES] + 1]
-    count = measure.count_rising(time, data["v(divout)"], vdd / 2, opened, closed)
-    expected = 3 * f_ref / 16 * (closed - opened)
-    result = measure.lock_verdict(time, data["v(lop)"] - data["v(lon)"], f_ref, *lock_window,
-                                  free_running_ok=free_running_ok)
-    say(f"divout counted {count} in {(closed - opened) * 1e9:.1f} ns, {expected:.2f} expected; LO {result.reason}")
-    return int(result.locked and abs(count - expected) <= 1), count, count / (closed - opened) / 1e6
+    reading = cosim.read(data, vdd, schedule)
+    span = schedule.closed - schedule.opened
+    expected = 3 * f_ref / 16 * span
+    result = measure.lock_verdict(data["time"], data["v(lop)"] - data["v(lon)"], f_ref, schedule.opened,
+                                  schedule.closed, free_running_ok=free_running_ok)
+    say(f"counter read {reading.count} over {span * 1e9:.1f} ns, {expected:.2f} expected, done at "
+        f"{reading.rose * 1e9:.1f} ns; LO {result.reason}")
+    return int(result.locked and abs(reading.count - expected) <= 1), reading.count, reading.count / span / 1e6
 
 
 def bench_whole(setup):
@@ -375,9 +375,10 @@ def bench_whole(setup):
     print_choice(choice)
     code, f_free = choice.code, choice.f_free
     f_lo = 3 * WHOLE_REF_HZ / 1e6
-    start = WHOLE_STOP - TCLK_CYCLES / TCLK_HZ - 20e-9
-    run = locked_run(setup, code, f_lo, f_free, div_en=1, stop=WHOLE_STOP, window=(start, WHOLE_STOP), tclk=True)
-    test_ok, count, f_div = judge_whole(run.data, WHOLE_REF_HZ, f_free is not None, setup.vdd, (start, WHOLE_STOP))
+    schedule = cosim.plan(TCLK_HZ, TCLK_CYCLES, opens=WHOLE_OPENS)
+    run = locked_run(setup, code, f_lo, f_free, div_en=1, stop=schedule.stop, window=(schedule.opened, schedule.stop),
+                     counter=schedule)
+    test_ok, count, f_div = judge_whole(run.data, WHOLE_REF_HZ, f_free is not None, setup.vdd, schedule)
     figure("count", count)
     figure("f_div_mhz", f_div)
     figure("test_ok", test_ok)
@@ -403,7 +404,8 @@ def main(argv=None):
         BENCHES[args.bench](setup())
         ngspice_time = resource.getrusage(resource.RUSAGE_CHILDREN)
         figure("cpu_s", ngspice_time.ru_utime + ngspice_time.ru_stime)
-    except (BenchError, measure.MeasureError, search.SearchError, ngspice.SimulationError, netlist.NetlistError) as error:
+    except (BenchError, measure.MeasureError, search.SearchError, ngspice.SimulationError, netlist.NetlistError,
+            cosim.CosimError) as error:
         print(f"error: {args.bench} bench failed: {error}", file=sys.stderr)
         return 1
     return 0

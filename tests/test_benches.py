@@ -5,56 +5,70 @@
 import numpy as np
 import pytest
 
-from epilot import benches, netlist
+from epilot import benches, cosim, netlist
 
 F_REF = 814e6
 VDD = 1.8
-STOP = benches.WHOLE_STOP
-WINDOW = (STOP - benches.TCLK_CYCLES / 25e6 - 20e-9, STOP)
+SCHEDULE = cosim.plan(benches.TCLK_HZ, benches.TCLK_CYCLES, opens=benches.WHOLE_OPENS)
+SPAN = SCHEDULE.closed - SCHEDULE.opened
+EXPECTED = 3 * F_REF / 16 * SPAN
 
 
-def record(lo_offset=0.0, divide=16.0, tclk=25e6, lo_amplitude=0.5):
-    time = np.arange(0, STOP + 1e-12, 5e-12)
+def record(count=round(EXPECTED), lo_offset=0.0, lo_amplitude=0.5, done_at=None):
+    """A locked or unlocked LO, and the counter's outputs holding count from done_at on."""
+    time = np.arange(SCHEDULE.opened - 10e-9, SCHEDULE.stop + 1e-12, 5e-12)
     lo = lo_amplitude * np.cos(2 * np.pi * (3 * F_REF + lo_offset) * time)
-    divout = VDD * (np.sin(2 * np.pi * 3 * F_REF / divide * time + 0.3) > 0)
-    clock = VDD * (np.sin(2 * np.pi * tclk * time - 1.0) > 0)
-    return {"time": time, "v(lop)": lo / 2, "v(lon)": -lo / 2, "v(divout)": divout, "v(tclk)": clock}
+    done_at = SCHEDULE.done + 0.1e-9 if done_at is None else done_at
+    data = {"time": time, "v(lop)": lo / 2, "v(lon)": -lo / 2, "v(done)": VDD * (time >= done_at)}
+    for bit in range(cosim.COUNT_BITS):
+        data[f"v(count{bit})"] = np.full(len(time), VDD * ((count >> bit) & 1))
+    return data
+
+
+def test_window_is_whole_and_long_enough():
+    assert SCHEDULE.opened >= benches.WHOLE_OPENS
+    assert SPAN == pytest.approx(benches.TCLK_CYCLES / benches.TCLK_HZ)
+    assert EXPECTED == pytest.approx(36.63, abs=0.01)
 
 
 def test_locked_part_with_right_count_passes():
-    ok, count, f_div = benches.judge_whole(record(), F_REF, True, VDD, WINDOW)
+    ok, count, f_div = benches.judge_whole(record(), F_REF, True, VDD, SCHEDULE)
     assert ok == 1
-    assert abs(count - 3 * F_REF / 16 * 6 / 25e6) <= 1
-    assert f_div == pytest.approx(3 * F_REF / 16 / 1e6, rel=0.04)
+    assert count == 37
+    assert f_div == pytest.approx(3 * F_REF / 16 / 1e6, rel=0.02)
 
 
 def test_forced_tone_of_dead_tank_fails_though_count_is_right():
-    ok, count, _ = benches.judge_whole(record(), F_REF, False, VDD, WINDOW)
+    ok, count, _ = benches.judge_whole(record(), F_REF, False, VDD, SCHEDULE)
     assert ok == 0
-    assert abs(count - 3 * F_REF / 16 * 6 / 25e6) <= 1
+    assert count == 37
 
 
 def test_unlocked_lo_fails_though_count_is_right():
-    ok, _, _ = benches.judge_whole(record(lo_offset=0.3e6), F_REF, True, VDD, WINDOW)
+    ok, _, _ = benches.judge_whole(record(lo_offset=0.3e6), F_REF, True, VDD, SCHEDULE)
     assert ok == 0
 
 
-@pytest.mark.parametrize("divide", [8.0, 14.0, 18.0, 32.0])
-def test_wrong_division_fails(divide):
-    ok, _, _ = benches.judge_whole(record(divide=divide), F_REF, True, VDD, WINDOW)
+@pytest.mark.parametrize("count", [0, 18, 35, 39, 73])
+def test_wrong_count_fails(count):
+    ok, _, _ = benches.judge_whole(record(count=count), F_REF, True, VDD, SCHEDULE)
     assert ok == 0
 
 
 def test_missing_trace_fails():
     data = record()
-    del data["v(divout)"]
+    del data["v(count3)"]
+    with pytest.raises(cosim.CosimError):
+        benches.judge_whole(data, F_REF, True, VDD, SCHEDULE)
+    data = record()
+    del data["v(lon)"]
     with pytest.raises(benches.BenchError):
-        benches.judge_whole(data, F_REF, True, VDD, WINDOW)
+        benches.judge_whole(data, F_REF, True, VDD, SCHEDULE)
 
 
-def test_too_few_clock_edges_fails():
-    with pytest.raises(benches.BenchError):
-        benches.judge_whole(record(tclk=5e6), F_REF, True, VDD, WINDOW)
+def test_done_that_never_rises_fails():
+    with pytest.raises(cosim.CosimError):
+        benches.judge_whole(record(done_at=1.0), F_REF, True, VDD, SCHEDULE)
 
 
 def test_code_bits_are_binary_weighted():
