@@ -58,10 +58,11 @@ part stands on the pending list.
      - At 814 MHz a count alone passes an unlocked part, and the whole bench
        needed a counter that did not exist.
      - moderate
-     - test_ok also needs the LO to pass the lock rule. The bench counts divout
-       over a tester-clock window until the counter exists.
-     - main_typ, main; dead-injection and unlocked cases of the whole-bench
-       verdict tests.
+     - test_ok also needs the LO to pass the lock rule. The counter itself
+       counts divout in the whole bench, inside the ngspice run through
+       d_cosim with Icarus.
+     - main_typ, main; dead-injection, unlocked and wrong-count cases of the
+       whole-bench verdict tests.
    * - 6
      - cap_mim_m3_1 moves by 13 to 17 %, so a 12 % bank can miss the target
        at ss_cold and ff_hot.
@@ -81,13 +82,14 @@ part stands on the pending list.
        wraps the count.
      - moderate
      - start clears the count from the tclk side, and the count saturates.
-     - Not built yet: the counter stands on the pending list.
+     - The counter bench's dead-divout (low and high) and saturation checks,
+       counter_bench; the planted fault counter_stale_count.
    * - 9
      - K = 0.5 with Q = 10 gives 141 MHz by the locking-range relation, not
        150 MHz.
      - moderate
      - K of 0.5 to 0.65 at every corner, range target 140 MHz.
-     - range rows; the model's rho is not built yet.
+     - range rows; the model's rho at every corner.
 
 2. Cases from the second review
 ===============================
@@ -111,8 +113,8 @@ held for the plan as written, which had no guard against them.
      - serious
      - Lock is confirmed by a count within one of 3·f_ref·T/16 at both band
        edges, with T of about 50 us so that a 1 MHz beat shows as three counts.
-     - Not built yet: the tester procedure stands on the pending list with
-       this rule.
+     - The tester procedure (doc/tester.rst, section 5) states the rule and
+       its accepted counts. No bench runs a 50 us window.
    * - 11
      - A dead LO leaves the AC-coupled CML divider self-oscillating, so divout
        shows a believable count and the forced tank passes the locked counts.
@@ -123,7 +125,8 @@ held for the plan as written, which had no guard against them.
        the TSPC chain does not follow it, so divout stays low (scratch
        prescaler runs by hand, not part of CI).
      - The short-span case of the code-search tests; the same rule in every
-       bench's code search.
+       bench's code search and in the tester procedure (doc/tester.rst,
+       section 3).
    * - 12
      - With a dead divout the gate never reaches the divout domain and done
        never rises. A done left high from the last window lets the tester read
@@ -132,7 +135,8 @@ held for the plan as written, which had no guard against them.
      - done is made in the tclk domain a fixed number of tclk cycles after the
        gate falls, longer than the synchroniser delay, and is cleared in the
        cycle of start.
-     - Not built yet: the counter stands on the pending list with this rule.
+     - The counter bench's dead-divout, start-while-done and back-to-back
+       checks; the reset test; counter_bench.
 
 3. Findings on the first circuit
 ================================
@@ -242,6 +246,10 @@ named in it come from the runs given in the README.
        In-circuit injection can't be probed in the extracted core. Taking
        x = I3·H0 understates K fourfold.
      - serious
-     - Rules for the model: centre less a computed pull, seeds of DC and AC
-       runs only, I3 read at the core's ports, x = 4·I3·H0.
-     - Not built yet: the model stands on the pending list with these rules.
+     - Rules for the model: centre less a computed pull, seeds with no
+       transient of the macro and no transient code search, I3 read at the
+       core's ports, x = 4·I3·H0.
+     - phase_noise and model_agreement_pct; the known-answer tests of (6)
+       with the mapping and of the pull; lock_yield with its CPU time.
+       A seed runs six short forced transients of the core, which the plan
+       did not foresee (doc/failures.rst, notes 17 and 18).

@@ -16,7 +16,7 @@ to confirm lock at both band edges.
 Each number below says where it comes from. "Arithmetic" means it follows
 from the window and the frequencies. "Bank bench" means the free-running
 frequencies of the extracted core read at all 16 codes by `make bank_png`
-(benches/plots.toml, run on commit 9e316e9 with this document's files). "Counter
+(benches/plots.toml, run on the circuits of commit 51d8f8e). "Counter
 bench" means the self-checking Icarus bench of the counter (`make counter`),
 and "whole bench" the test-mode run of the macro with the counter in the loop
 (`make whole`).

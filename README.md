@@ -54,71 +54,54 @@ The macro's ports are listed below.
 
 ## 3. Results
 
-The figures below come from the CI run of commit 9ac9395 in a clean clone
+The figures below come from the CI run of commit 51d8f8e in a clean clone
 (`bash .ci/run`, which runs `make check`, so `signoff run` on
-signoff/epilot_core.toml and signoff/epilot.toml). It ended SIGNOFF OPEN with
-every transistor row met. The Source column gives the netlist of each
-figure. In the macro's rows the core is its extracted layout, and the bias
-block, buffer and prescaler are schematics with estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C,
-high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors and
-capacitors).
+signoff/epilot_core.toml and signoff/epilot.toml). Both ended SIGNOFF PASS.
+The Source column gives what made each figure. "Macro" is the whole macro in
+ngspice with the extracted core and the bias block, buffer and prescaler as
+schematics with estimated wire loads. "Model" is the Python model on block
+runs of the same netlists. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
+0 C, high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors
+and capacitors). doc/datasheet.rst holds the full tables, the crossings, the
+mismatch spread and the curves.
 
 | Figure | Source | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Whole macro locked at 2442 MHz, divout f_LO/16 (test_ok) | macro, extracted core | 1 | 1 | 1 | 1 |
-| divout count over 6 tclk periods of 40 ns | macro, extracted core | 36.6 within one | 37 | 37 | 37 |
-| Locks at 2400 MHz | macro, extracted core | 1 | 1 | 1 | 1 |
-| Locks at 2484 MHz | macro, extracted core | 1 | 1 | 1 | 1 |
-| Locking range (MHz) | macro, extracted core | 120 tt, 110 | 296 | 272 | 276 |
-| Lower and upper lock edge (MHz) | macro, extracted core | | 2300.7, 2596.7 | 2300.1, 2572.1 | 2312.1, 2588.1 |
-| Pull, free run minus range centre (MHz) | macro, extracted core | | 28 | 26 | 28 |
-| Bank code chosen by the tester's search | macro, extracted core | 2 to 13 (plan) | 7 | 3 | 12 |
-| Free-running frequency at that code (MHz) | macro, extracted core | | 2476.7 | 2462.1 | 2478.1 |
-| Headroom to code 0 and to code 15 (MHz) | macro, extracted core | | 217.4, 196.0 | 89.4, 321.0 | 363.9, 59.3 |
-| Worst of 1st, 2nd, 4th harmonic rejection (dBc) | macro, extracted core | 20 | 23.8 | 23.6 | 23.5 |
-| LO amplitude, peak differential (mV) | macro, extracted core | 500 | 820 | 801 | 760 |
-| Supply current, normal mode (mA) | macro, extracted core | 8.5 at tt | 7.43 | 6.89 | 7.75 |
-| Peak voltage on a 1.8 V device (V) | macro, extracted core | 1.98 (plan) | 1.801 | 1.621 | 1.980 |
-| Peak voltage on a 5 V device (V) | macro, extracted core | 5.5 (plan) | 2.15 | 1.98 | 2.42 |
+| Locked at 2442 MHz in test mode, count f_LO/16 within one (test_ok) | macro with the counter | 1 | 1 | 1 | 1 |
+| Counter's count over 240 ns (36.63 expected) | macro with the counter | within one | 37 | 37 | 36 |
+| Locks at 2400 MHz, at 2484 MHz | macro | 1 | 1, 1 | 1, 1 | 1, 1 |
+| Locking range (MHz) | macro | 120 tt, 110 | 296 | 272 | 276 |
+| Worst of 1st, 2nd, 4th harmonic rejection (dBc) | macro | 20 | 23.8 | 23.6 | 23.5 |
+| LO amplitude, peak differential (mV) | macro | 500 | 820 | 801 | 760 |
+| Supply current, normal mode (mA) | macro | 8.5 at tt | 7.43 | 6.89 | 7.75 |
+| Mismatch, 10 seeds: lock at both edges, least hrr2 (dBc) | macro | 1, 20 | | 1, 60.2 | |
 | Bias start-up, fast and slow ramps | bias schematic | 1 | 1 | 1 | 1 |
 | Bias loop phase margin (deg) | bias schematic | 45 | 91.3 | 112.4 | 65.1 |
-| Bias loop gain margin (dB) | bias schematic | 10 (plan) | 14.2 | 11.9 | 11.8 |
-| Bias loop unity-gain frequency (MHz) | bias schematic | | 9.45 | 10.52 | 9.78 |
-| Bank span, code 0 to code 15 (MHz) | extracted core alone | 250 | 453.7 | 448.0 | 455.2 |
+| Bank span of the core alone (MHz) | extracted core | 250 | 453.7 | 448.0 | 455.2 |
+| Phase noise at 1 MHz, worse edge, estimate from .noise (dBc/Hz) | model | -128 at ss_cold | -130.41 | -130.41 | -130.40 * |
+| Locking range (MHz) | model | | 242.4 | 231.0 | 222.7 * |
+| Model's range against the transistors' at tt (%) | model, macro | 20 | -18.1 | | |
+| Lock yield, 200 seeds (stretch) | model | 1 | | 1.00 | |
+| Counter bench and reset test, failed checks | Icarus | 0 | 0 of 25 | | |
+| Counter setup, hold slack, 5 % derate (ns) | OpenROAD, sky130hd slow and fast | 0 | 0.731, 0.210 | | |
+| Counter routing, antenna and unrouted violations | OpenROAD | 0 | 0 | | |
 
-The ten fixed mismatch seeds at ss_cold, with the extracted core, all chose
-code 3 and locked at both band edges, with 2nd-harmonic rejection between 60.2
-and 70.8 dBc (limit 20 dBc). The headroom is the distance from the search's
-target to the free-running frequency of code 0 and of code 15, so the bank
-can move that far down or up before an end code misses the target.
+\* The model runs at ff_hot in no row. These two figures come from
+`signoff sim signoff/epilot.toml model --corner ff_hot` on commit 51d8f8e.
 
-The start-up and loop-gain figures come from the bias block alone, which is
-not drawn. The core's own configuration holds the bank span on the extracted
-core alone, with the lumped coil and transformer and a bench bias.
-
-The pre-generator's normalised third-harmonic drain current peaks at
-Id3/Idmax = 0.136 at a conduction angle of 98 degrees (gate bias 0.45 V), from
-`make conduction` at tt on the pair of commit 9a6773b. Chen and Wu find their
-peak at 100 degrees (Design and Analysis of CMOS Subharmonic Injection-Locked
-Frequency Triplers, Section III). The pair now runs a little past that peak,
-with a gate bias of 0.50 V at tt (operating point of the stability deck of
-commit b4a33ed, run by hand), where its third harmonic depends less steeply on
-the reference power.
+The model picks the same code as the transistors at every corner (7, 3, 12),
+and its pull is 28 to 32 MHz against their 26 to 28. Its range is 15 to 19 %
+short of theirs, because (6) holds the tank's swing fixed while the
+transistors' swing falls towards the lock edges. The pre-generator's
+normalised third harmonic peaks at Id3/Idmax = 0.136 at a conduction angle of
+98 degrees (`make conduction`, pair of commit 9a6773b), near the 100 degrees
+that Chen and Wu find (Section III). The pair runs a little past that peak,
+where its third harmonic depends less steeply on the reference power.
 
 ![Id3/Idmax against conduction angle](doc/conduction_angle.png)
 
-Rows that are not met yet, and parts not yet built, are listed with their
-reasons in signoff/pending: the Python model and its rows, the counter with
-its bench and flow, the tester procedure, the datasheet, two of the four
-planted faults, and the CPU budget.
-
-### 3.1 Device voltages
-
-The highest voltage across a 1.8 V device is the supply itself plus under
-1 mV of ripple, on devices that sit across the rails. The bank switches' gates
-are fed from their bit pins through a divider at 0.968 of the pin, because
-an on switch's drain dips up to 27 mV below ground with the tank current, and
-with its gate at the pin it reached 2.007 V (doc/failures.rst, note 14).
+Only doc/datasheet.rst's own completion and the CPU budget stand in
+signoff/pending.
 
 ## 4. Layout
 
@@ -217,81 +200,94 @@ extracted core.
 
 ## 6. Tools
 
-The project needs the machine's ngspice 45, Magic and netgen, the SKY130 PDK
-under $PDK_ROOT, KLayout's Python module in $PYTHON_EXE (for the layout
-picture only), and `signoff`, the project's sign-off command. Python packages
-are listed in requirements.txt and installed by `make setup`, which CI runs
-first. Only a run whose last line is SIGNOFF PASS is signed off. Until every
-row is met, `signoff run` ends SIGNOFF OPEN and lists what is open in
-signoff/pending.
+The project needs the machine's ngspice 45 (with XSPICE's d_cosim), Icarus
+Verilog 13, Yosys with read_slang, OpenROAD with its flow scripts in
+$FLOW_HOME, Magic and netgen, the SKY130 PDK under $PDK_ROOT, KLayout's
+Python module in $PYTHON_EXE (for the layout picture only), and `signoff`,
+the project's sign-off command. Python packages are listed in
+requirements.txt and installed by `make setup`, which CI runs first. Only a
+run whose last line is SIGNOFF PASS is signed off.
 
 ## 7. Use
 
 `make setup` installs the Python packages. `make` runs the lock bench at
-typical through `signoff sim`. `make check` runs the unit tests of the
-measurement code, builds the core's GDS and its extraction, and then runs the
-whole sign-off of the core and of the macro, which is what CI runs through
-`.ci/run`. Other targets are `make range`, `make whole`, `make startup`,
-`make stability` (one bench at typical), `make gds`, `make extracted`,
-`make layout_png`, `make crossings`, `make gmid` (the gm/ID tables in
-build/gmid) and `make conduction` (the pre-generator sweep and its plot).
-Benches run only through `signoff sim` or `signoff run`, which supply the
-models, the corner and ngspice's settings.
+typical through `signoff sim`. `make check` runs the unit tests, builds the
+core's GDS and its extraction, and runs the whole sign-off of the core and of
+the macro, which is what CI runs through `.ci/run`. One bench at a time:
+`make range`, `make whole`, `make startup`, `make stability`, `make model`
+(slow corner), `make counter`, `make flow`. Records outside CI: `make yield`
+(the model over 200 seeds), `make crossings`, `make cosim` (the counter under
+ngspice on an ideal divout), and `make plots`, which draws the datasheet's
+curves (`conduction`, `bank_png`, `power_png`, `spectrum_png`,
+`phase_noise_png`, `layout_png`). Benches run only through `signoff sim` or
+`signoff run`, which supply the models, the corner and ngspice's settings.
+The production test is in doc/tester.rst.
 
 ## 8. Verification
 
-Every bench runs the whole macro in ngspice with every analog block as
-transistors. The lock, range and whole benches are Python commands
+Every bench of the macro runs the whole macro in ngspice with every analog
+block as transistors. The lock, range and whole benches are Python commands
 (`python3 -m epilot.benches NAME`) that pick the bank code as the tester
 does. The reference is turned off, codes 0 and 15 are read first and must lie
 at least 250 MHz apart, and the code whose free-running frequency is nearest
 2442 MHz plus a pull of 29 MHz is found by interpolation in 1/f^2. The pull,
 and the half range of 147 MHz from which the range bench predicts its edges,
 come from a run of the range bench by hand at typical on the extracted core
-(`signoff sim` on commit 59420d2), which read a pull of 29 MHz and a range of
-294 MHz. The CI run of commit 9ac9395 read 28 MHz and 296 MHz. The whole
+(`signoff sim` on commit 59420d2), which read 29 MHz and 294 MHz. The whole
 bench reads these frequencies from divout in test mode, as the tester
-does, and the others from lop and lon. Each bench prints the code with its
-headroom, the distance from the target to the free-running frequency of code
-0 (headroom_high_mhz) and of code 15 (headroom_low_mhz).
+does, and the others from lop and lon. In the whole bench the counter itself
+counts divout: rtl/epilot_counter.sv runs in Icarus inside the ngspice run
+through d_cosim, behind bridges with set delays and thresholds at vdd/2, over
+12 cycles of a 50 MHz tester clock (epilot/cosim.py).
 
 A run counts as locked when that code oscillates with the reference off and
 the phase of the LO against three times the reference, taken once per whole
-reference period, drifts by less than 5 degrees over 100 ns from 50 ns on.
-The range bench predicts each edge from the free-running frequency, the pull
-and the half range, checks the bracket, and bisects it to 2 MHz with
-static runs. The startup and stability benches are plain decks. The
+reference period, drifts by less than 5 degrees over at least 100 ns. The
+range bench predicts each edge, checks the bracket, and bisects it to 2 MHz
+with static runs. The startup and stability benches are plain decks. The
 stability bench breaks the bias loop at the gate stopper of xn_amp and takes
 the loop gain by Tian's method with the DC loop closed.
 
-Two planted faults are in place. tests/faults/bias_startup.patch ties the
-start-up device's gate to the wrong node and must fail the startup row.
-tests/faults/layout_bank_gate.patch wires the gates of the bit-1 bank switches
-to the bit-2 gate line in the layout script and must fail LVS.
+The model bench (`python3 -m epilot.model_bench`) drives one interactive
+ngspice process a sample and keeps the commands it sent, so each run folder
+holds replay.sp, a plain deck that repeats the run in batch. A mismatch seed
+skips the noise runs and takes about 6 CPU-seconds. The counter bench
+compiles the counter's testbench and reset test with Icarus, and the flow
+bench runs the stock OpenROAD flow for sky130hd (flow/config.mk) and times
+the routed counter with OpenSTA at the slow and fast corners, one at a time,
+with a 5 % derate.
+
+Four planted faults are in place, each a patch in tests/faults/ applied to a
+copy. bias_startup ties the start-up device's gate to the wrong node and must
+fail the startup row. model_vcm_source gives the vcm replica's source a
+length of 0.8 um for 8 um, which pulls vcm to ground, and must fail the
+model's phase-noise row. counter_stale_count clears the count on a divout edge
+and must fail the counter bench. layout_bank_gate wires the gates of the bit-1
+bank switches to the bit-2 gate line in the layout script and must fail LVS.
+All four were caught in the CI run of commit 51d8f8e.
 
 The design review of the plan, of the test procedure and of the first
-circuit is kept in doc/design_review.rst, and each design failure met so far
-in doc/failures.rst.
+circuit is kept in doc/design_review.rst, and each design failure in
+doc/failures.rst.
 
 ### 8.1 Simulation time
 
-Every run is budgeted in simulated time at a 5 ps step: 30 ns for a
-free-running read (60 ns from divout), 150 ns for a locked run and 320 ns for
-the whole bench. The CPU time of each bench in the CI run of commit 9ac9395,
-summed over its runs, is given below.
+Every transient of the macro is budgeted in simulated time at a 5 ps step:
+30 ns for a free-running read (60 ns from divout), 150 ns for a locked run and
+395 ns for the whole bench. The CPU time of each command bench in the CI run
+of commit 51d8f8e, summed from the cpu_s figure of its runs, is given below.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| lock | 3 corners and 10 seeds | 41.6 |
-| range | 3 corners, 14 to 16 runs each | 37.0 |
-| whole | 3 corners | 13.2 |
+| lock | 3 corners and 10 seeds | 41.5 |
+| range | 3 corners | 38.0 |
+| whole | 3 corners | 15.4 |
+| model | 2 corners and 200 seeds | 21.7 |
+| flow | once | 4.9 |
+| counter | once | under 0.1 |
 
-`make check` took 1041 s on 8 cores. The CPU-minutes above are the sum of
-the cpu_s figure that each command bench prints, the CPU time of its ngspice
-runs. A locked run of the macro with the extracted core costs about 60
-CPU-seconds. The startup and stability decks and the core's own configuration
-were not timed in CI. Hand runs of them took seconds a deck, and about 3
-CPU-minutes for `signoff run signoff/epilot_core.toml`. That makes about 95
-CPU-minutes in all, against the 70 planned for these benches. The range bench
-takes 12.3 CPU-minutes a corner against 6 planned, so cpu_budget stays on the
-pending list.
+That is 121.5 CPU-minutes. With the core's configuration (about 3
+CPU-minutes in a hand run) and the plain decks and faults, the total is near
+125 CPU-minutes against the 100 of the plan, so cpu_budget stays on the
+pending list. `make check` took 1655 s on 8 cores in that run, while a sweep
+outside CI (`make power_png`) shared four of the cores.
