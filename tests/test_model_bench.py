@@ -64,7 +64,7 @@ def capacitance(code):
     return 1 / ((2 * math.pi * 2530e6) ** 2 * L) * (1 + 0.0165 * code)
 
 
-def blocks(delta_y):
+def blocks(delta_y, i3=0.25e-3):
     tanks = {}
     for code in range(16):
         w = 2 * np.pi * FREQS
@@ -78,7 +78,7 @@ def blocks(delta_y):
         return 1 / R + 0j, 0j
 
     def injected(amplitude, admittance_off):
-        return {"i3": 0.25e-3, "delta_y": delta_y, "vi": 1.2, "amplitude": amplitude}
+        return {"i3": i3, "delta_y": delta_y, "vi": 1.2, "amplitude": amplitude}
 
     return tanks, oscillator, pair, free_run, injected
 
@@ -118,3 +118,28 @@ def test_evaluate_an_edge_out_of_range_does_not_lock():
     figures = model_bench.evaluate(tanks, None, oscillator, None, pair, None, free_run, injected)
     assert figures["f_low_mhz"] < 2400 < figures["f_high_mhz"] < 2484
     assert figures["locks_both"] == 0
+
+
+def noisy_blocks(delta_b):
+    tanks, oscillator, pair, free_run, injected = blocks(complex(0.4e-3, delta_b), i3=0.45e-3)
+    tank_noise = {code: 4 * model.K_BOLTZMANN * 300 / R for code in tanks}
+    flat = np.full(len(model_bench.NOISE_GRID), 1e-23)
+    return tanks, tank_noise, oscillator, flat, pair, flat, free_run, injected
+
+
+# About 18.6 fF of pull centres the synthetic part's range on 2442 MHz
+@pytest.mark.parametrize("delta_b, worse", [(2 * math.pi * 2442e6 * 22.6e-15, "pn_2484_dbc"),
+                                            (2 * math.pi * 2442e6 * 14.6e-15, "pn_2400_dbc")])
+def test_phase_noise_takes_the_worse_edge_in_either_order(delta_b, worse):
+    figures = model_bench.evaluate(*noisy_blocks(delta_b))
+    assert figures["locks_both"] == 1
+    other = "pn_2400_dbc" if worse == "pn_2484_dbc" else "pn_2484_dbc"
+    assert figures[worse] > figures[other]
+    assert figures["pn_1mhz_dbc"] == figures[worse]
+
+
+def test_penalty_of_the_bench_is_near_9_54_db():
+    figures = model_bench.evaluate(*noisy_blocks(2 * math.pi * 2442e6 * 18.6e-15))
+    assert figures["locks_both"] == 1
+    assert figures["penalty_db"] == pytest.approx(9.54, abs=0.2)
+    assert figures["pn_1mhz_dbc"] >= -140 + 9.54 - 0.01
