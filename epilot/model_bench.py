@@ -2,7 +2,6 @@
 # model_bench.py    Block runs and equations of the tripler model
 # ----------------------------------------------------------------------------
 
-import math
 import os
 import re
 import resource
