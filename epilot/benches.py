@@ -11,7 +11,6 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-
 from epilot import cosim, measure, netlist, ngspice, search
 
 ROOT = ngspice.ROOT
