@@ -619,8 +619,15 @@ runs were made on the circuits of commit 51d8f8e.
 .. figure:: lock_range_power.png
 
    Lock edges against reference power at tt and ss_cold, extracted core,
-   by bisection of static runs (`make power_png`). Points whose edges the
-   range bench could not bracket are left out.
+   by bisection of static runs (`make power_png`).
+
+The range grows from 64 MHz at -3 dBm to 624 MHz at +2 dBm at tt, and from 56
+to 570 MHz at ss_cold. At -3 dBm neither corner reaches 2400 MHz (tt 2414.7
+to 2478.7 MHz, ss_cold 2406.1 to 2462.1 MHz), while at -2 dBm tt still spans
+the band (2386.7 to 2490.7 MHz). Three points are missing. At +3 dBm at both
+corners the range bench found no bracket within six doubling steps of its
+predicted upper edge, and the run at ss_cold and -2 dBm passed the bench's
+30-minute limit while CI shared the machine.
 
 .. figure:: spectrum_2400.png
 
