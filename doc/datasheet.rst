@@ -109,7 +109,8 @@ on tclk, clears the count and lowers done in the same cycle. The gate opens
 on the next tclk edge for window[15:0] cycles. It reaches the divout domain
 through two flip-flops, and done rises 4 tclk cycles after the gate closes,
 in the tclk domain, so a dead divout still ends its window, with a count of
-zero. A window of W cycles thus takes W + 6 cycles from start to done. The
+zero. done thus rises W + 5 cycles after the edge that takes start, for a
+window of W cycles. The
 count over a window of T seconds is f_LO·T/16 within one.
 
 3.3 Code choice and lock test

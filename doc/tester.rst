@@ -54,8 +54,9 @@ The conditions below hold for every step.
 
 A window runs as follows. A rising edge of start is sampled on tclk, done
 falls in that cycle and the count is cleared. The gate opens on the next
-cycle for window[15:0] cycles, and done rises 4 cycles after it closes. A
-window of 500 cycles therefore takes 506 cycles, 50.6 us. The count is read
+cycle for window[15:0] cycles, and done rises 4 cycles after it closes. With
+a window of 500 cycles, done therefore rises 505 cycles, 50.5 us, after the
+edge that takes start. The count is read
 once done is high. A dead divout still ends its window, with a count of zero
 (counter bench).
 
@@ -153,6 +154,6 @@ has settled.
 ============
 
 A part needs six windows: four free-running reads and two lock reads. At
-50.6 us a window, the counting takes 0.30 ms (arithmetic). The tester's own
+50.5 us a window, the counting takes 0.30 ms (arithmetic). The tester's own
 time to switch codes and to settle its reference comes on top and is not
 counted here.
