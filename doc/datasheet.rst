@@ -722,4 +722,6 @@ A model seed took 4.5 to 9.9 CPU-seconds, 6.4 on average, against the 5 of
 the plan. The plain decks, the core's configuration and the faults print no
 CPU figure. A hand run of the core's configuration took about 3 CPU-minutes,
 and the faults took 15 s of wall time in CI, which puts the total near 125
-CPU-minutes against the 100 of the plan.
+CPU-minutes against the 100 of the plan. A second clean-clone CI run, of
+commit c9892a6 on an otherwise idle machine, gave the same figures,
+122.9 CPU-minutes of command benches and 1208 s for `make check`.

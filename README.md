@@ -290,4 +290,6 @@ That is 121.5 CPU-minutes. With the core's configuration (about 3
 CPU-minutes in a hand run) and the plain decks and faults, the total is near
 125 CPU-minutes against the 100 of the plan, so cpu_budget stays on the
 pending list. `make check` took 1655 s on 8 cores in that run, while a sweep
-outside CI (`make power_png`) shared four of the cores.
+outside CI (`make power_png`) shared four of the cores. A second clean-clone
+CI run, of commit c9892a6 on an otherwise idle machine, gave the same figures,
+122.9 CPU-minutes of command benches and 1208 s for `make check`.
