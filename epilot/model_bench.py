@@ -199,9 +199,13 @@ def printed(text, name):
     if len(found) != 1:
         raise BenchError(f"{len(found)} values printed for {name}")
     try:
-        return float(found[0])
+        value = float(found[0])
     except ValueError:
         raise BenchError(f"{name} printed as {found[0]!r}") from None
+    # The kit can give a device negative thermal noise, which ngspice prints as nan
+    if not np.isfinite(value):
+        raise BenchError(f"{name} printed as {found[0]!r}")
+    return value
 
 
 def table(path, names):
@@ -232,8 +236,8 @@ def alter_switches(**states):
 
 def hold_bias(session):
     """Hold the bias block's outputs at their operating point and turn the block off. In the kit's
-    HSPICE-compatible mode every point of a sweep starts again from zero, and the self-biased
-    reference then needs gmin stepping at each point, about 50 ms."""
+    HSPICE-compatible mode each point of a sweep of the whole circuit needed gmin stepping, about
+    36 ms a point, and with the bias outputs held none did."""
     held = {}
     text = session.send(["op"] + [f"print v({node})" for node in ("vcm", "nb_osc", "nb_buf")])
     for node, source in (("vcm", "vh_vcm"), ("nb_osc", "vh_osc"), ("nb_buf", "vh_buf")):

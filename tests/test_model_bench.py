@@ -49,6 +49,8 @@ def test_printed_value():
         model_bench.printed("tank_noise_3 = nope\n", "tank_noise_3")
     with pytest.raises(model_bench.BenchError):
         model_bench.printed("other = 1\n", "tank_noise_3")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.printed("pair_noise_4 = nan\n", "pair_noise_4")
 
 
 # ----------------------------------------------------------------------------
