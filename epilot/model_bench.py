@@ -80,7 +80,7 @@ def circuit(header, cells, vdd):
         "* Blocks, loaded as in the macro's top level",
         "xbias    vdd_b 0 0 vcm nb_osc nb_buf nb_div               epilot_bias",
         "xxfmr    refp refn gp_x gn_x vcm                          epilot_xfmr",
-        "xcore    vdd 0 gp gn tankp tankn nb_osc b0 b1 b2 b3       epilot_core",
+        "xcore    vdd 0 gp gn tankp tankn nb_osc b0 b1 b2 b3 cs    epilot_core",
         "xcoil    tankp_c tankn_c vdd                              epilot_coil",
         "xbuf     vdd 0 tankp tankn lop lon nb_buf                 epilot_buffer",
         "cw_tankp tankp    0        25f",

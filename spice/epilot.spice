@@ -14,7 +14,7 @@
 
 xbias  vdd vss div_en vcm nb_osc nb_buf nb_div                 epilot_bias
 xxfmr  refp refn gp gn vcm                                     epilot_xfmr
-xcore  vdd vss gp gn tankp tankn nb_osc b0 b1 b2 b3            epilot_core
+xcore  vdd vss gp gn tankp tankn nb_osc b0 b1 b2 b3 cs         epilot_core
 xcoil  tankp tankn vdd                                         epilot_coil
 xbuf   vdd vss tankp tankn lop lon nb_buf                      epilot_buffer
 xpre   vdd vss lop lon nb_div div_en divout                    epilot_prescaler

@@ -2,7 +2,7 @@
 * epilot_core.spice    Pre-generator, LC oscillator and 4-bit bank
 * ----------------------------------------------------------------------------
 
-.subckt epilot_core vdd vss gp gn tankp tankn nb_osc b0 b1 b2 b3
+.subckt epilot_core vdd vss gp gn tankp tankn nb_osc b0 b1 b2 b3 cs
 
 * ----------------------------------------------------------------------------
 * Pre-generator
