@@ -135,8 +135,9 @@ class Fingers:
     joins, and "dummy" ties the finger to its outer diffusion.
     """
 
-    def __init__(self, canvas, x, y, width, length, diffs, gates, buses, thick=False, short=()):
+    def __init__(self, canvas, x, y, width, length, diffs, gates, buses, thick=False, short=(), bus_height=0.6):
         self.c = canvas
+        self.bus_height = bus_height
         self.short = set(short)
         self.w, self.l = width, length
         self.thick = thick
@@ -185,21 +186,22 @@ class Fingers:
             c.rect(M1, x - 0.145, ya, x + 0.145, yb)
 
         # buses across the row
-        height = min(0.6, spacing - 0.4)
+        height = min(self.bus_height, spacing - 0.4)
         for k, net in enumerate(buses):
             yc = y0 + spacing * (k + 0.5)
             self.bus[net] = (yc - height / 2, yc + height / 2)
             c.rect(M2, self.x0 - 0.1, yc - height / 2, self.x1 + 0.1, yc + height / 2)
             for x, dnet in zip(self.dx, self.diffs):
                 if dnet == net:
-                    c.rect(VIA1, x - 0.075, yc - 0.075, x + 0.075, yc + 0.075)
+                    c.cuts(VIA1, x - 0.075, yc - height / 2, x + 0.075, yc + height / 2, 0.15, 0.17, 0.085)
 
-        # gates and their bars
+        # Both bars span every active finger, so that the two devices of an
+        # interdigitated row get gate bars of the same length.
         self.bars = {}
+        active = [x for x, (net, side) in zip(self.gx, self.gates) if side != "dummy"]
         for side in ("t", "b"):
-            xs = [x for x, (net, s) in zip(self.gx, self.gates) if s == side]
-            if xs:
-                self.bars[side] = self.bar(side, min(xs) - self.l / 2, max(xs) + self.l / 2)
+            if any(s == side for _, s in self.gates):
+                self.bars[side] = self.bar(side, min(active) - self.l / 2, max(active) + self.l / 2)
         for i, (x, (net, side)) in enumerate(zip(self.gx, self.gates)):
             top = side in ("t", "dummy")
             bottom = side == "b"
@@ -349,7 +351,7 @@ def build():
     # wiring off the tank. The pair drains are current sources, so the longer
     # path through local interconnect costs little.
     pair = Fingers(c, -row_width(diffs, size["l"], True) / 2, 14.0, size["w"] / size["nf"], size["l"], diffs, gates,
-                   ["cs", "tankn", "tankp"], thick=True, short=("tankp", "tankn"))
+                   ["tankn", "cs", "tankp"], thick=True, short=("tankp", "tankn"))
     ring_pair = (pair.x0 - 1.6, pair.y0 - 1.6, pair.x1 + 1.6, pair.y1 + 1.6)
     tap_ring(c, *ring_pair)
 
@@ -357,10 +359,13 @@ def build():
     # Cross-coupled pair, two rows in common centroid, tail below
     # ------------------------------------------------------------------------
 
+    # The tail's gate bar faces the pair ring and its ground bus faces the
+    # cross-coupled rows, so that nb_osc stays clear of the tankp gate bar.
+
     size = SIZES["xm5"]
     diffs = ["vss"] + ["tail", "vss"] * (size["nf"] // 2)
     tail = Fingers(c, -row_width(diffs, size["l"]) / 2, ring_pair[3] + 3.6, size["w"] / size["nf"], size["l"], diffs,
-                   [("nb_osc", "t")] * size["nf"], ["vss", "tail"])
+                   [("nb_osc", "b")] * size["nf"], ["tail", "vss"], short=("tail",))
 
     size = SIZES["xm3"]
     cross = []
@@ -374,7 +379,7 @@ def build():
         diffs.append("tail")
         gates.append(("tail", "dummy"))
         left, finger = -row_width(diffs, size["l"]) / 2, size["w"] / size["nf"]
-        cross.append(Fingers(c, left, row_y, finger, size["l"], diffs, gates, ["tail", "tankn", "tankp"]))
+        cross.append(Fingers(c, left, row_y, finger, size["l"], diffs, gates, ["tankn", "tail", "tankp"]))
         row_y = cross[-1].y1 + 2.6
     ring_cross = (min(tail.x0, cross[0].x0) - 1.6, tail.y0 - 1.6, max(tail.x1, cross[0].x1) + 1.6, cross[-1].y1 + 1.6)
     tap_ring(c, *ring_cross)
@@ -403,31 +408,43 @@ def build():
         c.rect(M2, sign * 32.0, ya, sign * trunk[1], yb)
         c.stack(sign * trunk[0], ya, sign * trunk[1], yb, 2, 4)
 
+    # Both gate lines rise to the top bar, so that each crosses its own
+    # tank exit once and the two gates see the same wiring.
     gate_line = 36.5
     for sign, side in ((-1, "t"), (1, "b")):
         ya, yb = pair.bars[side]
         c.rect(M2, sign * 20.0, ya, sign * (gate_line + 0.3), yb)
         c.stack(sign * (gate_line - 0.3), ya, sign * (gate_line + 0.3), yb, 2, 3)
-        c.rect(M3, sign * (gate_line - 0.3), yb, sign * (gate_line + 0.3), edge)
+        c.rect(M3, sign * (gate_line - 0.3), pair.bars["t"][1], sign * (gate_line + 0.3), edge)
 
     # R1 under the pair, on the axis
     r1 = devices["res_r1"]
-    r1_y = ring_pair[1] - 0.6 - 1.0 - 3.62
+    r1_y = ring_pair[1] - 0.6 - 3.0 - 3.62
     top.add(gdstk.Reference(r1, (0, r1_y)))
+    # The cs riser runs on to the top of the ring, so that it crosses both
+    # tank buses and both gate bars alike.
     ya, yb = pair.bus["cs"]
     c.stack(-1.5, ya, 1.5, yb, 2, 3)
-    c.rect(M3, -1.5, yb, 1.5, r1_y + 3.0)
+    c.rect(M3, -1.5, r1_y + 3.0, 1.5, ring_pair[3] + 0.6)
     c.stack(-2.5, r1_y + 1.6, 2.5, r1_y + 3.45, 1, 3)
-    c.stack(-2.5, r1_y - 3.45, 2.5, r1_y - 1.6, 1, 3)
-    c.rect(M3, -1.5, r1_y - 3.0, 1.5, bus["vss"][0])
-    c.stack(-1.5, bus["vss"][0], 1.5, bus["vss"][1], 2, 3)
+    c.stack(-2.5, r1_y - 3.45, 2.5, r1_y - 1.6, 1, 2)
+    c.rect(M2, -2.5, bus["vss"][0], 2.5, r1_y - 1.6)
 
-    # pair ring to ground
+    # cs pin, on metal 3 over R1 and the buses
+    c.rect(M3, -0.5, edge, 0.5, r1_y + 3.0)
+
+    # Ground bands of equal height above and below the pair ring, the lower
+    # one widened down to the vss bus. Each gate bar then sees the same
+    # ground on its own side of the pair.
+    band = 2.0
+    left, right = ring_pair[0] - 0.6, ring_pair[2] + 0.6
+    for ya, yb in ((ring_pair[3], ring_pair[3] + 0.6 + band), (ring_pair[1] - 0.6 - band, ring_pair[1])):
+        c.rect(M2, left, ya, right, yb)
+    for ya, yb in ((ring_pair[3], ring_pair[3] + 0.6), (ring_pair[1] - 0.6, ring_pair[1])):
+        c.cuts(VIA1, left + 0.6, ya, right - 0.6, yb, 0.15, 0.17, 0.085)
     for sign in (-1, 1):
-        x = sign * 20.0
-        c.stack(x - 0.5, ring_pair[1] - 0.6, x + 0.5, ring_pair[1], 1, 3)
-        c.rect(M3, x - 0.5, ring_pair[1] - 0.3, x + 0.5, bus["vss"][0])
-        c.stack(x - 0.5, bus["vss"][0], x + 0.5, bus["vss"][1], 2, 3)
+        xa, xb = sorted((sign * 6.5, sign * (ring_pair[2] - 4.0)))
+        c.rect(M2, xa, bus["vss"][0], xb, ring_pair[1])
         c.rect(M1, sign * 6.5, ring_pair[3], sign * 7.5, ring_cross[1])
 
     # ------------------------------------------------------------------------
@@ -460,10 +477,11 @@ def build():
         c.rect(M2, sign * 6.0, ya, sign * (ring_cross[2] + 0.6), yb)
         c.cuts(VIA1, sign * ring_cross[2], ya, sign * (ring_cross[2] + 0.6), yb, 0.15, 0.17, 0.085)
 
-    ya, yb = tail.bars["t"]
-    c.rect(M2, 3.0, ya, 4.3, yb)
-    c.stack(3.7, ya, 4.3, yb, 2, 3)
-    c.rect(M3, 3.7, yb, 4.3, edge)
+    # nb_osc comes down on both sides of the axis, to load the pair alike
+    ya, yb = tail.bars["b"]
+    for sign in (-1, 1):
+        c.stack(sign * 3.7, ya, sign * 4.3, yb, 2, 3)
+        c.rect(M3, sign * 3.7, yb, sign * 4.3, edge)
 
     # ------------------------------------------------------------------------
     # Fixed capacitor, tank trunks and straps
@@ -502,17 +520,27 @@ def build():
 
     reach = half["lines"]["divider"] + 1.0
     for net, (ya, yb) in bus.items():
-        xa = -reach
-        xb = -30.0 if net == "vdd" else reach
-        c.rect(M2, xa, ya, xb, yb)
+        c.rect(M2, -reach, ya, reach, yb)
         if not net.startswith("gate"):
-            c.label(M2, net, xa + 1.0, (ya + yb) / 2, 0.2)
+            c.label(M2, net, 1.0 - reach, (ya + yb) / 2, 0.2)
     for sign in (-1, 1):
         for net, x in half["lines"].items():
             target = net if net != "divider" else ("vdd" if sign < 0 else "vss")
             ya, yb = bus[target]
-            c.stack(sign * x - 0.3, ya, sign * x + 0.3, yb, 2, 3)
-    for net, x in (("gp", -gate_line), ("nb_osc", 4.0), ("gn", gate_line)):
+            width = half["widths"][net]
+            c.stack(sign * x - width / 2, ya, sign * x + width / 2, yb, 2, 3)
+
+    # Ground return of the bank on metal 4 over the buses, from one half's
+    # ground line to the other's. The 0.8 um vss bus alone is about 24 ohm
+    # end to end, more than bit 3's two switches in series.
+    x, width = half["lines"]["vss"], half["widths"]["vss"]
+    ya, yb = bus["vdd"][0], bus_top
+    c.rect(M4, -x - width / 2, ya, x + width / 2, yb)
+    for sign in (-1, 1):
+        c.cuts(VIA3, sign * x - width / 2, ya, sign * x + width / 2, yb, 0.2, 0.2, 0.09)
+        for tie in (10.0, 16.0, 22.0, 28.0):
+            c.stack(sign * tie - 1.0, bus["vss"][0], sign * tie + 1.0, bus["vss"][1], 2, 4)
+    for net, x in (("gp", -gate_line), ("nb_osc", 4.0), ("gn", gate_line), ("cs", 0.0)):
         c.label(M3, net, x, edge + 0.3, 0.2)
 
     # ------------------------------------------------------------------------
@@ -617,16 +645,21 @@ def bank_half(library, devices, bits, trunk, bus_top, bus_bottom):
     cap_width = max(devices[cap_name(SIZES[cap])].bounding_box()[1][0] * 2 for cap, _, _ in bits)
     switch_x = cap_x + cap_width + 3.0
     switch_width = max(SIZES[s]["nf"] * (SIZES[s]["l"] + 0.33) + 0.33 for _, s, _ in bits)
+    # The ground line is the switches' return to the other half, so it is
+    # drawn wider than the others.
     line_names = ["gate0", "gate1", "gate2", "gate3", "vss", "vmid", "divider"]
-    line_x0 = switch_x + switch_width + 2.5
-    lines = {net: line_x0 + k * 1.4 for k, net in enumerate(line_names)}
+    widths = {net: (1.6 if net == "vss" else 0.6) for net in line_names}
+    lines, x = {}, switch_x + switch_width + 2.2
+    for net in line_names:
+        lines[net] = x + widths[net] / 2
+        x += widths[net] + 0.8
     res_x = lines["divider"] + 2.0 + 14.78
     reach = {net: bus_top for net in line_names}
 
     def stub(net, ya, yb, x_from):
-        x = lines[net]
-        c.rect(M2, min(x_from, x - 0.3), ya, max(x_from, x + 0.3), yb)
-        c.stack(x - 0.3, ya, x + 0.3, yb, 2, 3)
+        x, half = lines[net], widths[net] / 2
+        c.rect(M2, min(x_from, x - half), ya, max(x_from, x + half), yb)
+        c.stack(x - half, ya, x + half, yb, 2, 3)
         reach[net] = max(reach[net], yb)
 
     # divider resistor row
@@ -659,7 +692,7 @@ def bank_half(library, devices, bits, trunk, bus_top, bus_bottom):
         nf = size["nf"]
         diffs = ["vss"] + ["x", "vss"] * (nf // 2)
         fingers = Fingers(c, switch_x, yc - 2.5, size["w"] / nf, size["l"], diffs,
-                          [(f"gate{bit}", "t")] * nf, ["vss", "x"])
+                          [(f"gate{bit}", "t")] * nf, ["vss", "x"], bus_height=1.2)
         xa, xb = fingers.bus["x"]
         c.rect(M2, switch_x - 1.5, xa, switch_x, xb)
         c.stack(switch_x - 1.5, xa, switch_x - 0.6, xb, 2, 3)
@@ -684,7 +717,7 @@ def bank_half(library, devices, bits, trunk, bus_top, bus_bottom):
         y += height + 2.5
 
     for net, x in lines.items():
-        c.rect(M3, x - 0.3, bus_bottom - 0.2, x + 0.3, reach[net])
+        c.rect(M3, x - widths[net] / 2, bus_bottom - 0.2, x + widths[net] / 2, reach[net])
 
     # substrate strip beside the switches
     c.rect(TAP, tap_x, tap_bottom, tap_x + 0.6, y - 2.5)
@@ -694,7 +727,7 @@ def bank_half(library, devices, bits, trunk, bus_top, bus_bottom):
     c.cuts(LICON, tap_x, tap_bottom, tap_x + 0.6, y - 2.5, 0.17, 0.17, 0.13)
     c.cuts(MCON, tap_x, tap_bottom, tap_x + 0.6, y - 2.5, 0.17, 0.19, 0.13)
     library.add(cell)
-    return dict(cell=cell, lines=lines, top=y, trunk_bottom=trunk_bottom)
+    return dict(cell=cell, lines=lines, widths=widths, top=y, trunk_bottom=trunk_bottom)
 
 
 def main():
