@@ -8,7 +8,7 @@ SIGNOFF        ?= signoff
 CONFIG         := signoff/epilot.toml
 CORE           := signoff/epilot_core.toml
 
-.PHONY: all lock test check signoff gds extracted layout_png gmid conduction range whole startup stability crossings setup clean \
+.PHONY: all lock test check signoff gds extracted coupling mim_overlap layout_png gmid conduction range whole startup stability crossings setup clean \
         model yield counter flow cosim plots bank_png power_png spectrum_png phase_noise_png
 
 # Typical lock result
@@ -73,6 +73,17 @@ gds:
 extracted: gds
 	$(SIGNOFF) extract $(CORE) epilot_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/epilot_core.spice build/extracted/epilot_core_merged.spice
+
+# p/n balance of the tank and gate nodes in the extraction
+coupling: extracted
+	$(PYTHON) layout/coupling.py build/extracted/epilot_core.spice --limit 5
+
+# Magic's excess MIM plate capacitance, each size alone, and the core's
+# netlist without it
+mim_overlap: extracted
+	$(PYTHON) layout/mim_overlap.py measure build/mim_overlap
+	$(PYTHON) layout/mim_overlap.py remove build/extracted/epilot_core_merged.spice build/mim_overlap/excess.txt \
+	    build/extracted/epilot_core_nooverlap.spice
 
 layout_png: gds
 	$(KLAYOUT_PYTHON) layout/render_png.py build/gds/epilot_core.gds doc/epilot_core_layout.png

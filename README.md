@@ -115,30 +115,88 @@ cross-coupled pair, and the tank nodes leave at the top on 3 um straps of
 metal 4 and metal 5. The fixed tank capacitor is two antiparallel halves, so
 each tank node carries one top plate and one bottom plate. The gate dividers
 of the bank switches sit in a row under the bit buses, the p side mirrored to
-the n side, and each bit pin is a labelled stub on the bottom edge.
+the n side, and each bit pin is a labelled stub on the bottom edge. The
+pair's common source leaves on the axis as the pin cs, a metal 3 stub over R1
+that reaches the bottom edge beside gp, nb_osc and gn.
 
 ![Core layout](doc/epilot_core_layout.png)
 
-The layout measures 18,392 um2 and passes Magic's and KLayout's DRC with no
-error and netgen's LVS. Its extraction adds the following capacitance to
-each tank node, summed over every other net (`signoff extract` of commits
-b4a33ed and 9ac9395, which agree).
+The p and n halves of each pair are drawn so that every tank and gate node
+sees the same wiring as its partner:
+- the pair's buses run tankn, cs, tankp and those of the cross-coupled rows
+  tankn, tail, tankp, so each gate bar faces its own drain's bus;
+- both gate bars of a row span every active finger, and the gp and gn lines
+  both rise to the top bar;
+- the cs and tail risers cross both tank buses and both gate bars alike;
+- nb_osc comes down on both sides of the axis, and the tail's gate bar faces
+  the pair ring with its ground bus towards the cross-coupled rows;
+- ground bands of equal height lie on metal 2 above and below the pair ring.
 
-| Node | Extracted (fF) | Plan (fF) |
+The lower band widens into two metal 2 plates down to the vss bus, so the
+pair's tap ring no longer reaches ground through two narrow stubs only. The p
+and n switch sources of the bank meet through a ground line 1.6 um wide in
+each half and a metal 4 strap over the bottom buses, 10.4 um tall and joined
+to the vss bus at eight places. The 0.8 um metal 2 bus alone was about 24 ohm
+from end to end by its sheet resistance. By the same reckoning the strap is
+about 0.7 ohm, and the whole return between the two bit 3 switches about 2
+ohm with the ground lines and their vias, against the 9.8 ohm of the two
+switches in series. Magic extracts no resistance here.
+
+The layout measures 18,558 um2 and passes Magic's and KLayout's DRC with no
+error and netgen's LVS. `make coupling` prints the extracted capacitance of
+each tank and gate node to each neighbouring net and the worst p/n mismatch,
+and fails above 5 %. Couplings under 1 fF on both sides are printed but not
+judged. The largest couplings before the redraw (the layout of commit
+79c7285 with the cs pin added) and after it are given below, from `signoff
+extract`.
+
+| Coupling | Before, p (fF) | Before, n (fF) | After, p (fF) | After, n (fF) |
+|---|---|---|---|---|
+| tank to its own gate | 10.15 | 6.67 | 10.15 | 10.14 |
+| tank to the other gate | 1.26 | 1.49 | 1.32 | 1.33 |
+| tank to cs | 15.32 | 17.90 | 18.18 | 18.25 |
+| tank to tail | 7.07 | 7.38 | 7.54 | 7.72 |
+| tank to vss | 28.67 | 28.65 | 29.08 | 29.31 |
+| gate to cs | 11.08 | 14.59 | 11.74 | 11.63 |
+| gate to vss | 22.49 | 21.28 | 24.81 | 24.92 |
+| tank to nb_osc | 0.47 | 0.27 | 0.43 | 0.38 |
+| gate to nb_osc | 0.32 | 0.30 | 0.56 | 0.48 |
+
+The worst judged mismatch fell from 34.3 % to 2.3 % (tank to tail). The two
+nb_osc couplings stay 12 and 15 % apart, under 0.1 fF in each case. The
+extraction adds the following capacitance to each tank node, summed over
+every other net.
+
+| Node | Before (fF) | After (fF) | Without the MIM excess (fF) | Plan (fF) |
+|---|---|---|---|---|
+| tankp | 124.0 | 125.3 | 74.1 | 40 |
+| tankn | 123.4 | 125.8 | 74.5 | 40 |
+
+Magic's sky130A technology file applies its overlap rule for metal 4 over
+metal 3 under each MIM top plate as well, where the capacitor's own plate
+shields it. `make mim_overlap` extracts each capacitor size of the core
+alone, through `signoff extract` as the core is, and reads the capacitance
+between its two plates on top of the device. The figures are listed below.
+
+| Capacitor (um) | Use | Excess (fF) |
 |---|---|---|
-| tankp | 124.0 | 40 |
-| tankn | 123.4 | 40 |
+| 4.45 x 4.45 | bit 0 | 2.115 |
+| 6.35 x 6.35 | bit 1 | 4.056 |
+| 9.05 x 9.05 | bit 2 | 7.858 |
+| 12.87 x 12.87 | bit 3 | 15.330 |
+| 15.4 x 7.7 | each fixed half | 10.939 |
 
-That is three times the planned 40 fF. From a reading of Magic's sky130A
-technology file, its overlap rule for metal 4 over metal 3 also applies under
-each MIM top plate, which the plate shields, and would account for about half
-of it. No layout change was made to confirm that. The bank was re-centred for
-this extraction (doc/failures.rst, note 10), and the tester's code stays 3 or
-more steps from either end of the bank at every corner and crossing. Magic
-extracts a device per finger, so layout/merge_fingers.py merges the fingers
-of each device before the macro's benches simulate it, keeping every
-extracted capacitor (note 9). The sign-off checks that this netlist matches
-the schematic and keeps Magic's capacitance.
+The same target writes build/extracted/epilot_core_nooverlap.spice, the
+merged netlist with each capacitor's excess taken off the capacitance between
+its two plate nets and every other capacitor kept. That removes 51.2 fF from
+each tank node. The sign-off still simulates Magic's netlist, so the bank is
+to be centred for both. The bank was re-centred for the first extraction
+(doc/failures.rst, note 10), and the tester's code stays 3 or more steps from
+either end of the bank at every corner and crossing. Magic extracts a device
+per finger, so layout/merge_fingers.py merges the fingers of each device
+before the macro's benches simulate it, keeping every extracted capacitor
+(note 9). The sign-off checks that this netlist matches the schematic and
+keeps Magic's capacitance.
 
 ## 5. Crossings
 
@@ -215,7 +273,8 @@ typical through `signoff sim`. `make check` runs the unit tests, builds the
 core's GDS and its extraction, and runs the whole sign-off of the core and of
 the macro, which is what CI runs through `.ci/run`. One bench at a time:
 `make range`, `make whole`, `make startup`, `make stability`, `make model`
-(slow corner), `make counter`, `make flow`. Records outside CI: `make yield`
+(slow corner), `make counter`, `make flow`. `make coupling` and `make
+mim_overlap` read the core's extraction (section 4). Records outside CI: `make yield`
 (the model over 200 seeds), `make crossings`, `make cosim` (the counter under
 ngspice on an ideal divout), and `make plots`, which draws the datasheet's
 curves (`conduction`, `bank_png`, `power_png`, `spectrum_png`,
