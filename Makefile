@@ -23,10 +23,11 @@ range: extracted
 whole: extracted
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
 
-startup: extracted
+# The bias block alone, so no extraction
+startup:
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
 
-stability: extracted
+stability:
 	$(SIGNOFF) sim $(CONFIG) stability --corner tt
 
 model: extracted
@@ -45,7 +46,10 @@ flow:
 # The counter under ngspice on an ideal divout
 cosim:
 	$(PYTHON) -m epilot.cosim build/cosim
-	ngspice -b benches/counter_cosim.sp
+	ngspice -b benches/counter_cosim.sp > build/cosim/ngspice.log 2>&1; status=$$?; \
+	grep -E '^((count|expected|done) = |error|cosim )' build/cosim/ngspice.log; \
+	test $$status -eq 0 && grep -q '^cosim PASS' build/cosim/ngspice.log \
+	|| { echo "cosim FAIL: ngspice exit $$status, log in build/cosim/ngspice.log"; exit 1; }
 
 # Crossings of the corner ranges and the reference at -1 and +1 dBm, once
 crossings: extracted

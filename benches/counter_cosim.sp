@@ -57,6 +57,7 @@ acounter_out [d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11
 
 * done rises at 370 ns, 350 ns after start
 .control
+set num_threads=1
 tran 10p 375n 0 100p
 
 let last    = length(time) - 1
@@ -84,23 +85,29 @@ meas tran rose when v(done)=$&half rise=1
 let expected = 152.6e6 * 12 * 20n
 
 echo "count = $&count"
+echo "expected = $&expected"
 echo "done = $&finished"
 if unknown > 0
   echo "error: $&unknown count bits undefined"
+  echo "cosim FAIL"
   quit 1
 end
 if finished = 0
   echo "error: done is low at the end"
+  echo "cosim FAIL"
   quit 1
 end
 if rose < 20n
   echo "error: done rose before start"
+  echo "cosim FAIL"
   quit 1
 end
 if abs(count - expected) > 1
   echo "error: count $&count is more than one from $&expected"
+  echo "cosim FAIL"
   quit 1
 end
+echo "cosim PASS: count $&count within one of $&expected"
 quit 0
 .endc
 

@@ -62,10 +62,10 @@ let loop_phase = cph(loop)
 let loop_dc_db = loop_db[0]
 
 meas ac unity_hz when loop_db = 0 fall = 1
-meas ac phase_unity find loop_phase when loop_db = 0 fall = 1
-meas ac gain_at_180 find loop_db when loop_phase = -180 cross = 1
-let phase_margin_deg = 180 + phase_unity
-let gain_margin_db = -gain_at_180
+meas ac phase_unity_deg find loop_phase when loop_db = 0 fall = 1
+meas ac gain_at_180_db find loop_db when loop_phase = -180 cross = 1
+let phase_margin_deg = 180 + phase_unity_deg
+let gain_margin_db = -gain_at_180_db
 let unity_mhz = unity_hz / 1e6
 print phase_margin_deg gain_margin_db unity_mhz loop_dc_db
 .endc

@@ -55,7 +55,7 @@ The macro's pins are listed below. The counter is a separate logic block
      - test mode: prescaler on
    * - divout
      - output
-     - f_LO/16 in test mode, held otherwise
+     - f_LO/16 in test mode, low otherwise
 
 The counter's ports follow.
 
@@ -95,8 +95,8 @@ The counter's ports follow.
 3.1 Normal mode
 ---------------
 
-In normal mode div_en is low, the prescaler draws no static current and its
-TSPC stages hold their state. The bank code on b3..b0 is the one that the
+In normal mode div_en is low, the prescaler draws no static current and
+divout is held low. The bank code on b3..b0 is the one that the
 tester chose for the part, and it stays fixed over supply and temperature.
 The LO locks to three times the reference within 15 ns of the reference
 appearing at either band edge (lock bench).
@@ -168,6 +168,7 @@ terminals, and the thick-oxide pre-generator pair to 5.5 V.
 
 The reference power range of -1 to +1 dBm is the one over which every corner
 locks at both band edges (section 6). Outside it the lock range changes
+quickly with power (section 9).
 
 4.1 Peak device voltages
 ------------------------
@@ -328,9 +329,6 @@ LVS and planted layout fault. The model's figures at ff_hot come from
 `signoff sim signoff/epilot.toml model --corner ff_hot` on commit 51d8f8e,
 since no row runs the model there. The count at ff_hot is 36 against 36.63
 expected, inside the tolerance of one.
-
-
-quickly with power (section 9).
 
 6. Results at the crossings
 ===========================

@@ -15,8 +15,9 @@ to confirm lock at both band edges.
 
 Each number below says where it comes from. "Arithmetic" means it follows
 from the window and the frequencies. "Bank bench" means the free-running
-frequencies of the extracted core read at all 16 codes by `make bank_png`
-(benches/plots.toml, run on the circuits of commit 51d8f8e). "Counter
+frequencies of the whole macro with the extracted core, read at lop and lon
+with div_en low at all 16 codes by `make bank_png` (benches/plots.toml, run
+on the circuits of commit 51d8f8e). "Counter
 bench" means the self-checking Icarus bench of the counter (`make counter`),
 and "whole bench" the test-mode run of the macro with the counter in the loop
 (`make whole`).
@@ -107,14 +108,22 @@ near 3.3 GHz, and divout then shows a believable count that does not move
 with the code. A good part spans more than 1280 counts at every corner (table
 above), so the check leaves a margin of about 500 counts.
 
+The datasheet's bank span, 453.7 MHz at tt in the CI run of commit 51d8f8e,
+is larger because it is read from the extracted core alone, with an ideal
+tail reference and centre-tap bias and no buffer or top-level route on the
+tank. In the macro the buffer's input and the 25 fF route add about 100 fF
+to each tank node, which by 1/sqrt(LC) narrows the span by about 40 MHz. The
+counts above are those of the macro, which is what the tester reads.
+
 4. Code choice
 ==============
 
 The code is the one whose free-running count is nearest the count of
 2442 MHz plus the pull, 2471 MHz, which is 7722 counts (arithmetic). The pull
 of 29 MHz is the free-running frequency less the centre of the lock range,
-measured once at typical by the range bench on the extracted core. The range
-bench reads 26 to 28 MHz over the three corners and the model 30 to 32 MHz,
+measured once at typical by the range bench on the extracted core. In the CI
+run of commit 51d8f8e the range bench read 26 to 28 MHz over the three
+corners and the model 28.5 to 31.8 MHz (ff_hot by hand on the same commit),
 so one fixed pull serves every part. The code step is 21 to 39 MHz, 64 to
 121 counts (bank bench). A tie goes to the lower code. The chosen code stays on b3..b0
 for the lock checks and in the application.

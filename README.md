@@ -89,8 +89,17 @@ mismatch spread and the curves.
 \* The model runs at ff_hot in no row. These two figures come from
 `signoff sim signoff/epilot.toml model --corner ff_hot` on commit 51d8f8e.
 
+The bank span row is the core's own configuration (signoff/epilot_core.toml):
+the extracted core alone with the coil and transformer, an ideal tail
+reference of 94 uA a unit and 0.48 V on the pair's centre tap. doc/tester.rst
+reads the span of the whole macro at lop and lon instead (`make bank_png` on
+the circuits of commit 51d8f8e), 413.4 MHz at tt. There the buffer's input
+and the 25 fF route load each tank node and the bias block sets the tail. By
+1/sqrt(LC), about 100 fF more on each tank node accounts for the 40 MHz
+less span.
+
 The model picks the same code as the transistors at every corner (7, 3, 12),
-and its pull is 28 to 32 MHz against their 26 to 28. Its range is 15 to 19 %
+and its pull is 28.5 to 31.8 MHz against their 26 to 28. Its range is 15 to 19 %
 short of theirs, because (6) holds the tank's swing fixed while the
 transistors' swing falls towards the lock edges. The pre-generator's
 normalised third harmonic peaks at Id3/Idmax = 0.136 at a conduction angle of
@@ -100,8 +109,7 @@ where its third harmonic depends less steeply on the reference power.
 
 ![Id3/Idmax against conduction angle](doc/conduction_angle.png)
 
-Only doc/datasheet.rst's own completion and the CPU budget stand in
-signoff/pending.
+Only the CPU budget stands in signoff/pending.
 
 ## 4. Layout
 
