@@ -8,7 +8,7 @@ SIGNOFF        ?= signoff
 CONFIG         := signoff/epilot.toml
 CORE           := signoff/epilot_core.toml
 
-.PHONY: all lock test check signoff gds extracted layout_png gmid conduction range whole startup stability crossings setup clean \
+.PHONY: all lock test check signoff gds extracted layout_png gmid conduction range whole startup stability crossings ports setup clean \
         model yield counter flow cosim plots bank_png power_png spectrum_png phase_noise_png
 
 # Typical lock result
@@ -50,6 +50,10 @@ cosim:
 	grep -E '^((count|expected|done) = |error|cosim )' build/cosim/ngspice.log; \
 	test $$status -eq 0 && grep -q '^cosim PASS' build/cosim/ngspice.log \
 	|| { echo "cosim FAIL: ngspice exit $$status, log in build/cosim/ngspice.log"; exit 1; }
+
+# Port figures for integration at the three corners, rerun after any change to the blocks
+ports: extracted
+	$(SIGNOFF) sim benches/ports.toml ports --out build/ports
 
 # Crossings of the corner ranges and the reference at -1 and +1 dBm, once
 crossings: extracted

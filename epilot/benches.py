@@ -46,6 +46,9 @@ DIVOUT_WINDOW = (25e-9, 60e-9)
 DIVIDE = 16
 LOCK_STOP = 150e-9
 LOCK_WINDOW = (50e-9, 150e-9)
+# Lock time: the phase must stay within this of its mean over the lock window
+LOCK_TOLERANCE_DEG = 5.0
+LOCK_HOLD = LOCK_WINDOW[1] - LOCK_WINDOW[0]
 # The whole bench's counter window: 12 cycles of a 50 MHz tester clock, opened
 # at 60 ns once divout has settled, read when done rises at 390 ns.
 TCLK_HZ = 50e6
@@ -240,9 +243,11 @@ class Locked:
     stress: dict
 
 
-def locked_run(setup, code, f_lo_mhz, f_free, stress=False, div_en=0, stop=LOCK_STOP, window=LOCK_WINDOW, counter=None):
+def locked_run(setup, code, f_lo_mhz, f_free, stress=False, div_en=0, stop=LOCK_STOP, window=LOCK_WINDOW, counter=None,
+               start=None):
     f_ref = f_lo_mhz * 1e6 / 3
-    data, printed = simulate(setup, f"lock{f_lo_mhz:.0f}", code, f_ref, setup.emf, div_en, stop, window[0] - 10e-9,
+    start = window[0] - 10e-9 if start is None else start
+    data, printed = simulate(setup, f"lock{f_lo_mhz:.0f}", code, f_ref, setup.emf, div_en, stop, start,
                              stress=stress, counter=counter)
     time, lo = differential(data)
     result = measure.lock_verdict(time, lo, f_ref, *window, free_running_ok=f_free is not None)
@@ -271,10 +276,22 @@ def bench_lock(setup):
     choice = pick_code(setup)
     print_choice(choice)
     code, f_free = choice.code, choice.f_free
-    edges = {2400: locked_run(setup, code, 2400.0, f_free, stress=True),
-             2484: locked_run(setup, code, 2484.0, f_free, stress=True)}
+
+    # Saved from the reference's start for the lock time, so the stress figures cover the start too
+    edges = {2400: locked_run(setup, code, 2400.0, f_free, stress=True, start=0.0),
+             2484: locked_run(setup, code, 2484.0, f_free, stress=True, start=0.0)}
     figure("locked_2400", int(edges[2400].result.locked))
     figure("locked_2484", int(edges[2484].result.locked))
+
+    settlings = {}
+    for edge, run in edges.items():
+        settlings[edge] = measure.lock_time(*differential(run.data), edge * 1e6 / 3, LOCK_TOLERANCE_DEG, LOCK_HOLD)
+        settling = settlings[edge]
+        say(f"{edge} MHz: " + (f"lock time {settling.time * 1e9:.1f} ns" if settling.settled
+                               else f"no lock time, {settling.reason}"))
+    latest = worst_lock_time(settlings)
+    if latest is not None:
+        figure("lock_time_ns", latest * 1e9)
 
     amplitudes, rejections, currents = [], [], []
     for edge, run in edges.items():
@@ -293,6 +310,15 @@ def bench_lock(setup):
     thin, thick = worst_stress(setup.devices, [run.stress for run in edges.values()])
     figure("vstress_v", thin)
     figure("vstress5_v", thick)
+
+
+def worst_lock_time(settlings):
+    """The later lock time (s) over the band edges, or None when an edge never settles."""
+    if not settlings:
+        raise BenchError("no band edge to take a lock time from")
+    if not all(settling.settled for settling in settlings.values()):
+        return None
+    return max(settling.time for settling in settlings.values())
 
 
 def worst_stress(devices, runs):

@@ -56,6 +56,13 @@ class LockResult:
     reason: str
 
 
+@dataclass
+class LockTime:
+    settled: bool
+    time: float | None
+    reason: str
+
+
 # ----------------------------------------------------------------------------
 # Reading
 # ----------------------------------------------------------------------------
@@ -288,6 +295,44 @@ def lock_verdict(t, y, f_ref, t_start, t_stop, free_running_ok, max_drift_deg=5.
         reason = "locked"
     return LockResult(locked=reason == "locked", drift_deg=drift, slipped=slipped, amplitude=amplitude,
                       reason=reason)
+
+
+def lock_time(t, y, f_ref, tolerance_deg, hold, t_start=0.0, min_amplitude=MIN_AMPLITUDE):
+    """Time (s) after which the phase of y against 3*f_ref stays within tolerance_deg of its final value.
+
+    The phase is taken once per whole reference period from t_start, the reference's start. The
+    final value is the mean phase over the last hold seconds of the record, and the result is the
+    start of the first period from which every later one lies within the tolerance. A record whose
+    phase leaves the tolerance within that last stretch, or whose 3*f_ref amplitude there is below
+    min_amplitude, never settles: time is then None and reason says why.
+    """
+    t, y = _series(t, y)
+    f_ref = _reference(f_ref)
+    tolerance_deg, hold = float(tolerance_deg), float(hold)
+    if not (math.isfinite(tolerance_deg) and tolerance_deg > 0):
+        raise MeasureError(f"tolerance must be positive, not {tolerance_deg}")
+    if not (math.isfinite(hold) and hold > 0):
+        raise MeasureError(f"hold must be positive, not {hold}")
+    phasors = _period_phasors(t, y, f_ref, 3, t_start, t[-1])
+    held = int(math.ceil(hold * f_ref - 1e-9))
+    if held >= len(phasors):
+        raise MeasureError(f"record of {len(phasors)} reference periods from {t_start:.6g} s is too short "
+                           f"for a hold of {held} periods and a settling before it")
+
+    # Final value and the last period outside the tolerance
+    phases = np.degrees(np.unwrap(np.angle(phasors)))
+    amplitude = float(np.mean(np.abs(phasors[-held:])))
+    if amplitude < min_amplitude:
+        return LockTime(False, None, f"amplitude {amplitude * 1e3:.3g} mV below {min_amplitude * 1e3:.3g} mV "
+                                     f"at the end of the record")
+    final = float(np.mean(phases[-held:]))
+    outside = np.flatnonzero(np.abs(phases - final) > tolerance_deg)
+    if len(outside) and outside[-1] >= len(phases) - held:
+        spread = float(np.max(np.abs(phases[-held:] - final)))
+        return LockTime(False, None, f"phase moves {spread:.3g} deg from its final value within the last "
+                                     f"{hold * 1e9:.3g} ns, more than {tolerance_deg:.3g} deg")
+    first = int(outside[-1]) + 1 if len(outside) else 0
+    return LockTime(True, float(t_start) + first / f_ref, "settled")
 
 
 # ----------------------------------------------------------------------------

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from epilot import benches, cosim, netlist
+from epilot import benches, cosim, measure, netlist
 
 F_REF = 814e6
 VDD = 1.8
@@ -84,6 +84,20 @@ def test_stress_splits_thin_and_thick_and_takes_the_worst():
     first, second = {0: 1.2, 1: 3.0}, {0: 2.1, 1: 2.5}
     assert benches.worst_stress(devices, [first, second]) == (2.1, 3.0)
     assert benches.worst_stress(devices, [second, first]) == (2.1, 3.0)
+
+
+def test_lock_time_takes_the_later_edge():
+    early, late = measure.LockTime(True, 12e-9, "settled"), measure.LockTime(True, 21e-9, "settled")
+    assert benches.worst_lock_time({2400: early, 2484: late}) == 21e-9
+    assert benches.worst_lock_time({2400: late, 2484: early}) == 21e-9
+
+
+def test_lock_time_of_an_unsettled_edge_is_none():
+    settled, never = measure.LockTime(True, 12e-9, "settled"), measure.LockTime(False, None, "phase moves")
+    assert benches.worst_lock_time({2400: settled, 2484: never}) is None
+    assert benches.worst_lock_time({2400: never, 2484: settled}) is None
+    with pytest.raises(benches.BenchError):
+        benches.worst_lock_time({})
 
 
 def test_missing_stress_figure_fails():

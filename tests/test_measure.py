@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from epilot.measure import (LockResult, MeasureError, average, count_rising, frequency, harmonics,
-                            load_wrdata, lock_verdict, period_phases, rejection_dbc, tone, uniform)
+                            load_wrdata, lock_time, lock_verdict, period_phases, rejection_dbc, tone, uniform)
 
 CASES = Path(__file__).resolve().parent / "cases"
 F_REF = 814e6                       # 3 * F_REF = 2442 MHz, mid band
@@ -202,6 +202,76 @@ def test_phase_step_and_fast_beat_are_slips():
     assert result.slipped and not result.locked and result.reason == "cycle slip"
     beat = lock_verdict(t, locked_tone(t, offset=20e6), F_REF, 20e-9, 120e-9, True)
     assert beat.slipped and beat.drift_deg >= 360 and not beat.locked
+
+
+# ----------------------------------------------------------------------------
+# lock_time
+# ----------------------------------------------------------------------------
+
+def settling_tone(t, error_deg=90.0, tau=5e-9, final=0.4, offset=0.0, wobble_deg=0.0):
+    """A 3*F_REF tone whose phase error decays as error_deg * exp(-t / tau) onto final (radians),
+    plus a frequency offset (Hz) and a lasting 25 MHz phase wobble of wobble_deg."""
+    phase = (final + np.radians(error_deg) * np.exp(-t / tau) + 2 * math.pi * offset * t
+             + np.radians(wobble_deg) * np.sin(2 * math.pi * 25e6 * t))
+    return 0.6 * np.cos(3 * W * t + phase) + 0.06 * np.cos(W * t + 1.1)
+
+
+@pytest.mark.parametrize("error_deg, tolerance_deg", [(90.0, 5.0), (-90.0, 5.0), (90.0, 10.0), (40.0, 5.0)])
+def test_lock_time_of_an_exponential_settling(error_deg, tolerance_deg):
+    t = grid(150e-9)
+    expected = 5e-9 * math.log(abs(error_deg) / tolerance_deg)         # 14.5, 11.0 and 10.4 ns
+    result = lock_time(t, settling_tone(t, error_deg), F_REF, tolerance_deg, 100e-9)
+    assert result.settled and result.reason == "settled"
+    assert result.time == pytest.approx(expected, abs=1.5 / F_REF)      # within the period it falls in
+
+
+def test_lock_time_of_a_phase_step_and_a_late_start():
+    t = grid(150e-9)
+    step = 30e-9
+    stepped = np.where(t < step, np.cos(3 * W * t), np.cos(3 * W * t + math.radians(60)))
+    result = lock_time(t, stepped, F_REF, 5.0, 100e-9)
+    assert step <= result.time <= step + 1.01 / F_REF
+    # a tank that is dead until 8 ns and then on its final phase
+    late = np.where(t < 8e-9, 0.0, np.cos(3 * W * t + 0.4))
+    assert lock_time(t, late, F_REF, 5.0, 100e-9).time == pytest.approx(8e-9, abs=1.01 / F_REF)
+
+
+@pytest.mark.parametrize("options, words", [
+    ({"offset": 1e6}, "phase moves"),                 # 1 MHz off: 35 degrees over the hold
+    ({"wobble_deg": 20.0}, "phase moves"),            # a ring that never decays
+    ({"tau": 60e-9}, "phase moves"),                  # still 16 degrees off at 100 ns
+])
+def test_lock_time_of_a_record_that_never_settles(options, words):
+    t = grid(150e-9)
+    result = lock_time(t, settling_tone(t, **options), F_REF, 5.0, 100e-9)
+    assert not result.settled and result.time is None
+    assert words in result.reason
+
+
+def test_lock_time_of_a_dead_tank_is_none():
+    t = grid(150e-9)
+    result = lock_time(t, 1e-3 * np.cos(3 * W * t), F_REF, 5.0, 100e-9)
+    assert not result.settled and result.time is None
+    assert "amplitude" in result.reason
+
+
+def test_lock_time_bad_input_fails():
+    t = grid(150e-9)
+    y = settling_tone(t)
+    bad = y.copy()
+    bad[500] = np.nan
+    late = t > 40e-9
+    for args in [(t, bad), (t[::-1], y), (t[:-1], y), ([], []), (t[late], y[late])]:
+        with pytest.raises(MeasureError):
+            lock_time(*args, F_REF, 5.0, 100e-9)
+    short = t < 90e-9
+    with pytest.raises(MeasureError, match="too short"):
+        lock_time(t[short], y[short], F_REF, 5.0, 100e-9)
+    for tolerance, hold in [(0.0, 100e-9), (-5.0, 100e-9), (float("nan"), 100e-9), (5.0, 0.0), (5.0, float("inf"))]:
+        with pytest.raises(MeasureError):
+            lock_time(t, y, F_REF, tolerance, hold)
+    with pytest.raises(MeasureError):
+        lock_time(t, y, 0.0, 5.0, 100e-9)
 
 
 # ----------------------------------------------------------------------------
