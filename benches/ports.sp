@@ -110,9 +110,12 @@ alterparam ref_on = 1
 reset
 tran 5p 150n 0 5p
 let window_end = 50n + 81 / fref
+* Crossings are counted over a multiple of three LO periods. The reference's
+* own tone on lop - lon moves each crossing of a reference period by a
+* different few ps, which reads as 0.2 MHz over 200 periods.
 let vdiff = v(lop) - v(lon)
-meas tran lo_period trig vdiff val=0 td=50n rise=1 targ vdiff val=0 td=50n rise=201
-let lo_mhz = 200 / lo_period / 1e6
+meas tran lo_period trig vdiff val=0 td=50n rise=1 targ vdiff val=0 td=50n rise=199
+let lo_mhz = 198 / lo_period / 1e6
 let common = (v(lop) + v(lon)) / 2
 meas tran lo_common avg common from=50n to=$&window_end
 let lo_common_v = lo_common
@@ -135,14 +138,15 @@ let zin_im_ohm = (v_cos * i_sin - v_sin * i_cos) / (i_cos^2 + i_sin^2)
 print lo_mhz lo_common_v idd_normal_ma zin_re_ohm zin_im_ohm
 
 * Locked at 814 MHz, test mode. The mean is taken over 64 reference periods,
-* which hold a whole number of divout periods (12).
+* which hold a whole number of divout periods (12), and divout is timed over
+* 9 periods, a multiple of three LO periods.
 alterparam den = 1
 reset
 tran 5p 150n 0 5p
 let window_start = 150n - 64 / fref
 let half = v(vdd)[0] / 2
-meas tran div_period trig v(divout) val=$&half td=$&window_start rise=1 targ v(divout) val=$&half td=$&window_start rise=11
-let divout_mhz = 10 / div_period / 1e6
+meas tran div_period trig v(divout) val=$&half td=$&window_start rise=1 targ v(divout) val=$&half td=$&window_start rise=10
+let divout_mhz = 9 / div_period / 1e6
 meas tran supply_test avg i(vdd) from=$&window_start to=150n
 let idd_test_ma = -supply_test * 1e3
 print divout_mhz idd_test_ma

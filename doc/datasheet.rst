@@ -99,7 +99,11 @@ In normal mode div_en is low, the prescaler draws no static current and
 divout is held low. The bank code on b3..b0 is the one that the
 tester chose for the part, and it stays fixed over supply and temperature.
 The LO locks to three times the reference within 15 ns of the reference
-appearing at either band edge (lock bench).
+appearing at either band edge (lock bench). The lock bench prints this time
+as lock_time_ns, taken at the slower band edge as the time from the
+reference's start after which the LO's phase stays within 5 degrees of its
+mean over the lock window. It read 7.2 ns at tt with the schematic core (`signoff sim signoff/epilot.toml lock --corner tt
+--samples 0 --schematic` on commit 02a6504).
 
 3.2 Test mode and counter
 -------------------------
@@ -156,6 +160,10 @@ terminals, and the thick-oxide pre-generator pair to 5.5 V.
    * - Load per LO side (fF)
      - 
      - 200
+     - 
+   * - Load on divout (fF)
+     - 
+     - 50
      - 
    * - Peak voltage across a 1.8 V device (V)
      - 
@@ -329,6 +337,92 @@ LVS and planted layout fault. The model's figures at ff_hot come from
 `signoff sim signoff/epilot.toml model --corner ff_hot` on commit 51d8f8e,
 since no row runs the model there. The count at ff_hot is 36 against 36.63
 expected, inside the tolerance of one.
+
+5.1 Port figures
+----------------
+
+The figures below describe the macro's pins for the blocks around it. They
+come from `signoff sim benches/ports.toml ports --schematic` on commit
+02a6504, which runs benches/ports.sp at each corner (`make ports` runs the
+same deck on the extracted core). The core was simulated from its schematic
+because its layout does not yet carry the cs port and could not be extracted
+on that commit, so the bit pins miss the wiring of the drawn bank. The deck
+picks its bank code by interpolation in 1/f² between codes 0 and 15, as the
+tester predicts it, and applies the loads of section 4. The LO figures are
+taken locked at 2442 MHz in normal mode, the supply current in test mode is
+the mean over 64 reference periods of a locked transient, and the
+resistances and capacitances are small-signal figures at 10 MHz about the
+operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Bank code chosen
+     - 11
+     - 6
+     - 15
+   * - LO common mode on lop and lon (V)
+     - 1.334
+     - 1.137
+     - 1.545
+   * - LO output resistance, each side (ohm)
+     - 186.4
+     - 209.2
+     - 161.7
+   * - LO output resistance, differential (ohm)
+     - 336.9
+     - 387.7
+     - 285.6
+   * - Input impedance of refp to refn at 814 MHz, locked (ohm)
+     - 11.0 + j127.0
+     - 11.0 + j126.3
+     - 11.0 + j127.7
+   * - Current into each bit pin when high (uA)
+     - 11.6
+     - 9.6
+     - 14.1
+   * - Capacitance of b0, low and high (fF)
+     - 18.9, 31.1
+     - 19.2, 31.3
+     - 18.7, 30.9
+   * - Capacitance of b1, low and high (fF)
+     - 35.0, 59.4
+     - 35.0, 59.3
+     - 35.1, 59.6
+   * - Capacitance of b2, low and high (fF)
+     - 67.0, 116.1
+     - 66.6, 115.1
+     - 67.7, 117.0
+   * - Capacitance of b3, low and high (fF)
+     - 130.9, 228.6
+     - 129.5, 225.9
+     - 132.8, 231.2
+   * - Capacitance of div_en, low and high (fF)
+     - 4.6, 3.3
+     - 4.6, 3.2
+     - 4.7, 3.5
+   * - Supply current, test mode, locked at 2442 MHz (mA)
+     - 7.71
+     - 7.17
+     - 8.15
+   * - Supply current, normal mode, same conditions (mA)
+     - 7.19
+     - 6.70
+     - 7.59
+
+The reference input is inductive, about 11 ohm in series with 25 nH, which
+is mostly the transformer's primary. From the 100 ohm source it draws
+5.3 mA peak, so of the 0 dBm available about -8 dBm reaches the macro.
+Every bit pin draws the same current within 0.03 uA through its gate
+divider. A high bit turns its bank switches on, which raises the pin's
+capacitance by about 70 %. Test mode adds 0.48 to 0.56 mA for the prescaler.
+The figures must be taken again with `make ports` after any change to the
+bias block, the buffer or the core.
 
 6. Results at the crossings
 ===========================

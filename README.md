@@ -225,7 +225,8 @@ the macro, which is what CI runs through `.ci/run`. One bench at a time:
 `make range`, `make whole`, `make startup`, `make stability`, `make model`
 (slow corner), `make counter`, `make flow`. Records outside CI: `make yield`
 (the model over 200 seeds), `make crossings`, `make cosim` (the counter under
-ngspice on an ideal divout), and `make plots`, which draws the datasheet's
+ngspice on an ideal divout), `make ports` (the port figures of the
+datasheet, section 5.1), and `make plots`, which draws the datasheet's
 curves (`conduction`, `bank_png`, `power_png`, `spectrum_png`,
 `phase_noise_png`, `layout_png`). Benches run only through `signoff sim` or
 `signoff run`, which supply the models, the corner and ngspice's settings.
