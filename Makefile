@@ -8,7 +8,7 @@ SIGNOFF        ?= signoff
 CONFIG         := signoff/epilot.toml
 CORE           := signoff/epilot_core.toml
 
-.PHONY: all lock test check signoff gds extracted coupling mim_overlap layout_png gmid conduction range whole startup stability crossings ports setup clean \
+.PHONY: all lock test check signoff gds extracted coupling mim_overlap headroom layout_png gmid conduction range whole startup stability crossings ports setup clean \
         model yield counter flow cosim plots bank_png power_png spectrum_png phase_noise_png
 
 # Typical lock result
@@ -92,6 +92,11 @@ mim_overlap: extracted
 	$(PYTHON) layout/mim_overlap.py measure build/mim_overlap
 	$(PYTHON) layout/mim_overlap.py remove build/extracted/epilot_core_merged.spice build/mim_overlap/excess.txt \
 	    build/extracted/epilot_core_nooverlap.spice
+
+# The tester's code at the corners and crossings, with and without the excess
+headroom: mim_overlap
+	$(SIGNOFF) sim benches/headroom.toml code --out build/headroom/magic
+	$(SIGNOFF) sim benches/headroom.toml code -D extraction=nooverlap --out build/headroom/nooverlap
 
 layout_png: gds
 	$(KLAYOUT_PYTHON) layout/render_png.py build/gds/epilot_core.gds doc/epilot_core_layout.png

@@ -23,8 +23,8 @@ vmeter_fast supply_fast bias_fast  0
 * Bias under test
 * ----------------------------------------------------------------------------
 
-xslow       bias_slow 0 0 vcm_slow osc_slow buf_slow div_slow  epilot_bias
-xfast       bias_fast 0 0 vcm_fast osc_fast buf_fast div_fast  epilot_bias
+xslow       bias_slow 0 0 vcm_slow osc_slow buf_slow div_slow cs_slow  epilot_bias
+xfast       bias_fast 0 0 vcm_fast osc_fast buf_fast div_fast cs_fast  epilot_bias
 
 * ----------------------------------------------------------------------------
 * Loads
@@ -38,14 +38,25 @@ xbuf_fast   supply_fast buf_fast 0 0  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=
 xdiv_slow   supply_slow div_slow 0 0  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=8 m=8
 xdiv_fast   supply_fast div_fast 0 0  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=8 m=8
 
+* The pair and R1 as the pair current loop sees them at DC, drains at the
+* tank's level and gates on vcm through the transformer's centre tap. A
+* running tank over 125 us would cost far more than it shows.
+xpair_slow  supply_slow vcm_slow cs_slow 0  sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=80 ad=58 as=60.9 pd=423.2 ps=444.4
+xpair_fast  supply_fast vcm_fast cs_fast 0  sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=80 ad=58 as=60.9 pd=423.2 ps=444.4
+xr1_slow    cs_slow 0  sky130_fd_pr__res_generic_po w=10 l=2.9
+xr1_fast    cs_fast 0  sky130_fd_pr__res_generic_po w=10 l=2.9
+cvcm_slow   vcm_slow 0  0.6p
+cvcm_fast   vcm_fast 0  0.6p
+
 * ----------------------------------------------------------------------------
 * Analysis and figures
 * ----------------------------------------------------------------------------
 
 * window integrates the time after 115 us during which the slow instance draws
-* 1 uA or less or the fast one is more than 10 % away from it. A single
-* measure then gives started without printing any intermediate figure.
-bwindow     0 window  i='time > 115u ? ((i(vmeter_slow) > 1u) && (abs(i(vmeter_fast) - i(vmeter_slow)) < 0.1 * i(vmeter_slow)) ? 0 : 1) : 0'
+* 1 uA or less, holds less than 5 mV on R1, or the fast one is more than 10 %
+* away from it in either. A single measure then gives started without
+* printing any intermediate figure.
+bwindow     0 window  i='time > 115u ? ((i(vmeter_slow) > 1u) && (abs(i(vmeter_fast) - i(vmeter_slow)) < 0.1 * i(vmeter_slow)) && (v(cs_slow) > 5m) && (abs(v(cs_fast) - v(cs_slow)) < 0.1 * v(cs_slow)) ? 0 : 1) : 0'
 cwindow     window 0  1
 rwindow     window 0  1e15
 
@@ -53,5 +64,6 @@ rwindow     window 0  1e15
 
 .meas tran started find par('v(window) < 1n ? 1 : 0') at=125u
 .meas tran iref_ua find par('i(vmeter_slow) * 1e6') at=108u
+.meas tran cs_mv find par('v(cs_slow) * 1e3') at=108u
 
 .end

@@ -25,7 +25,7 @@ CENTRE_MHZ = 2442.0
 # typical by the range bench on the extracted core. The injected pair pulls
 # the tank down, so the tester aims the free-running frequency this far above
 # the band centre.
-PULL_MHZ = 29.0
+PULL_MHZ = -32.0
 # Least fall of the free-running frequency from code 0 to code 15 before a
 # code is accepted. A bank that does not move means the reading is not the LO.
 MIN_SPAN_MHZ = 250.0
@@ -408,6 +408,11 @@ def bench_whole(setup):
     figure("test_ok", test_ok)
 
 
+def bench_code(setup):
+    """The tester's code search alone, for the bank's headroom."""
+    print_choice(pick_code(setup))
+
+
 def bench_bank(setup):
     """Free-running frequency at every code, for the datasheet."""
     for code in range(16):
@@ -417,7 +422,7 @@ def bench_bank(setup):
         figure(f"f_code{code}_mhz", f_free)
 
 
-BENCHES = {"lock": bench_lock, "range": bench_range, "whole": bench_whole, "bank": bench_bank}
+BENCHES = {"lock": bench_lock, "range": bench_range, "whole": bench_whole, "bank": bench_bank, "code": bench_code}
 
 
 def main(argv=None):

@@ -35,6 +35,10 @@ S_INJ_DBC = -140.0             # reference phase noise
 # pull, which then moves by 10 MHz.
 PERIODS, WINDOW = 4, 2
 STEP = 8e-12
+# The pair current loop holds vcm, which settles within about 50 ns of the
+# reference turning on. Its settled value is read over the last two periods
+# of this run with the tank forced at a typical locked swing.
+SETTLE_STOP, SETTLE_STEP, SETTLE_SWING = 80e-9, 16e-12, 0.4
 LOCKED_SHARE = 0.68            # locked over free-running tank swing, typical
 REFORCE = 0.1
 SWEEP = 1.6                    # differential DC sweeps reach +-SWEEP volts
@@ -78,7 +82,7 @@ def circuit(header, cells, vdd):
         "rrefn    srcn     refn     50",
         "",
         "* Blocks, loaded as in the macro's top level",
-        "xbias    vdd_b 0 0 vcm nb_osc nb_buf nb_div               epilot_bias",
+        "xbias    vdd_b 0 0 vcm nb_osc nb_buf nb_div cs            epilot_bias",
         "xxfmr    refp refn gp_x gn_x vcm                          epilot_xfmr",
         "xcore    vdd 0 gp gn tankp tankn nb_osc b0 b1 b2 b3 cs    epilot_core",
         "xcoil    tankp_c tankn_c vdd                              epilot_coil",
@@ -234,21 +238,53 @@ def alter_switches(**states):
 # Block runs
 # ----------------------------------------------------------------------------
 
-def hold_bias(session):
-    """Hold the bias block's outputs at their operating point and turn the block off. In the kit's
-    HSPICE-compatible mode each point of a sweep of the whole circuit needed gmin stepping, about
-    36 ms a point, and with the bias outputs held none did."""
-    held = {}
+def settle_vcm(session, emf):
+    """vcm where the pair current loop settles with the reference on, the tank forced at
+    SETTLE_SWING and the oscillator's tail off."""
+    session.send(alter_switches(tp=True, tn=True, tail=True) + [
+        f"alter @vtank[sin] = [ 0 {SETTLE_SWING} {3 * F_REF} ]",
+        f"alter @vrefp[sin] = [ 0 {emf / 2} {F_REF} ]",
+        f"alter @vrefn[sin] = [ 0 {-emf / 2} {F_REF} ]",
+        f"tran {SETTLE_STEP} {SETTLE_STOP} 0 {SETTLE_STEP}",
+        "wrdata settle.txt v(vcm)"])
+    stamps, data = table(session.folder / "settle.txt", ("v(vcm)",))
+    session.send(alter_switches(tp=False, tn=False, tail=False) + [
+        f"alter @vtank[sin] = [ 0 0 {3 * F_REF} ]",
+        f"alter @vrefp[sin] = [ 0 0 {F_REF} ]",
+        f"alter @vrefn[sin] = [ 0 0 {F_REF} ]"])
+    return settled_level(stamps, data["v(vcm)"], SETTLE_STOP, 1 / F_REF)
+
+
+def settled_level(stamps, values, stop, period):
+    """Mean of a record over its last two periods before stop."""
+    if len(stamps) < 2 or stamps[-1] < stop * (1 - 1e-6) or stamps[0] > stop - 2 * period:
+        raise BenchError(f"the settle record does not span the two periods before {stop * 1e9:.1f} ns")
+    last = stamps >= stop - 2 * period
+    if np.count_nonzero(last) < 20:
+        raise BenchError("the settle record holds too few points in its last two periods")
+    return float(np.mean(values[last]))
+
+
+def hold_bias(session, vcm):
+    """Hold the bias block's outputs, vcm at its settled value and the tail references at their
+    operating point, and turn the block off. In the kit's HSPICE-compatible mode each point of a
+    sweep of the whole circuit needed gmin stepping, about 36 ms a point, and with the bias
+    outputs held none did."""
+    held = {"vcm": vcm}
     text = session.send(["op"] + [f"print v({node})" for node in ("vcm", "nb_osc", "nb_buf")])
+    held["vcm_free"] = printed(text, "v(vcm)")
     for node, source in (("vcm", "vh_vcm"), ("nb_osc", "vh_osc"), ("nb_buf", "vh_buf")):
-        held[node] = printed(text, f"v({node})")
+        if node != "vcm":
+            held[node] = printed(text, f"v({node})")
         session.send([f"alter {source} dc = {held[node]:.9g}"])
     session.send(alter_switches(hvcm=True, hosc=True, hbuf=True, bias=False))
     return held
 
 
 def release_bias(session):
-    session.send(alter_switches(hvcm=False, hosc=False, hbuf=False, bias=True))
+    """Turn the bias block on again with vcm still held, since every forced run starts from an
+    operating point with the reference off, where the loop holds the pair in class A."""
+    session.send(alter_switches(hosc=False, hbuf=False, bias=True))
 
 
 def run_tank(session, vdd, noisy=True):
@@ -363,16 +399,24 @@ def choose_code(frequencies):
     return code
 
 
-def evaluate(tanks, tank_noise, oscillator, oscillator_noise, pair, pair_noise, free_run, injected, curves=None):
+def evaluate(tanks, tank_noise, oscillator, oscillator_noise, pair, pair_noise, free_run, injected, curves=None,
+             free_tanks=None):
     """Every figure of the model from the block runs. free_run(amplitude) and injected(amplitude,
-    admittance_off) run the forced transients."""
+    admittance_off) run the forced transients. tanks hold the pair at its driven gate bias, and
+    free_tanks, where given, at its bias with the reference off, where the tester reads the
+    free-running frequency and picks the code."""
     f3 = 3 * F_REF
-    code = choose_code({c: tanks[c][0] for c in CODES})
+    free_tanks = free_tanks or tanks
+    code = choose_code({c: free_tanks[c][0] for c in CODES})
     v_free = model.amplitude_from_gm(*oscillator, tanks[code][1])
     admittance_off, oscillator_y = free_run(v_free)
-    free = {c: tanks[c][0] + model.detuning(tanks[c][0], tanks[c][2], tanks[c][1], oscillator_y.imag * tanks[c][0] / f3)
-            for c in CODES}
-    code = choose_code(free)
+
+    def free_running(table):
+        return {c: table[c][0] + model.detuning(table[c][0], table[c][2], table[c][1], oscillator_y.imag * table[c][0] / f3)
+                for c in CODES}
+
+    free, tester = free_running(tanks), free_running(free_tanks)
+    code = choose_code(tester)
     f_res, h0, q = tanks[code]
     v_free = model.amplitude_from_gm(*oscillator, h0)
 
@@ -393,8 +437,8 @@ def evaluate(tanks, tank_noise, oscillator, oscillator_noise, pair, pair_noise, 
         raise BenchError("the locked swing did not settle in three rounds")
     f_free = free[code]
     i3, v_i = ports["i3"], ports["vi"]
-    pull = model.pull(f_free, q, h0, ports["delta_y"].imag * f_free / f3)
-    centre = f_free - pull
+    centre = f_free - model.pull(f_free, q, h0, ports["delta_y"].imag * f_free / f3)
+    pull = tester[code] - centre
     half = model.half_range(f_free, q_on, i3, h0_on, v_o)
     rho = model.injection_ratio(i3, h0_on, v_o)
     f_p = model.corner_frequency(f_free, q_on, rho)
@@ -402,7 +446,7 @@ def evaluate(tanks, tank_noise, oscillator, oscillator_noise, pair, pair_noise, 
     in_range = {edge: model.edge_corner(f_p, edge, centre, half) is not None for edge in EDGES}
     i3_static = abs(model.harmonic(*pair, v_i, 3))
     figures = {
-        "code": code, "f_res_mhz": f_res / 1e6, "f_free_mhz": f_free / 1e6, "q": q, "h0_ohm": h0,
+        "code": code, "f_res_mhz": f_res / 1e6, "f_free_mhz": tester[code] / 1e6, "q": q, "h0_ohm": h0,
         "q_locked": q_on, "h0_locked_ohm": h0_on, "vo_free_v": v_free, "vo_v": v_o, "vi_v": v_i,
         "gm_ms": model.large_signal_gm(*oscillator, v_free) * 1e3, "g_osc_ms": -oscillator_y.real * 1e3,
         "i3_ua": i3 * 1e6, "i3_isolated_ua": i3_static * 1e6, "a3": model.a3_coefficient(i3_static, v_i),
@@ -455,7 +499,11 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         session = Session(folder, circuit(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd))
         try:
-            held = hold_bias(session)
+            held = hold_bias(session, settle_vcm(session, emf))
+            session.send([f"alter vh_vcm dc = {held['vcm_free']:.9g}"])
+            free_impedance, _ = run_tank(session, vdd, noisy=False)
+            free_tanks = {code: model.tank(*free_impedance[code]) for code in CODES}
+            session.send([f"alter vh_vcm dc = {held['vcm']:.9g}"])
             impedance, noise = run_tank(session, vdd, noisy)
             tanks = {code: model.tank(*impedance[code]) for code in CODES}
             tank_noise = None
@@ -466,10 +514,11 @@ def main():
             figures = evaluate(tanks, tank_noise, oscillator, oscillator_noise, pair, pair_noise,
                                lambda amplitude: run_free(session, amplitude),
                                lambda amplitude, off: run_injected(session, amplitude, emf, off),
-                               folder / "phase_noise.txt" if noisy else None)
+                               folder / "phase_noise.txt" if noisy else None, free_tanks)
         finally:
             session.close()
         figures["vcm_v"] = held["vcm"]
+        figures["vcm_free_v"] = held["vcm_free"]
         for name, value in figures.items():
             figure(name, value)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)

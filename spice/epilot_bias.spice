@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
-* epilot_bias.spice    Replica bias, tail references and start-up
+* epilot_bias.spice    Replica reference, pair current loop and tails
 * ----------------------------------------------------------------------------
 
-.subckt epilot_bias vdd vss div_en vcm nb_osc nb_buf nb_div
+.subckt epilot_bias vdd vss div_en vcm nb_osc nb_buf nb_div cs
 
 * ----------------------------------------------------------------------------
 * Reference core
@@ -13,7 +13,7 @@
 * strength of the pair over process and temperature. The unit u is 6.3 uA.
 xp_diode  pgate   pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2      $ gm/ID 10: 2.29 uA/um at L 0.5, 2 u
 xp_ref    ref     pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2      $ as xp_diode, 2 u into the resistor
-xp_drain  drain   pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=4 m=4      $ as xp_diode, 4 u into the replica
+xp_drain  drain   pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=4 m=4      $ as xp_diode, 4 u into xn_ref
 xn_ref    drain   ref     vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ gm/ID 10: 5.9 uA/um at L 0.5, one pair finger
 xn_amp    pgate   amp_in  vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16                $ gm/ID 15: 3.16 uA/um at L 0.5
 xr_amp    drain   amp_in  vss       sky130_fd_pr__res_high_po w=1 l=5                                                      $ 1.8 kohm gate stopper, the loop-gain break point
@@ -40,20 +40,38 @@ xn_sense  start   ref     vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.
 xn_kick   pgate   start   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ long, limits the kick to about 20 uA
 
 * ----------------------------------------------------------------------------
-* Pair gate bias
+* Pair current loop
 * ----------------------------------------------------------------------------
 
-* vcm is the Vgs of a pair finger at low density minus I x R. The subthreshold
-* part of the offset grows with temperature and the I x R part follows the
-* threshold, so the two largely cancel. The offset is set by xr_offset alone,
-* and every 100 um of its length lowers vcm by about 18 mV. vcm is 0.50 V at
-* typical, past the Id3/Idmax peak, where the pair's third harmonic falls only
-* 2.8 dB for each dB less reference, so the slow corner still locks at
-* 2400 MHz with 1 dB less drive.
-xp_vcm    replica pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                  $ long channel, about u/34
-xn_vcm    vcm     replica vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ gm/ID 15: 1.48 uA/um at L 0.5, run 40 times lower
-xr_offset replica vcm     vss       sky130_fd_pr__res_high_po w=0.35 l=850                                                 $ 0.85 Mohm
-xc_vcm    vcm     vss               sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                                   $ 1.5 pF
+* vcm is set by a loop that holds the pair's average current, read as the
+* drop on R1 at cs, to u x R(xr_target) / R1, about 1.16 mA at typical. The
+* pair's third harmonic then follows the reference power far less than at a
+* fixed gate bias, and so do its fundamental and the supply current. The
+* target follows the reference core, like the oscillator tail, so the
+* injection ratio holds over the corners. With the reference off the loop
+* still holds the average current, and the pair sits in class A at vcm of
+* about 0.8 to 1 V.
+xr_sense  cs      sense   vss       sky130_fd_pr__res_high_po w=1 l=3.9                                                    $ 1.5 kohm, with xc_sense and the pair gate a pole near 130 MHz
+xc_sense  sense   vss               sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                   $ 0.52 pF, strips the pulses at twice f_ref
+xr_stop   sense   sense_g vss       sky130_fd_pr__res_high_po w=1 l=2.6                                                    $ 1 kohm gate stopper, the loop-gain break point
+xp_target target  pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58               $ as xp_diode, 1 u
+xr_target target  vss               sky130_fd_pr__res_generic_po w=1 l=46.6                                                $ 2.38 kohm, R1's material, 16 mV at typical
+
+* The inputs sit 15 to 20 mV above ground, so the first stage has a PMOS
+* pair over an NMOS mirror. Its output level matches the mirror's, so the
+* driver of the second stage runs at the mirror's current density.
+xp_tail1  tail1   pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2      $ as xp_diode, 2 u
+xp_sense  mirror  sense_g tail1 vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=45.8 ps=68.7                   $ gm/ID 16.8: 0.155 uA/um at L 1, wide for offset
+xp_level  out1    target  tail1 vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=45.8 ps=68.7                   $ as xp_sense
+xn_mirror mirror  mirror  vss  vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32                 $ gm/ID 15.6: 0.77 uA/um at L 2
+xn_out1   out1    mirror  vss  vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32                 $ as xn_mirror
+
+* Second stage, Miller-compensated with a nulling resistor
+xn_drive  vcm     out1    vss  vss  sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=5.8 pd=34.3 ps=43.0                $ gm/ID 17.8: 1.6 uA/um at L 0.5, the mirror's density per square
+xp_load   vcm     pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=8 m=8      $ as xp_diode, 8 u
+xr_zero   out1    zero    vss       sky130_fd_pr__res_high_po w=1 l=8                                                      $ 3 kohm, zero in the left half plane
+xc_miller zero    vcm               sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5                                                 $ 0.12 pF, unity near 20 MHz
+xc_vcm    vcm     vss               sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                   $ 0.2 pF, with the pair gates holds the centre tap at 2 f_ref
 
 * ----------------------------------------------------------------------------
 * Oscillator tail

@@ -53,6 +53,24 @@ def test_printed_value():
         model_bench.printed("pair_noise_4 = nan\n", "pair_noise_4")
 
 
+def test_settled_level_is_the_mean_of_the_last_two_periods():
+    period = 1.2e-9
+    stamps = np.linspace(0, 80e-9, 8001)
+    ramp = 0.9 - 0.4 * (1 - np.exp(-stamps / 10e-9)) + 0.02 * np.sin(2 * np.pi * stamps / period)
+    level = model_bench.settled_level(stamps, ramp, 80e-9, period)
+    assert level == pytest.approx(0.5, abs=2e-3)
+    early = model_bench.settled_level(stamps[:2001], ramp[:2001], 20e-9, period)
+    assert early == pytest.approx(0.9 - 0.4 * (1 - math.exp(-1.94)), abs=5e-3)
+
+
+def test_settled_level_of_a_short_record_fails():
+    stamps = np.linspace(0, 50e-9, 501)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.settled_level(stamps, np.ones_like(stamps), 80e-9, 1.2e-9)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.settled_level(stamps[:3], np.ones(3), 50e-9, 1.2e-9)
+
+
 # ----------------------------------------------------------------------------
 # The equations on block results with known answers
 # ----------------------------------------------------------------------------
@@ -113,6 +131,24 @@ def test_evaluate_code_is_the_testers():
     resonances = {code: tanks[code][0] for code in tanks}
     best = min(resonances, key=lambda code: abs(resonances[code] - 2471e6))
     assert figures["code"] == best
+
+
+def test_evaluate_picks_the_code_and_pull_from_the_tanks_with_the_reference_off():
+    delta_b = 2 * math.pi * 2442e6 * 10e-15
+    tanks, oscillator, pair, free_run, injected = blocks(complex(0.4e-3, delta_b))
+    driven = model_bench.evaluate(tanks, None, oscillator, None, pair, None, free_run, injected)
+
+    # The same tanks 30 MHz lower with the reference off: two codes lower, pull 30 MHz less
+    shifted = {code: (f_r - 30e6, h0, q) for code, (f_r, h0, q) in tanks.items()}
+    figures = model_bench.evaluate(tanks, None, oscillator, None, pair, None, free_run, injected,
+                                   free_tanks=shifted)
+    assert figures["code"] < driven["code"]
+    code = figures["code"]
+    assert figures["f_free_mhz"] == pytest.approx(tanks[code][0] / 1e6 - 30, rel=1e-9)
+    centre = (figures["f_low_mhz"] + figures["f_high_mhz"]) / 2
+    assert centre == pytest.approx(tanks[code][0] / 1e6 - figures["pull_mhz"] - 30, rel=1e-9)
+    expected_pull = tanks[code][0] * 10e-15 / (2 * capacitance(code)) * (tanks[code][0] / 2442e6)
+    assert figures["pull_mhz"] == pytest.approx(expected_pull / 1e6 - 30, rel=0.05)
 
 
 def test_evaluate_an_edge_out_of_range_does_not_lock():
