@@ -32,11 +32,12 @@ xm5   tail   nb_osc  vss   vss  sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6
 * ----------------------------------------------------------------------------
 
 * Fixed part, across the tank in two antiparallel halves, so that each tank
-* node carries one top and one bottom plate. The extracted core adds about
-* 120 fF per tank node, so the fixed part is 0.49 pF and the tester's code
-* sits near the middle of the bank.
-xcfixa tankp  tankn        sky130_fd_pr__cap_mim_m3_1 w=15.4 l=7.7                                                   $ 0.244 pF
-xcfixb tankn  tankp        sky130_fd_pr__cap_mim_m3_1 w=15.4 l=7.7                                                   $ as xcfixa
+* node carries one top and one bottom plate. Magic's extraction adds about
+* 125 fF per tank node and the same extraction less its MIM excess about
+* 74 fF. The fixed part, 0.47 pF, puts the tester's code at least two steps
+* from either end of the bank in both cases.
+xcfixa tankp  tankn        sky130_fd_pr__cap_mim_m3_1 w=15.4 l=7.35                                                  $ 0.233 pF
+xcfixb tankn  tankp        sky130_fd_pr__cap_mim_m3_1 w=15.4 l=7.35                                                  $ as xcfixa
 
 * Off switches are biased at vdd/2. Biased at vdd, their drains would reach
 * vdd plus the coupled swing, over the 1.8 V rating.
@@ -55,35 +56,35 @@ xg2b  gate2  vss     vss   sky130_fd_pr__res_high_po w=0.35 l=150               
 xg3t  b3     gate3   vss   sky130_fd_pr__res_high_po w=0.35 l=4                                                      $ 4.9 kohm
 xg3b  gate3  vss     vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                    $ 150 kohm, gate at 0.968 of the pin
 
-* Bit 0, 38 fF per side
-xc0p  tankp  x0p           sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45                                                  $ about 23 MHz a step at typical
-xc0n  tankn  x0n           sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45                                                    $ as xc0p
-xs0p  x0p    gate0   vss   vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16           $ triode, 39 ohm on, switch Q 40
-xs0n  x0n    gate0   vss   vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16           $ as xs0p
+* Bit 0, 46 fF per side
+xc0p  tankp  x0p           sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87                                                  $ about 34 MHz a step at typical
+xc0n  tankn  x0n           sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87                                                    $ as xc0p
+xs0p  x0p    gate0   vss   vss  sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16           $ triode, 33 ohm on, switch Q 40
+xs0n  x0n    gate0   vss   vss  sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16           $ as xs0p
 xr0p  x0p    vmid    vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                    $ 150 kohm, 6 uA into an on switch
 xr0n  x0n    vmid    vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                      $ as xr0p
 
 * Bit 1
-xc1p  tankp  x1p           sky130_fd_pr__cap_mim_m3_1 w=6.35 l=6.35                                                  $ twice bit 0 with the edge term
-xc1n  tankn  x1n           sky130_fd_pr__cap_mim_m3_1 w=6.35 l=6.35                                                    $ as xc1p
-xs1p  x1p    gate1   vss   vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74         $ twice bit 0
-xs1n  x1n    gate1   vss   vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74              $ as xs1p
+xc1p  tankp  x1p           sky130_fd_pr__cap_mim_m3_1 w=6.96 l=6.96                                                  $ twice bit 0 with the edge term
+xc1n  tankn  x1n           sky130_fd_pr__cap_mim_m3_1 w=6.96 l=6.96                                                    $ as xc1p
+xs1p  x1p    gate1   vss   vss  sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74         $ twice bit 0
+xs1n  x1n    gate1   vss   vss  sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74              $ as xs1p
 xr1p  x1p    vmid    vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                      $ as xr0p
 xr1n  x1n    vmid    vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                      $ as xr0p
 
 * Bit 2
-xc2p  tankp  x2p           sky130_fd_pr__cap_mim_m3_1 w=9.05 l=9.05                                                  $ four times bit 0
-xc2n  tankn  x2n           sky130_fd_pr__cap_mim_m3_1 w=9.05 l=9.05                                                    $ as xc2p
-xs2p  x2p    gate2   vss   vss  sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9          $ four times bit 0
-xs2n  x2n    gate2   vss   vss  sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9               $ as xs2p
+xc2p  tankp  x2p           sky130_fd_pr__cap_mim_m3_1 w=9.91 l=9.91                                                  $ four times bit 0
+xc2n  tankn  x2n           sky130_fd_pr__cap_mim_m3_1 w=9.91 l=9.91                                                    $ as xc2p
+xs2p  x2p    gate2   vss   vss  sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9          $ four times bit 0
+xs2n  x2n    gate2   vss   vss  sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9               $ as xs2p
 xr2p  x2p    vmid    vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                      $ as xr0p
 xr2n  x2n    vmid    vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                      $ as xr0p
 
 * Bit 3
-xc3p  tankp  x3p           sky130_fd_pr__cap_mim_m3_1 w=12.87 l=12.87                                                $ eight times bit 0
-xc3n  tankn  x3n           sky130_fd_pr__cap_mim_m3_1 w=12.87 l=12.87                                                  $ as xc3p
-xs3p  x3p    gate3   vss   vss  sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22      $ eight times bit 0
-xs3n  x3n    gate3   vss   vss  sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22           $ as xs3p
+xc3p  tankp  x3p           sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1                                                $ eight times bit 0
+xc3n  tankn  x3n           sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1                                                  $ as xc3p
+xs3p  x3p    gate3   vss   vss  sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22      $ eight times bit 0
+xs3n  x3n    gate3   vss   vss  sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22           $ as xs3p
 xr3p  x3p    vmid    vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                      $ as xr0p
 xr3n  x3n    vmid    vss   sky130_fd_pr__res_high_po w=0.35 l=150                                                      $ as xr0p
 
