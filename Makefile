@@ -55,10 +55,11 @@ cosim:
 ports: extracted
 	$(SIGNOFF) sim benches/ports.toml ports --out build/ports
 
-# Crossings of the corner ranges and the reference at -1 and +1 dBm, once
+# Crossings of the corner ranges, the reference from -3 to +3 dBm and the held code, once
 crossings: extracted
 	$(SIGNOFF) sim benches/crossings.toml lock startup stability --samples 0 --out build/crossings/corners
-	$(SIGNOFF) sim $(CONFIG) lock --samples 0 --at ref_dbm=-1,1 --out build/crossings/power
+	$(SIGNOFF) sim $(CONFIG) lock --samples 0 --at ref_dbm=-3,-2,2,3 --out build/crossings/power
+	$(PYTHON) -m epilot.held_code --out build/crossings/held
 
 # Python packages that the benches, tests and make targets import
 setup:
@@ -116,8 +117,9 @@ bank_png: extracted
 	$(PYTHON) -m epilot.plots bank build/plots/bank doc/bank_code.png
 
 power_png: extracted
-	$(SIGNOFF) sim $(CONFIG) range --corner tt,ss_cold --samples 0 --at ref_dbm=-3,-2,-1,0,1,2,3 --out build/plots/power
-	$(PYTHON) -m epilot.plots power build/plots/power doc/lock_range_power.png
+	$(SIGNOFF) sim $(CONFIG) range --corner tt,ss_cold,ff_hot --samples 0 --at ref_dbm=-3,-1.5,0,1.5,3 --out build/plots/power
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 --at ref_dbm=-3,0,3 --out build/plots/power_model
+	$(PYTHON) -m epilot.plots power build/plots/power doc/lock_range_power.png --model build/plots/power_model
 
 spectrum_png: extracted
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt --samples 0 --out build/plots/lock

@@ -244,3 +244,71 @@ release then opened a window with no start. A start in that window was
 ignored, and done rose on its own. The counter bench's first_window and the
 reset test's released_running and released_dead checks failed. A separate
 register now opens the window, and reset clears it.
+
+21. Lock and rejection followed the reference power
+===================================================
+
+With a fixed gate bias the pair conducted near 100 degrees, where its peak
+current and its third harmonic grow about five times for 3 dB of drive. On
+the extracted core at typical the lock range was 64 MHz at -3 dBm and no
+band edge locked there at any corner, while hrr1 fell to 16.6 dBc at +3 dBm
+and the supply current rose to 9.53 mA. V(cs), the drop on R1, read 5, 15
+and 40 mV at -3, 0 and +3 dBm (schematic core, typical). A loop in the bias
+block now holds V(cs) to a target drawn from the reference core, so the
+pair's average current is held and vcm falls as the reference grows. The
+loop was first tried as an ideal integrator in a scratch copy of the bias
+block on the schematic core. Over -3 to +3 dBm at the three corners it held
+V(cs) within 6 mV and the supply current between 6.8 and 7.7 mA. It
+settled too slowly for the 2400 MHz runs to pass the lock rule, which note
+22 takes up for the transistor loop.
+
+22. The first pair current loop settled too slowly
+==================================================
+
+The first transistor loop had a unity-gain frequency of 7.5 to 9 MHz with
+60 to 64 degrees of phase margin. vcm starts from its value with the
+reference off, about 0.4 V above its locked value, and at typical it was
+still 33 mV away at 41 ns. The phase of the 2400 MHz run then moved 12
+degrees over the lock window, which the lock rule reads as unlocked,
+although the phase settled by 90 ns. The input pair was widened to 40 um
+(gm/ID 17), the second stage given 50 uA and a short driver, and the
+Miller capacitor cut to 0.12 pF with a 3 kohm nulling resistor. The loop
+now crosses unity at 18 to 21 MHz with 56 to 62 degrees, and vcm settles
+within the first 40 ns.
+
+23. The tester's pull changed sign
+==================================
+
+With the reference off the loop still holds the pair's average current, so
+the pair sits in class A at a vcm of 0.8 to 1 V. Its capacitance then lowers
+the free-running frequency by about 60 MHz against the pair at its locked
+bias. With the old pull of +29 MHz the tester picked codes 4, 0 and 10 at
+tt, ss_cold and ff_hot, ss_cold at the end of the bank, and 2400 MHz fell
+outside the range. The model, which read the free-running frequency with the
+pair at its locked bias, showed the same shift once it read the tanks with
+the reference off: a pull of -28 to -35 MHz. The tester's pull is now
+-32 MHz, and the model picks its code from the tanks with the reference off
+and takes Q, H0 and the range from the tanks at the locked bias.
+
+24. The model's forced runs started from the wrong gate bias
+============================================================
+
+Every forced run of the model starts from an operating point with the
+reference off, where the loop holds vcm near 0.9 V. Four reference periods
+are far too short for the loop to settle, so the pair would have been
+driven from its class A bias. The model bench now runs the core with the
+reference on and the tank forced for 80 ns, reads vcm over the last two
+periods and holds it there for every run that follows.
+
+25. The bank could not keep two steps for both extraction cases
+===============================================================
+
+Magic counts each MIM capacitor's metal 4 plate as overlapping metal 3, so
+the core's extraction holds about 51 fF per tank node that silicon should
+not have. The tester's code then lay between 2.3 (ss_cold) and 12.2
+(ff_hot) on Magic's extraction and between 3.5 and 14.6 with that excess
+removed (`make headroom`, continuous codes from the code search's end
+readings). That spread of 12.3 codes can't be held within codes 2 to 13 by
+centring alone. Each bit's capacitor and switch were made 1.2 times larger,
+and the fixed capacitor was trimmed from 0.244 to 0.233 pF a half to
+centre the bank on the two cases.

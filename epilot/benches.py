@@ -86,6 +86,7 @@ class Setup:
     vdd: float
     corner: str
     emf: float = EMF_PEAK
+    held: int = None
     runs: int = 0
     devices: list = field(default_factory=list)
 
@@ -114,7 +115,21 @@ def setup():
     devices = netlist.devices(subcircuits, "epilot", "xdut", ports)
     if not devices:
         raise BenchError("the macro holds no kit transistor")
-    return Setup(folder, header, cells, vdd, corner, emf=reference_emf(dbm), devices=devices)
+    return Setup(folder, header, cells, vdd, corner, emf=reference_emf(dbm), held=held_code(os.environ.get("SIGNOFF_CODE")),
+                 devices=devices)
+
+
+def held_code(text):
+    """The bank code held from an earlier test, given as the parameter code, or None."""
+    if not text:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"code reads {text!r}, not a number") from None
+    if value != int(value) or not 0 <= value <= 15:
+        raise BenchError(f"code reads {text!r}, not a bank code from 0 to 15")
+    return int(value)
 
 
 def bits(code):
@@ -273,9 +288,16 @@ def supply_ma(run, window=LOCK_WINDOW):
 # ----------------------------------------------------------------------------
 
 def bench_lock(setup):
-    choice = pick_code(setup)
-    print_choice(choice)
-    code, f_free = choice.code, choice.f_free
+    if setup.held is None:
+        choice = pick_code(setup)
+        print_choice(choice)
+        code, f_free = choice.code, choice.f_free
+    else:
+        # The part keeps the code that the tester chose at 1.8 V and 27 C
+        code, f_free = setup.held, free_running(setup, setup.held)
+        figure("code", code)
+        if f_free is not None:
+            figure("f_free_mhz", f_free)
 
     # Saved from the reference's start for the lock time, so the stress figures cover the start too
     edges = {2400: locked_run(setup, code, 2400.0, f_free, stress=True, start=0.0),

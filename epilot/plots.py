@@ -64,31 +64,54 @@ def bank(folder, out):
     figure.savefig(out)
 
 
-def power(folder, out):
-    """Lock edges against reference power at tt and ss_cold, from the range bench."""
+def edges(root, corner):
+    """[(dBm, lower edge, upper edge)] of a corner's runs under root, by reference power."""
+    points = []
+    for run in sorted(Path(root).glob(f"{corner}_ref_dbm_*")):
+        match = re.fullmatch(rf"{corner}_ref_dbm_(-?[\d.]+)", run.name)
+        if not match:
+            continue
+        values = figures(run / "command.log")
+        if "f_low_mhz" not in values or "f_high_mhz" not in values:
+            raise PlotError(f"{run}: no lock edges")
+        points.append((float(match[1]), values["f_low_mhz"], values["f_high_mhz"]))
+    if not points:
+        raise PlotError(f"{corner}: no runs in {root}")
+    return sorted(points)
+
+
+def agreement(transistors, model):
+    """[(dBm, transistors' range, model's range, difference in %)] where both ran."""
+    ranges = {dbm: high - low for dbm, low, high in transistors}
+    rows = []
+    for dbm, low, high in model:
+        if dbm in ranges:
+            rows.append((dbm, ranges[dbm], high - low, ((high - low) / ranges[dbm] - 1) * 100))
+    return rows
+
+
+def power(folder, out, model=None):
+    """Lock edges against reference power at every corner, from the range bench and, where given,
+    the model."""
     plt = pyplot()
-    figure, axes = plt.subplots(figsize=(4.2, 3))
-    root = Path(folder, "spec/range")
-    for corner, marker in (("tt", "o"), ("ss_cold", "s")):
-        points = []
-        for run in sorted(root.glob(f"{corner}*")):
-            match = re.search(r"ref_dbm_(-?[\d.]+)$", run.name)
-            if not match:
-                continue
-            values = figures(run / "command.log")
-            if "f_low_mhz" in values and "f_high_mhz" in values:
-                points.append((float(match[1]), values["f_low_mhz"], values["f_high_mhz"]))
-        if not points:
-            raise PlotError(f"{corner}: no range runs in {root}")
-        points.sort()
+    figure, axes = plt.subplots(figsize=(4.6, 3.4))
+    for corner, marker in zip(CORNERS, "os^"):
+        points = edges(Path(folder, "spec/range"), corner)
         dbm, low, high = np.array(points).T
-        line, = axes.plot(dbm, high, marker + "-", ms=3, label=f"{corner} upper edge")
-        axes.plot(dbm, low, marker + "--", ms=3, color=line.get_color(), label=f"{corner} lower edge")
+        line, = axes.plot(dbm, high, marker + "-", ms=3, label=f"{corner} transistors")
+        axes.plot(dbm, low, marker + "-", ms=3, color=line.get_color())
+        if model:
+            modelled = edges(Path(model, "spec/model"), corner)
+            dbm, low, high = np.array(modelled).T
+            axes.plot(dbm, high, marker + ":", ms=4, mfc="none", color=line.get_color(), label=f"{corner} model")
+            axes.plot(dbm, low, marker + ":", ms=4, mfc="none", color=line.get_color())
+            for row in agreement(points, modelled):
+                print(f"{corner} {row[0]:+.1f} dBm: transistors {row[1]:.1f} MHz, model {row[2]:.1f} MHz, {row[3]:+.1f} %")
     axes.axhspan(2400, 2484, color="0.9")
     axes.set_xlabel("reference power (dBm)")
     axes.set_ylabel("lock edge (MHz)")
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=6)
+    axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
     figure.savefig(out)
 
@@ -149,10 +172,13 @@ def main(argv=None):
     parser.add_argument("source")
     parser.add_argument("out")
     parser.add_argument("--f-lo-mhz", type=float, default=2400.0)
+    parser.add_argument("--model", help="the model's runs beside the range bench's, for power")
     args = parser.parse_args(argv)
     try:
         if args.curve == "spectrum":
             spectrum(args.source, args.f_lo_mhz, args.out)
+        elif args.curve == "power":
+            power(args.source, args.out, args.model)
         else:
             {"bank": bank, "power": power, "phase_noise": phase_noise}[args.curve](args.source, args.out)
     except (PlotError, measure.MeasureError, OSError, ValueError) as error:

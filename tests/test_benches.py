@@ -172,3 +172,16 @@ def test_code_choice_gives_headroom_at_both_ends(monkeypatch, code_0_mhz, step_m
     assert choice.headroom_high == pytest.approx(code_0_mhz - target)
     assert choice.headroom_low == pytest.approx(target - bank[15])
     assert choice.headroom_high > 0 and choice.headroom_low > 0
+
+
+def test_held_code_reads_the_parameter():
+    assert benches.held_code(None) is None
+    assert benches.held_code("") is None
+    assert benches.held_code("7") == 7
+    assert benches.held_code("12.0") == 12
+
+
+@pytest.mark.parametrize("text", ["seven", "16", "-1", "7.5"])
+def test_held_code_refuses_a_bad_parameter(text):
+    with pytest.raises(benches.BenchError):
+        benches.held_code(text)

@@ -34,3 +34,43 @@ def test_bank_needs_every_code(tmp_path):
 def test_power_without_runs_fails(tmp_path):
     with pytest.raises(plots.PlotError):
         plots.power(tmp_path, tmp_path / "power.png")
+
+
+def edge_runs(root, bench, corner, rows):
+    for dbm, low, high in rows:
+        folder = root / "spec" / bench / f"{corner}_ref_dbm_{dbm:.1f}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"f_low_mhz = {low}\nf_high_mhz = {high}\n")
+
+
+def test_edges_sorted_by_power(tmp_path):
+    edge_runs(tmp_path, "range", "tt", [(3, 2300, 2600), (-3, 2380, 2520), (0, 2340, 2570)])
+    edge_runs(tmp_path, "range", "ss_cold", [(0, 1, 2)])
+    points = plots.edges(tmp_path / "spec/range", "tt")
+    assert points == [(-3.0, 2380.0, 2520.0), (0.0, 2340.0, 2570.0), (3.0, 2300.0, 2600.0)]
+
+
+def test_edges_without_both_edges_fail(tmp_path):
+    folder = tmp_path / "spec/range/tt_ref_dbm_0.0"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("f_low_mhz = 2340\n")
+    with pytest.raises(plots.PlotError):
+        plots.edges(tmp_path / "spec/range", "tt")
+
+
+def test_agreement_of_model_and_transistors():
+    transistors = [(-3.0, 2380.0, 2520.0), (0.0, 2340.0, 2570.0)]
+    model = [(-3.0, 2390.0, 2502.0), (0.0, 2350.0, 2534.0), (3.0, 2300.0, 2600.0)]
+    rows = plots.agreement(transistors, model)
+    assert [row[0] for row in rows] == [-3.0, 0.0]
+    assert rows[0][1:3] == (140.0, 112.0)
+    assert rows[0][3] == pytest.approx(-20.0)
+    assert rows[1][3] == pytest.approx(-20.0)
+
+
+def test_power_with_a_missing_model_corner_fails(tmp_path):
+    for corner in plots.CORNERS:
+        edge_runs(tmp_path / "range", "range", corner, [(0, 2340, 2570)])
+    edge_runs(tmp_path / "model", "model", "tt", [(0, 2350, 2534)])
+    with pytest.raises(plots.PlotError):
+        plots.power(tmp_path / "range", tmp_path / "power.png", tmp_path / "model")
