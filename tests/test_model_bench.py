@@ -129,7 +129,7 @@ def test_evaluate_code_is_the_testers():
     tanks, oscillator, pair, free_run, injected = blocks(0j)
     figures = model_bench.evaluate(tanks, None, oscillator, None, pair, None, free_run, injected)
     resonances = {code: tanks[code][0] for code in tanks}
-    best = min(resonances, key=lambda code: abs(resonances[code] - 2471e6))
+    best = min(resonances, key=lambda code: abs(resonances[code] - (model_bench.CENTRE + model_bench.PULL)))
     assert figures["code"] == best
 
 
@@ -152,7 +152,7 @@ def test_evaluate_picks_the_code_and_pull_from_the_tanks_with_the_reference_off(
 
 
 def test_evaluate_an_edge_out_of_range_does_not_lock():
-    tanks, oscillator, pair, free_run, injected = blocks(complex(0, 2 * math.pi * 2442e6 * 40e-15))
+    tanks, oscillator, pair, free_run, injected = blocks(complex(0, -2 * math.pi * 2442e6 * 5e-15))
     figures = model_bench.evaluate(tanks, None, oscillator, None, pair, None, free_run, injected)
     assert figures["f_low_mhz"] < 2400 < figures["f_high_mhz"] < 2484
     assert figures["locks_both"] == 0
@@ -165,9 +165,9 @@ def noisy_blocks(delta_b):
     return tanks, tank_noise, oscillator, flat, pair, flat, free_run, injected
 
 
-# About 18.6 fF of pull centres the synthetic part's range on 2442 MHz
-@pytest.mark.parametrize("delta_b, worse", [(2 * math.pi * 2442e6 * 22.6e-15, "pn_2484_dbc"),
-                                            (2 * math.pi * 2442e6 * 14.6e-15, "pn_2400_dbc")])
+# About -20.6 fF of pull centres the synthetic part's range on 2442 MHz
+@pytest.mark.parametrize("delta_b, worse", [(-2 * math.pi * 2442e6 * 16.6e-15, "pn_2484_dbc"),
+                                            (-2 * math.pi * 2442e6 * 24.6e-15, "pn_2400_dbc")])
 def test_phase_noise_takes_the_worse_edge_in_either_order(delta_b, worse):
     figures = model_bench.evaluate(*noisy_blocks(delta_b))
     assert figures["locks_both"] == 1
@@ -177,7 +177,7 @@ def test_phase_noise_takes_the_worse_edge_in_either_order(delta_b, worse):
 
 
 def test_penalty_of_the_bench_is_near_9_54_db():
-    figures = model_bench.evaluate(*noisy_blocks(2 * math.pi * 2442e6 * 18.6e-15))
+    figures = model_bench.evaluate(*noisy_blocks(-2 * math.pi * 2442e6 * 20.6e-15))
     assert figures["locks_both"] == 1
     assert figures["penalty_db"] == pytest.approx(9.54, abs=0.2)
     assert figures["pn_1mhz_dbc"] >= -140 + 9.54 - 0.01
