@@ -734,7 +734,7 @@ predicted upper edge, and the run at ss_cold and -2 dBm passed the bench's
 
 .. figure:: epilot_core_layout.png
 
-   The drawn core, 18,558 um² (`make layout_png`).
+   The drawn core, 18,603 um² (`make layout_png`).
 
 10. Counter logic
 =================

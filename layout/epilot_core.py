@@ -26,21 +26,21 @@ SIZES = {
     "xm3":   dict(w=24,    l=0.15,  nf=8),
     "xm4":   dict(w=24,    l=0.15,  nf=8),
     "xm5":   dict(w=80,    l=0.5,   nf=16),
-    "xcfixa": dict(w=15.4, l=7.7),
-    "xcfixb": dict(w=15.4, l=7.7),
+    "xcfixa": dict(w=15.4, l=7.35),
+    "xcfixb": dict(w=15.4, l=7.35),
     "xrm1":  dict(w=0.35,  l=100),
     "xrm2":  dict(w=0.35,  l=100),
-    "xc0p":  dict(w=4.45,  l=4.45),
-    "xs0p":  dict(w=10,    l=0.15,  nf=2),
+    "xc0p":  dict(w=4.87,  l=4.87),
+    "xs0p":  dict(w=12,    l=0.15,  nf=2),
     "xr0p":  dict(w=0.35,  l=150),
-    "xc1p":  dict(w=6.35,  l=6.35),
-    "xs1p":  dict(w=20,    l=0.15,  nf=4),
+    "xc1p":  dict(w=6.96,  l=6.96),
+    "xs1p":  dict(w=24,    l=0.15,  nf=4),
     "xr1p":  dict(w=0.35,  l=150),
-    "xc2p":  dict(w=9.05,  l=9.05),
-    "xs2p":  dict(w=40,    l=0.15,  nf=8),
+    "xc2p":  dict(w=9.91,  l=9.91),
+    "xs2p":  dict(w=48,    l=0.15,  nf=8),
     "xr2p":  dict(w=0.35,  l=150),
-    "xc3p":  dict(w=12.87, l=12.87),
-    "xs3p":  dict(w=80,    l=0.15,  nf=16),
+    "xc3p":  dict(w=14.1,  l=14.1),
+    "xs3p":  dict(w=96,    l=0.15,  nf=16),
     "xr3p":  dict(w=0.35,  l=150),
     "xg0t":  dict(w=0.35,  l=4),
     "xg0b":  dict(w=0.35,  l=150),
@@ -691,7 +691,7 @@ def bank_half(library, devices, bits, trunk, bus_top, bus_bottom):
         size = SIZES[switch]
         nf = size["nf"]
         diffs = ["vss"] + ["x", "vss"] * (nf // 2)
-        fingers = Fingers(c, switch_x, yc - 2.5, size["w"] / nf, size["l"], diffs,
+        fingers = Fingers(c, switch_x, yc - size["w"] / nf / 2, size["w"] / nf, size["l"], diffs,
                           [(f"gate{bit}", "t")] * nf, ["vss", "x"], bus_height=1.2)
         xa, xb = fingers.bus["x"]
         c.rect(M2, switch_x - 1.5, xa, switch_x, xb)

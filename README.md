@@ -147,10 +147,10 @@ each half and a metal 4 strap over the bottom buses, 10.4 um tall and joined
 to the vss bus at eight places. The 0.8 um metal 2 bus alone was about 24 ohm
 from end to end by its sheet resistance. By the same reckoning the strap is
 about 0.7 ohm, and the whole return between the two bit 3 switches about 2
-ohm with the ground lines and their vias, against the 9.8 ohm of the two
+ohm with the ground lines and their vias, against the 8.3 ohm of the two
 switches in series. Magic extracts no resistance here.
 
-The layout measures 18,558 um2 and passes Magic's and KLayout's DRC with no
+The layout measures 18,603 um2 and passes Magic's and KLayout's DRC with no
 error and netgen's LVS. `make coupling` prints the extracted capacitance of
 each tank and gate node to each neighbouring net and the worst p/n mismatch,
 and fails above 5 %. Couplings under 1 fF on both sides are printed but not
@@ -164,21 +164,22 @@ extract`.
 | tank to the other gate | 1.26 | 1.49 | 1.32 | 1.33 |
 | tank to cs | 15.32 | 17.90 | 18.18 | 18.25 |
 | tank to tail | 7.07 | 7.38 | 7.54 | 7.72 |
-| tank to vss | 28.67 | 28.65 | 29.08 | 29.31 |
+| tank to vss | 28.67 | 28.65 | 28.75 | 29.00 |
 | gate to cs | 11.08 | 14.59 | 11.74 | 11.63 |
 | gate to vss | 22.49 | 21.28 | 24.81 | 24.92 |
 | tank to nb_osc | 0.47 | 0.27 | 0.43 | 0.38 |
 | gate to nb_osc | 0.32 | 0.30 | 0.56 | 0.48 |
 
 The worst judged mismatch fell from 34.3 % to 2.3 % (tank to tail). The two
-nb_osc couplings stay 12 and 15 % apart, under 0.1 fF in each case. The
-extraction adds the following capacitance to each tank node, summed over
-every other net.
+nb_osc couplings stay 12 and 15 % apart, under 0.1 fF in each case. The after
+figures are those of the present bank, whose capacitors and switches are a
+fifth larger than at the redraw. The extraction adds the following
+capacitance to each tank node, summed over every other net.
 
 | Node | Before (fF) | After (fF) | Without the MIM excess (fF) | Plan (fF) |
 |---|---|---|---|---|
-| tankp | 124.0 | 125.3 | 74.1 | 40 |
-| tankn | 123.4 | 125.8 | 74.5 | 40 |
+| tankp | 124.0 | 129.7 | 73.9 | 40 |
+| tankn | 123.4 | 130.2 | 74.4 | 40 |
 
 Magic's sky130A technology file applies its overlap rule for metal 4 over
 metal 3 under each MIM top plate as well, where the capacitor's own plate
@@ -188,15 +189,15 @@ between its two plates on top of the device. The figures are listed below.
 
 | Capacitor (um) | Use | Excess (fF) |
 |---|---|---|
-| 4.45 x 4.45 | bit 0 | 2.115 |
-| 6.35 x 6.35 | bit 1 | 4.056 |
-| 9.05 x 9.05 | bit 2 | 7.858 |
-| 12.87 x 12.87 | bit 3 | 15.330 |
-| 15.4 x 7.7 | each fixed half | 10.939 |
+| 4.87 x 4.87 | bit 0 | 2.492 |
+| 6.96 x 6.96 | bit 1 | 4.808 |
+| 9.91 x 9.91 | bit 2 | 9.326 |
+| 14.1 x 14.1 | bit 3 | 18.258 |
+| 15.4 x 7.35 | each fixed half | 10.453 |
 
 The same target writes build/extracted/epilot_core_nooverlap.spice, the
 merged netlist with each capacitor's excess taken off the capacitance between
-its two plate nets and every other capacitor kept. That removes 51.2 fF from
+its two plate nets and every other capacitor kept. That removes 55.8 fF from
 each tank node. The sign-off still simulates Magic's netlist, so the bank is
 to be centred for both. The bank was re-centred for the first extraction
 (doc/failures.rst, note 10), and the tester's code stays 3 or more steps from
