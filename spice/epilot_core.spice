@@ -33,7 +33,7 @@ xm5   tail   nb_osc  vss   vss  sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6
 
 * Fixed part, across the tank in two antiparallel halves, so that each tank
 * node carries one top and one bottom plate. Magic's extraction adds about
-* 125 fF per tank node and the same extraction less its MIM excess about
+* 130 fF per tank node and the same extraction less its MIM excess about
 * 74 fF. The fixed part, 0.47 pF, puts the tester's code at least two steps
 * from either end of the bank in both cases.
 xcfixa tankp  tankn        sky130_fd_pr__cap_mim_m3_1 w=15.4 l=7.35                                                  $ 0.233 pF
