@@ -27,7 +27,7 @@ whole: extracted
 startup:
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
 
-stability:
+stability: extracted
 	$(SIGNOFF) sim $(CONFIG) stability --corner tt
 
 model: extracted

@@ -253,3 +253,115 @@ named in it come from the runs given in the README.
        with the mapping and of the pull; lock_yield with its CPU time.
        A seed runs six short forced transients of the core, which the plan
        did not foresee (doc/failures.rst, notes 17 and 18).
+
+4. Findings on the work beyond the specification
+================================================
+
+The plan for a wider reference window, a power-down mode and more drawn
+blocks was reviewed by hand calculation. The landed design was then read
+as netlists, layout script, extraction, logs and documents, and run outside
+the project: a fresh clone as a new user would use it, the extraction with
+one structure removed at a time, and the lock bench from -3 to +3 dBm at
+each corner. The table below gives each finding with its fix and cover.
+Figures named in it come from the runs given in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 25
+     - The pair runs near 100 degrees of conduction, where its third
+       harmonic grows about five times for 3 dB of drive. No corner locks
+       at -3 dBm, hrr1 falls to 16.6 dBc at +3 dBm and the current follows
+       the drive.
+     - serious
+     - A loop in the bias block holds the pair's average current, read on
+       R1, and sets vcm (doc/failures.rst, notes 21 and 22).
+     - lock_2400_weak and lock_2484_weak at ss_cold, hrr_strong at ff_hot,
+       idd_strong at tt; ``make crossings`` at -3, -2, +2 and +3 dBm.
+   * - 26
+     - A wider conduction angle gives hrr1 near 16 dBc and 9 mA at equal
+       third harmonic.
+     - serious
+     - Not adopted. The loop narrows the angle as the drive grows, which
+       holds the fundamental and the current.
+     - hrr_strong and idd_strong.
+   * - 27
+     - An injection ratio of 0.5 can't lock at -3 dBm, even with an ideal
+       loop on the pair's current.
+     - serious
+     - The ratio at 0 dBm was kept. The target current follows the
+       reference core, like the oscillator tail.
+     - lock_2400_weak and lock_2484_weak.
+   * - 28
+     - Grounding vcm in power-down makes the wake-up about 4 us, and the
+       pair still conducts on the reference's peaks.
+     - serious
+     - Belongs to the power-down mode, which is not built yet. vcm is now
+       driven by the loop's second stage rather than the replica's 0.19 uA.
+     - Not covered yet, since the power-down mode is not built.
+   * - 29
+     - The rows above cost about 173 CPU-minutes against 150 if run at
+       every corner.
+     - serious
+     - -3 dBm at ss_cold only, +3 dBm at ff_hot and tt only, the rest in
+       ``make crossings``. The held code is a record there.
+     - The CPU time that CI prints; cpu_budget in signoff/pending.
+   * - 30
+     - The pair's buses ran cs, tankn, tankp, so gp faced tankp (10.15 fF)
+       while gn faced cs, and every p and n coupling differed, by up to
+       34 %.
+     - serious
+     - The buses run tankn, cs, tankp and tankn, tail, tankp, with both
+       gate bars over every active finger.
+     - ``make coupling`` within 5 % (2.3 % worst); hrr1 before and after in
+       the README.
+   * - 31
+     - The bank's p and n switches met only through a 0.8 um metal 2 bus,
+       about 24 ohm. The pair's tap ring reached vss by two narrow stubs.
+     - moderate
+     - Wide switch ground lines, a metal 4 strap between the halves and
+       ground bands on the ring, about 2 ohm between the bit 3 switches.
+     - LVS, and the extracted lock runs.
+   * - 32
+     - Magic counts each MIM capacitor's metal 4 plate as overlapping metal 3,
+       about 51 fF per tank node, so silicon runs 1.5 to 2 codes higher than
+       the extraction. The tester's code could not keep two steps for both.
+     - moderate
+     - The bank step was widened by a fifth and the fixed capacitor trimmed
+       (note 25).
+     - ``make headroom``, on Magic's extraction and without the excess.
+   * - 33
+     - No row judged the device voltages that the lock bench prints.
+     - moderate
+     - Rows vstress (1.98 V) and vstress5 (5.5 V) at every corner.
+     - vstress and vstress5.
+   * - 34
+     - The datasheet gave no LO common mode or output resistance, no
+       reference input impedance, no pin capacitance or bit current, no
+       divout load, no test-mode current, no lock time, no held code and no
+       reference window.
+     - moderate
+     - Added with the runs that gave them. The lock bench prints
+       lock_time_ns.
+     - ``make ports``, the lock bench and ``make crossings``.
+   * - 35
+     - A sentence split across two datasheet sections, stale statements of
+       the open items, divout low or held, three figures for the model's
+       pull, two bank spans, and an old description of the range bench.
+     - minor
+     - Each corrected, and the two bank spans explained.
+     - A reading of the documents.
+   * - 36
+     - ``make cosim`` printed no verdict, the stability figures had no
+       units, and ``make startup`` and ``make stability`` rebuilt the core.
+     - minor
+     - A pass line with the expected count, and units in the names. ``make
+       startup`` no longer builds the core. ``make stability`` does, since
+       it now closes the pair current loop through the drawn core.
+     - The make targets.

@@ -312,3 +312,14 @@ readings). That spread of 12.3 codes can't be held within codes 2 to 13 by
 centring alone. Each bit's capacitor and switch were made 1.2 times larger,
 and the fixed capacitor was trimmed from 0.244 to 0.233 pF a half to
 centre the bank on the two cases.
+
+26. hrr1 short of its target at -3 dBm at ff_hot
+================================================
+
+With the loop's target at 1.16 mA every corner locked at both band edges
+from -3 to +3 dBm, but hrr_worst at ff_hot and -3 dBm read 22.8 dBc against
+the 23 dBc target (lock bench on the extracted core, -3, 0 and +3 dBm at the
+three corners). At -3 dBm the pair conducts over a wider angle, so its
+fundamental is a larger share of its current. The model's range at -3 dBm
+was 148 to 177 MHz, at least 32 MHz beyond either band edge, so the target
+was cut by 7 % to 1.08 mA, for about 0.6 dB more hrr1 at every power.

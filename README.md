@@ -6,9 +6,11 @@ differential LO of 2400 to 2484 MHz into the mixer. It is a subharmonic
 injection-locked frequency tripler: a class-C thick-oxide pair, biased below
 threshold, turns the reference into current pulses rich in the third harmonic,
 and its drains sit on the tank of a cross-coupled NMOS LC oscillator that
-locks to that harmonic. A 4-bit MIM bank centres the free-running frequency
-once per part, and a divide-by-16 prescaler gives the production tester a
-count of the LO in test mode.
+locks to that harmonic. A loop in the bias block holds the pair's average
+current by its gate bias, so the injection and the current barely follow the
+reference power. A 4-bit MIM bank centres the free-running frequency once per
+part, and a divide-by-16 prescaler gives the production tester a count of the
+LO in test mode.
 
 ## 1. Block diagram
 
@@ -17,7 +19,7 @@ count of the LO in test mode.
         │ XFMR │        │ M1/M2 class-C, 5 V  │ coil 5 nH, Q 12, centre tap
  refn ──┘      └── gn ──┤ (pre-generator)  ┌──┴──┐
            centre tap   │                tankp  tankn ── b3..b0 (MIM bank)
-           vcm ◄─ bias  └─ R1 ─ vss        │ M3/M4 │
+           vcm ◄─ bias ◄── cs ─ R1 ─ vss   │ M3/M4 │
                 │                          │ xcp   │── buffer ── lop/lon (200 fF each)
                 ├─ nb_osc ──────── tail ───┘       │      └─(AC)─ CML ÷2 ─ TSPC ÷2 ×3 ── divout
                 ├─ nb_buf
@@ -31,8 +33,8 @@ simulated from its schematic with estimated wire loads.
 
 | Cell | Contents |
 |---|---|
-| epilot_bias | thick-oxide Vgs/R reference with start-up, pair replica setting vcm, tail references |
-| epilot_core | M1/M2 pre-generator, R1, M3/M4 cross-coupled pair, tail, 4-bit bank |
+| epilot_bias | thick-oxide Vgs/R reference with start-up, pair current loop setting vcm, tail references |
+| epilot_core | M1/M2 pre-generator, R1 with its sense port cs, M3/M4 cross-coupled pair, tail, 4-bit bank |
 | epilot_buffer | AC-coupled resistor-loaded NMOS pair |
 | epilot_cmldiv | AC-coupled CML divide-by-2 with CMOS output |
 | epilot_tspc | TSPC divide-by-2 |
@@ -46,7 +48,7 @@ The macro's ports are listed below.
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| refp, refn | input | reference, 800 to 828 MHz, 0 dBm from 100 ohm differential |
+| refp, refn | input | reference, 800 to 828 MHz, -3 to +3 dBm from 100 ohm differential |
 | lop, lon | output | LO, 2400 to 2484 MHz, into 200 fF per side |
 | b3..b0 | input | bank code, 0 is the highest frequency |
 | div_en | input | test mode: prescaler on |
