@@ -94,11 +94,12 @@ xn_buf    nb_buf  nb_buf  vss  vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.
 * Divider tail
 * ----------------------------------------------------------------------------
 
-xp_inv    div_off div_en  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ enable inverter
+xp_inv    div_off div_en  vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58               $ enable inverter, holds div_off at vdd
 xn_inv    div_off div_en  vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ enable inverter
 xp_div    div_src pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=8 m=8      $ as xp_diode, 8 u
 xp_switch nb_div  div_off div_src vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16           $ drops 0.14 to 0.26 V, xp_div stays saturated
 xn_div    nb_div  nb_div  vss  vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ gm/ID 10: 9.22 uA/um at L 0.5, one divider tail unit
-xn_clamp  nb_div  div_off vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ holds nb_div at vss while off
+xn_clamp  nb_div  div_off vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ holds nb_div at vss while off
+xc_div    nb_div  vss               sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                   $ 0.5 pF, holds nb_div still while off
 
 .ends epilot_bias

@@ -201,71 +201,73 @@ The same target writes build/extracted/epilot_core_nooverlap.spice, the
 merged netlist with each capacitor's excess taken off the capacitance between
 its two plate nets and every other capacitor kept. That removes 55.8 fF from
 each tank node. The sign-off still simulates Magic's netlist, so the bank is
-to be centred for both. The bank was re-centred for the first extraction
-(doc/failures.rst, note 10), and the tester's code stays 3 or more steps from
-either end of the bank at every corner and crossing. Magic extracts a device
-per finger, so layout/merge_fingers.py merges the fingers of each device
-before the macro's benches simulate it, keeping every extracted capacitor
-(note 9). The sign-off checks that this netlist matches the schematic and
-keeps Magic's capacitance.
+centred for both (doc/failures.rst, note 25). `make headroom` runs the
+tester's code search at the three corners and five crossings, once on
+Magic's netlist and once without the excess. Its results on commit 0f39055
+are listed below, with the code as a fraction found from the search's end
+readings by 1/f^2.
+
+| Point | Magic: code (fraction) | Without the excess: code (fraction) |
+|---|---|---|
+| tt | 6 (6.00) | 7 (7.35) |
+| ss_cold | 2 (2.42) | 3 (3.38) |
+| ff_hot | 11 (10.61) | 12 (12.54) |
+| ss, 1.62 V, 70 C | 6 (5.95) | 7 (7.33) |
+| ff, 1.98 V, 0 C | 6 (6.15) | 7 (7.47) |
+| ff, 1.62 V, 70 C | 7 (6.45) | 8 (7.82) |
+| ss, low R and C, 1.62 V, 0 C | 9 (9.32) | 11 (11.18) |
+| ff, high R and C, 1.98 V, 70 C | 3 (3.35) | 4 (4.35) |
+
+The code stays between 2 and 12, at least two steps from either end, in
+both cases. The least margin is at ss_cold on Magic's netlist, 0.92 of a
+step before the code would round down to 1, and at ff_hot without the
+excess, 0.96 of a step before it would round up to 14. Magic extracts a
+device per finger, so layout/merge_fingers.py merges the fingers of each
+device before the macro's benches simulate it, keeping every extracted
+capacitor (note 9). The sign-off checks that this netlist matches the
+schematic and keeps Magic's capacitance.
 
 ## 5. Crossings
 
 `make crossings` runs the lock, startup and stability benches once at five
-crossings of the corner ranges (benches/crossings.toml), and the lock bench at
-the three corners with the reference at -1 and +1 dBm. It is not part of CI.
-The tables below come from `make crossings` on commit 59420d2, after the
-repairs of doc/failures.rst, notes 12 to 15, once with the extracted core and
-once with `--schematic`. The bias block is not drawn, so its startup and
-stability figures are the same for both cores. The results at the crossings
-are listed first.
+crossings of the corner ranges (benches/crossings.toml), the lock bench at
+the three corners with the reference at -3, -2, +2 and +3 dBm, and the held
+code: the lock bench's code at each process at 1.8 V and 27 C, then the lock
+bench with that code at 1.62 and 1.98 V and at 0 and 70 C. It is not part of
+CI. Every figure here is on the extracted core. The crossings and power
+points come from `make crossings` on commit 0f39055, and the points at
+0 dBm from the lock bench on commit 9e50560, which differs only in the
+tester's pull (-28 MHz against -26 MHz). The results at the crossings are
+listed first.
 
-| Point | Core | code | locked 2400, 2484 | vout (mV) | hrr_worst (dBc) | vstress_v (V) | phase margin (deg) | started |
+| Point | code | locked 2400, 2484 | vout (mV) | hrr_worst (dBc) | idd (mA) | lock time (ns) | bias, pair loop phase margin (deg) | started |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 70 C | schematic | 11 | 1, 1 | 601 | 24.6 | 1.643 | 76.9 | 1 |
-| ss, 1.62 V, 70 C | extracted | 7 | 1, 1 | 753 | 25.3 | 1.645 | 76.9 | 1 |
-| ff, 1.98 V, 0 C | schematic | 11 | 1, 1 | 793 | 22.6 | 1.994 | 100.7 | 1 |
-| ff, 1.98 V, 0 C | extracted | 7 | 1, 1 | 859 | 21.5 | 1.995 | 100.7 | 1 |
-| ff, 1.62 V, 70 C | schematic | 11 | 1, 1 | 598 | 24.0 | 1.640 | 73.6 | 1 |
-| ff, 1.62 V, 70 C | extracted | 7 | 1, 1 | 679 | 23.7 | 1.641 | 73.6 | 1 |
-| ss, low R and C, 1.62 V, 0 C | schematic | 15 | 1, 1 | 892 | 22.8 | 1.642 | 92.1 | 1 |
-| ss, low R and C, 1.62 V, 0 C | extracted | 12 | 1, 1 | 912 | 21.9 | 1.645 | 92.1 | 1 |
-| ff, high R and C, 1.98 V, 70 C | schematic | 6 | 1, 1 | 629 | 24.4 | 2.000 | 79.5 | 1 |
-| ff, high R and C, 1.98 V, 70 C | extracted | 3 | 1, 1 | 661 | 23.2 | 2.005 | 79.5 | 1 |
+| ss, 1.62 V, 70 C | 6 | 1, 1 | 773 | 23.3 | 7.19 | 21.3 | 77.3, 62.5 | 1 |
+| ff, 1.98 V, 0 C | 6 | 1, 1 | 862 | 25.5 | 7.17 | 17.5 | 101.1, 58.8 | 1 |
+| ff, 1.62 V, 70 C | 7 | 1, 1 | 638 | 23.9 | 6.19 | 22.5 | 73.9, 66.5 | 1 |
+| ss, low R and C, 1.62 V, 0 C | 9 | 1, 1 | 870 | 20.3 | 9.31 | 27.5 | 92.7, 50.6 | 1 |
+| ff, high R and C, 1.98 V, 70 C | 3 | 1, 1 | 668 | 25.8 | 5.56 | 35.0 | 79.7, 68.8 | 1 |
 
-The results with the reference 1 dB below and above 0 dBm follow.
+The results with the reference from -3 to +3 dBm follow.
 
-| Point | Core | code | locked 2400, 2484 | vout (mV) | hrr_worst (dBc) | vstress_v (V) |
-|---|---|---|---|---|---|---|
-| tt, -1 dBm | schematic | 11 | 1, 1 | 637 | 25.6 | 1.818 |
-| tt, -1 dBm | extracted | 7 | 1, 1 | 801 | 26.6 | 1.819 |
-| tt, +1 dBm | schematic | 11 | 1, 1 | 752 | 22.0 | 1.820 |
-| tt, +1 dBm | extracted | 7 | 1, 1 | 835 | 21.3 | 1.822 |
-| ss_cold, -1 dBm | schematic | 6 | 1, 1 | 707 | 27.9 | 1.643 |
-| ss_cold, -1 dBm | extracted | 3 | 1, 1 | 759 | 25.9 | 1.647 |
-| ss_cold, +1 dBm | schematic | 6 | 1, 1 | 791 | 23.2 | 1.647 |
-| ss_cold, +1 dBm | extracted | 3 | 1, 1 | 826 | 21.2 | 1.651 |
-| ff_hot, -1 dBm | schematic | 15 | 1, 1 | 575 | 25.0 | 1.998 |
-| ff_hot, -1 dBm | extracted | 12 | 1, 1 | 741 | 26.3 | 1.998 |
-| ff_hot, +1 dBm | schematic | 15 | 1, 1 | 778 | 23.1 | 2.001 |
-| ff_hot, +1 dBm | extracted | 12 | 1, 1 | 777 | 21.0 | 2.002 |
+| Corner | -3 dBm | -2 dBm | 0 dBm | +2 dBm | +3 dBm |
+|---|---|---|---|---|---|
+| tt: both edges locked, hrr_worst (dBc), idd (mA) | yes, 24.3, 7.30 | yes, 24.5, 7.31 | yes, 24.9, 7.32 | yes, 25.6, 7.33 | yes, 26.1, 7.34 |
+| ss_cold | yes, 23.8, 6.93 | yes, 24.0, 6.94 | yes, 24.8, 6.96 | yes, 25.6, 6.98 | yes, 25.9, 7.00 |
+| ff_hot | yes, 23.3, 7.64 | yes, 23.7, 7.64 | yes, 24.1, 7.65 | yes, 24.5, 7.65 | yes, 24.8, 7.66 |
 
-Every point locks at both band edges with both cores. The extracted core,
-which is the product, keeps vout at 661 mV or more, hrr_worst at 21.0 dBc or
-more and its code between 3 and 12. The bank is centred for the extracted
-core's wiring, so the schematic core runs 4 to 5 codes higher. Its code 15 at
-ss with low resistors and capacitors and at ff_hot cannot reach the target,
-and its vout falls to 575 to 598 mV at ff, 1.62 V, 70 C and at ff_hot with
--1 dBm. The gain margin of the bias loop is 14.0 to 14.8 dB at the five
-crossings. vstress_v above 1.98 V in these tables comes from the bank
-switches before their gate dividers were drawn. With the dividers the lock
-bench read 1.9803 V at ff with high resistors and capacitors and 1.9807 V at
-ff, 1.98 V, 0 C (runs by hand on commit 9ac9395, extracted core).
-
-Before the repairs, runs of the lock bench at the same five crossings on the
-first circuit locked everywhere, with vout of 512 to 744 mV and hrr_worst of
-24.5 to 27.1 dBc. At -1 dBm the slow corner then lost 2400 MHz with the
-extracted core.
+Before the pair current loop no corner locked at -3 dBm, hrr_worst fell to
+16.6 dBc at +3 dBm and the typical current rose from 6.56 to 9.53 mA over
+the window (Epilot architecture, section 11.1). `make power_png` on commit
+c9892a6 gave 64 MHz of range at tt at -3 dBm. Now every corner
+locks at both band edges from -3 to +3 dBm, hrr_worst stays at 23.3 dBc or
+more, and the current moves by 0.04 mA. vout is 644 mV or more over the
+window. With ss transistors and low resistors and capacitors, every current
+of the bias block rises with 1/R, so the macro draws 9.31 mA and hrr_worst
+falls to 20.3 dBc, against 21.9 dBc before the loop. The gain margin of the
+pair current loop is printed beside its phase margin by `make stability`.
+vstress_v reads 1.9805 to 1.9813 V at the crossings and power points at
+1.98 V on this commit, which lacks the repairs of doc/failures.rst, note 27.
 
 ## 6. Tools
 
