@@ -12,18 +12,22 @@ Epilot: 2.4 GHz injection-locked LO tripler on SKY130
 Epilot is a hard macro that turns an 800 to 828 MHz reference into a locked
 differential LO of 2400 to 2484 MHz for the mixer of a SKY130 wearable radio.
 It is a subharmonic injection-locked frequency tripler. A class-C pair of
-thick-oxide devices, biased below threshold through the centre tap of the
-input transformer, turns the reference into current pulses rich in the third
+thick-oxide devices turns the reference into current pulses rich in the third
 harmonic. Its drains sit on the tank of a cross-coupled NMOS LC oscillator,
-which locks to that harmonic. A 4-bit MIM bank centres the free-running
-frequency once per part. A resistor-loaded NMOS buffer drives the mixer, and
-in test mode a divide-by-16 prescaler and an on-chip counter let the
-production tester read the LO.
+which locks to that harmonic. The pair's gate bias vcm reaches it through the
+centre tap of the input transformer and is set by a loop in the bias block.
+The loop holds the pair's average current, read as the drop on R1 at the
+core's port cs, to a target drawn from the bias block's reference core. The
+third harmonic, the fundamental and the supply current therefore follow the
+reference power far less than at a fixed gate bias. A 4-bit MIM bank centres
+the free-running frequency once per part. A resistor-loaded NMOS buffer drives
+the mixer, and in test mode a divide-by-16 prescaler and an on-chip counter
+let the production tester read the LO.
 
 The core (pre-generator, cross-coupled pair, tail, bank and the common-mode
-resistor R1) is drawn. The bias block, buffer and prescaler are schematics
-with estimated wire loads, and the 5 nH coil (Q of 12) and the 1:2 input
-transformer are lumped models outside the drawn core.
+resistor R1 with its sense port cs) is drawn. The bias block, buffer and
+prescaler are schematics with estimated wire loads, and the 5 nH coil (Q of
+12) and the 1:2 input transformer are lumped models outside the drawn core.
 
 2. Pins
 =======
@@ -43,7 +47,7 @@ The macro's pins are listed below. The counter is a separate logic block
      - 1.62 to 1.98 V
    * - refp, refn
      - input
-     - reference, 800 to 828 MHz, 0 dBm from 100 ohm differential
+     - reference, 800 to 828 MHz, -3 to +3 dBm from 100 ohm differential
    * - lop, lon
      - output
      - LO, 2400 to 2484 MHz, into 200 fF per side
@@ -95,15 +99,37 @@ The counter's ports follow.
 3.1 Normal mode
 ---------------
 
-In normal mode div_en is low, the prescaler draws no static current and
-divout is held low. The bank code on b3..b0 is the one that the
-tester chose for the part, and it stays fixed over supply and temperature.
-The LO locks to three times the reference within 15 ns of the reference
-appearing at either band edge (lock bench). The lock bench prints this time
-as lock_time_ns, taken at the slower band edge as the time from the
-reference's start after which the LO's phase stays within 5 degrees of its
-mean over the lock window. It read 7.2 ns at tt with the schematic core (`signoff sim signoff/epilot.toml lock --corner tt
---samples 0 --schematic` on commit 02a6504).
+In normal mode div_en is low and divout is held low. The prescaler draws
+only the 3 uA or so that holds its clock bias 25 mV below vdd (section 4.1).
+The bank code on b3..b0 is the one that the tester chose for the part, and
+it stays fixed over supply and temperature.
+
+The bias block's reference core is a loop that forces the Vgs of one finger of
+the pair across a resistor, which sets a unit current of 6.3 uA. Every current
+of the block therefore follows the strength of the pair over process and
+temperature, and the oscillator, buffer and divider tails are mirrored from
+this unit. The pair's gate bias vcm is set by a second loop, a two-stage
+Miller amplifier with a PMOS input pair that drives vcm directly. It compares
+V(cs), filtered by 1.5 kohm and 0.52 pF to strip the pulses at twice f_ref,
+with one unit on a 2.21 kohm resistor of R1's material (15 mV at typical). The
+loop thus holds the pair's average current near 1.08 mA at typical, and the
+target follows the reference core, like the oscillator tail, so the injection
+ratio holds over the corners. As the reference grows the loop lowers vcm,
+which narrows the pair's conduction angle and holds its third harmonic and its
+current. The replica branch that set vcm in earlier designs is gone.
+
+With the reference off the loop still holds the pair's average current, so
+the pair sits in class A at a vcm of about 0.8 to 1 V. Its capacitance then
+puts the free-running frequency below the centre of the lock range, which
+sets the sign of the tester's pull (section 3.3).
+
+The LO locks to three times the reference at either band edge once the
+reference appears. The lock bench prints the lock time as lock_time_ns,
+taken at the slower band edge as the time from the reference's start after
+which the LO's phase stays within 5 degrees of its mean over the lock
+window. Over the crossings and reference powers of section 6 it read 17.5 to
+35 ns (`make crossings` on commit 0f39055, extracted core), the longest at
+ff with high R and C.
 
 3.2 Test mode and counter
 -------------------------
@@ -121,10 +147,23 @@ count over a window of T seconds is f_LO·T/16 within one.
 -----------------------------
 
 The tester reads the free-running count with the reference off at codes 0
-and 15, checks that the bank spans at least 250 MHz, picks the code nearest
-2442 MHz plus a pull of 29 MHz, and confirms lock at 800 and 828 MHz by a
-count within one of 3·f_ref·T/16 with T of 50 us. The procedure, its counts
-and its test time are in doc/tester.rst.
+and 15 and checks that the bank spans at least 250 MHz. It then picks the
+code whose free-running frequency is nearest 2442 MHz plus the pull, and
+confirms lock at 800 and 828 MHz by a count within one of 3·f_ref·T/16 with
+T of 50 us.
+
+The pull is the free-running frequency less the centre of the lock range. It
+is -26 MHz, so the tester aims the free run at 2416 MHz, and the range then
+lies about 2442 MHz once the reference is on. The pull is negative because
+the pair runs in class A while the reference is off (section 3.1). It was
+read once at typical by the range bench on the extracted core (`signoff
+sim` on commit 9e50560), which gave -26 MHz and a range of 248 MHz. Every
+bit's capacitor and switch are 1.2 times the size of the earlier bank, so
+that the code keeps two steps from either end of the bank with and without
+the MIM overlap excess of the extraction (Design failures, section 25). The
+step near 2416 MHz is about 34 MHz at typical (extracted core, commit
+0f39055), and the chosen code's free run lies within half a step of its aim.
+The procedure, its counts and its test time are in Epilot production test.
 
 4. Ratings and operating conditions
 ===================================
@@ -154,9 +193,9 @@ terminals, and the thick-oxide pre-generator pair to 5.5 V.
      - 814
      - 828
    * - Reference power, 100 ohm differential (dBm)
-     - -1
+     - -3
      - 0
-     - +1
+     - +3
    * - Load per LO side (fF)
      - 
      - 200
@@ -174,16 +213,64 @@ terminals, and the thick-oxide pre-generator pair to 5.5 V.
      - 
      - 5.5
 
-The reference power range of -1 to +1 dBm is the one over which every corner
-locks at both band edges (section 6). Outside it the lock range changes
-quickly with power (section 9).
+The reference power window holds at every corner. The sign-off rows below
+hold each end of it at the corner where the figure is worst, and the device
+ratings at every corner. `make crossings` runs the other corners at -3, -2,
++2 and +3 dBm (section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 36 14 14 14
+
+   * - Row
+     - Figure
+     - Limit
+     - Corner
+     - Reference (dBm)
+   * - lock_2400_weak
+     - locked at 2400 MHz
+     - 1
+     - ss_cold
+     - -3
+   * - lock_2484_weak
+     - locked at 2484 MHz
+     - 1
+     - ss_cold
+     - -3
+   * - hrr_strong
+     - worst of 1st, 2nd, 4th harmonic rejection (dBc)
+     - 20 min
+     - ff_hot
+     - +3
+   * - hrr_strong_target
+     - the same against the 23 dBc target, stretch
+     - 23 min
+     - ff_hot
+     - +3
+   * - idd_strong
+     - supply current, normal mode (mA)
+     - 8.5 max
+     - tt
+     - +3
+   * - vstress
+     - peak voltage across a 1.8 V device (V)
+     - 1.98 max
+     - every
+     - 0
+   * - vstress5
+     - peak voltage across a 5 V device (V)
+     - 5.5 max
+     - every
+     - 0
 
 4.1 Peak device voltages
 ------------------------
 
 The lock bench prints the highest voltage between any two terminals of every
-device in the macro over both band-edge runs. The figures below come from the
-CI run of commit 51d8f8e, with the extracted core.
+device in the macro over both band-edge runs, as vstress_v for the 1.8 V
+devices and vstress5_v for the 5 V devices. The figures below come from the
+CI run of commit 51d8f8e, with the extracted core, which predates the pair
+current loop and the prescaler changes described below.
 
 .. list-table::
    :header-rows: 1
@@ -197,14 +284,31 @@ CI run of commit 51d8f8e, with the extracted core.
      - 1.801
      - 1.621
      - 1.980
-   * - 5 V pre-generator and replica (V)
+   * - 5 V devices (V)
      - 2.152
      - 1.981
      - 2.417
 
-On every 1.8 V device the peak is the supply itself plus under 1 mV of
-ripple, on devices that sit across the rails. The on bank switches are kept
-below it by gate dividers at 0.968 of their bit pins.
+At ff_hot the supply is itself 1.98 V, so a 1.8 V device that spans the
+rails reads the limit, and any LO ripple on one of its terminals takes it
+over. Every device found over 1.98 V had one terminal on a node of the
+prescaler that is held at a rail while div_en is low (clock_bias of the CML
+divider, nb_div, convert_out and div_off). These nodes are now kept off the
+rails or held harder while the prescaler is off:
+
+- clock_bias rests 25 mV below vdd through a pull-down of about 3 uA;
+- the gates of the CML tails are fed from nb_div through 10 kohm with their
+  own 0.5 pF, which keeps their coupling off nb_div;
+- nb_div carries 0.5 pF and a 4 um clamp;
+- the device that holds convert_out is 24 um wide, and the PMOS of the
+  enable inverter 3 um.
+
+The lock bench at ff_hot and 0 dBm (`signoff sim`, design of commit fdb1bd6)
+then printed 1.98 V for vstress_v, against 1.98085 V before (Design
+failures, section 27). The worst device, on convert_out, is 4.6 uV over.
+That is below the printed resolution, so a larger LO at ff_hot could show
+it again. The on bank switches are kept below the limit by gate dividers at
+0.968 of their bit pins.
 
 5. Results at the corners
 =========================
@@ -216,7 +320,8 @@ clean clone, which ends with `signoff run signoff/epilot.toml`, SIGNOFF PASS)
 unless the Source column names another run. "Macro" means the whole macro in
 ngspice with the extracted core and the bias block, buffer and prescaler as
 schematics. "Model" means the Python model on block runs of the same netlists
-at the same corner.
+at the same corner. That commit predates the pair current loop and the
+enlarged bank, so its codes and pull are not those of section 3.3.
 
 .. list-table::
    :header-rows: 1
@@ -342,17 +447,14 @@ expected, inside the tolerance of one.
 ----------------
 
 The figures below describe the macro's pins for the blocks around it. They
-come from `signoff sim benches/ports.toml ports --schematic` on commit
-02a6504, which runs benches/ports.sp at each corner (`make ports` runs the
-same deck on the extracted core). The core was simulated from its schematic
-because its layout does not yet carry the cs port and could not be extracted
-on that commit, so the bit pins miss the wiring of the drawn bank. The deck
-picks its bank code by interpolation in 1/f² between codes 0 and 15, as the
-tester predicts it, and applies the loads of section 4. The LO figures are
-taken locked at 2442 MHz in normal mode, the supply current in test mode is
-the mean over 64 reference periods of a locked transient, and the
-resistances and capacitances are small-signal figures at 10 MHz about the
-operating point.
+come from `make ports` on commit fdb1bd6, which runs benches/ports.sp
+(`signoff sim benches/ports.toml ports`) at each corner with the extracted
+core. The deck picks its bank code by interpolation in 1/f² between codes 0
+and 15, as the tester predicts it, and applies the loads of section 4. The LO
+figures are taken locked at 2442 MHz in normal mode, the supply current in
+test mode is the mean over 64 reference periods of a locked transient, and
+the resistances and capacitances are small-signal figures at 10 MHz about
+the operating point.
 
 .. list-table::
    :header-rows: 1
@@ -363,12 +465,12 @@ operating point.
      - ss_cold
      - ff_hot
    * - Bank code chosen
-     - 11
      - 6
-     - 15
+     - 2
+     - 11
    * - LO common mode on lop and lon (V)
-     - 1.334
-     - 1.137
+     - 1.333
+     - 1.135
      - 1.545
    * - LO output resistance, each side (ohm)
      - 186.4
@@ -379,155 +481,282 @@ operating point.
      - 387.7
      - 285.6
    * - Input impedance of refp to refn at 814 MHz, locked (ohm)
-     - 11.0 + j127.0
-     - 11.0 + j126.3
-     - 11.0 + j127.7
+     - 11.8 + j136.1
+     - 11.7 + j135.4
+     - 11.9 + j136.8
    * - Current into each bit pin when high (uA)
-     - 11.6
-     - 9.6
-     - 14.1
+     - 11.3
+     - 9.3
+     - 13.7
    * - Capacitance of b0, low and high (fF)
-     - 18.9, 31.1
-     - 19.2, 31.3
-     - 18.7, 30.9
+     - 75.5, 90.3
+     - 75.7, 90.2
+     - 75.5, 90.3
    * - Capacitance of b1, low and high (fF)
-     - 35.0, 59.4
-     - 35.0, 59.3
-     - 35.1, 59.6
+     - 96.1, 125.6
+     - 95.9, 125.1
+     - 96.3, 126.1
    * - Capacitance of b2, low and high (fF)
-     - 67.0, 116.1
-     - 66.6, 115.1
-     - 67.7, 117.0
+     - 133.8, 192.8
+     - 133.1, 191.3
+     - 134.7, 194.3
    * - Capacitance of b3, low and high (fF)
-     - 130.9, 228.6
-     - 129.5, 225.9
-     - 132.8, 231.2
+     - 212.1, 328.6
+     - 210.2, 324.7
+     - 214.1, 332.3
    * - Capacitance of div_en, low and high (fF)
-     - 4.6, 3.3
-     - 4.6, 3.2
-     - 4.7, 3.5
+     - 48.6, 24.7
+     - 48.3, 24.7
+     - 48.9, 25.8
    * - Supply current, test mode, locked at 2442 MHz (mA)
-     - 7.71
-     - 7.17
-     - 8.15
+     - 7.84
+     - 7.44
+     - 8.21
    * - Supply current, normal mode, same conditions (mA)
-     - 7.19
-     - 6.70
-     - 7.59
+     - 7.33
+     - 6.96
+     - 7.65
 
-The reference input is inductive, about 11 ohm in series with 25 nH, which
-is mostly the transformer's primary. From the 100 ohm source it draws
-5.3 mA peak, so of the 0 dBm available about -8 dBm reaches the macro.
-Every bit pin draws the same current within 0.03 uA through its gate
-divider. A high bit turns its bank switches on, which raises the pin's
-capacitance by about 70 %. Test mode adds 0.48 to 0.56 mA for the prescaler.
-The figures must be taken again with `make ports` after any change to the
-bias block, the buffer or the core.
+The reference input is inductive, about 12 ohm in series with 27 nH, which
+is mostly the transformer's primary. Every bit pin draws the same current
+within 0.01 uA through its gate divider, so the bits should be driven low
+whenever the LO is not needed. The bit pins carry the drawn gate lines of the
+bank, and a high bit turns its bank switches on, which adds their gate
+capacitance. div_en drives the prescaler's off-state
+hold devices, which are wide so that no 1.8 V device passes 1.98 V while the
+prescaler is off (Design failures, section 27). Test mode adds 0.48 to
+0.56 mA for the prescaler. The figures must be taken again with `make ports`
+after any change to the bias block, the buffer or the core.
 
 6. Results at the crossings
 ===========================
 
-The crossings of the corner ranges were run once outside CI by `make
-crossings` on commit 59420d2, with the extracted core, before the bank
-switches' gate dividers were drawn. The table below gives the lock bench's
-figures at each crossing and the bias loop's phase margin there.
+`make crossings` runs the lock, startup and stability benches at five
+crossings of the corner ranges, and the lock bench at the three corners with
+the reference at -3, -2, +2 and +3 dBm. It is not part of CI. Every figure in
+this section is on the extracted core and comes from `make crossings` on
+commit 0f39055 unless another run is named. The results at the crossings are
+given below, with the phase margins of the bias reference's loop and of the
+pair current loop from the stability bench, and the start-up from both
+ramps.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 8 12 10 12 12 16
+   :widths: 24 6 10 9 10 8 9 14 10
 
    * - Point
      - Code
      - Locked 2400, 2484
      - vout (mV)
      - hrr_worst (dBc)
-     - vstress_v (V)
-     - Phase margin (deg)
+     - idd (mA)
+     - Lock time (ns)
+     - Phase margin, bias and pair loops (deg)
+     - Started
    * - ss, 1.62 V, 70 C
-     - 7
+     - 6
      - 1, 1
-     - 753
-     - 25.3
-     - 1.645
-     - 76.9
+     - 773
+     - 23.3
+     - 7.19
+     - 21.25
+     - 77.3, 62.5
+     - 1
    * - ff, 1.98 V, 0 C
-     - 7
+     - 6
      - 1, 1
-     - 859
-     - 21.5
-     - 1.995
-     - 100.7
+     - 862
+     - 25.5
+     - 7.17
+     - 17.5
+     - 101.1, 58.8
+     - 1
    * - ff, 1.62 V, 70 C
      - 7
      - 1, 1
-     - 679
-     - 23.7
-     - 1.641
-     - 73.6
+     - 638
+     - 23.9
+     - 6.19
+     - 22.5
+     - 73.9, 66.5
+     - 1
    * - ss, low R and C, 1.62 V, 0 C
-     - 12
+     - 9
      - 1, 1
-     - 912
-     - 21.9
-     - 1.645
-     - 92.1
+     - 870
+     - 20.3
+     - 9.31
+     - 27.5
+     - 92.7, 50.6
+     - 1
    * - ff, high R and C, 1.98 V, 70 C
      - 3
      - 1, 1
-     - 661
-     - 23.2
-     - 2.005
-     - 79.5
-   * - tt, -1 dBm
-     - 7
+     - 668
+     - 25.8
+     - 5.56
+     - 35
+     - 79.7, 68.8
+     - 1
+
+Every crossing locks at both band edges and starts from both ramps. With ss
+transistors and low resistors and capacitors every current of the bias block
+rises with 1/R, so the macro draws 9.31 mA and hrr_worst falls to 20.3 dBc,
+the least of any point. The pair current loop has its least phase margin
+there too, 50.6 degrees. The gain margins are 13.6 to 14.4 dB for the bias
+reference's loop and 10.6 to 16.6 dB for the pair current loop.
+
+The lock bench's results with the reference from -3 to +3 dBm at the three
+corners are given below. The points at 0 dBm come from the lock bench on
+commit 9e50560 (`signoff sim signoff/epilot.toml lock --corner
+tt,ss_cold,ff_hot --samples 0 --at ref_dbm=-3,0,3`), which differs from
+commit 0f39055 only in the tester's pull (-28 MHz against -26 MHz). No lock
+time was recorded for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 8 14 12 14 12 14
+
+   * - Corner
+     - Reference (dBm)
+     - Code
+     - Locked 2400, 2484
+     - vout (mV)
+     - hrr_worst (dBc)
+     - idd (mA)
+     - Lock time (ns)
+   * - tt
+     - -3
+     - 6
      - 1, 1
-     - 801
-     - 26.6
-     - 1.819
-     - 
-   * - tt, +1 dBm
-     - 7
+     - 770
+     - 24.3
+     - 7.30
+     - 20
+   * - tt
+     - -2
+     - 6
      - 1, 1
-     - 835
-     - 21.3
-     - 1.822
-     - 
-   * - ss_cold, -1 dBm
-     - 3
-     - 1, 1
-     - 759
-     - 25.9
-     - 1.647
-     - 
-   * - ss_cold, +1 dBm
-     - 3
+     - 791
+     - 24.5
+     - 7.31
+     - 18.75
+   * - tt
+     - 0
+     - 6
      - 1, 1
      - 826
-     - 21.2
-     - 1.651
+     - 24.9
+     - 7.32
      - 
-   * - ff_hot, -1 dBm
-     - 12
+   * - tt
+     - +2
+     - 6
      - 1, 1
-     - 741
-     - 26.3
-     - 1.998
-     - 
-   * - ff_hot, +1 dBm
-     - 12
+     - 853
+     - 25.6
+     - 7.33
+     - 18.75
+   * - tt
+     - +3
+     - 6
      - 1, 1
-     - 777
-     - 21.0
-     - 2.002
+     - 865
+     - 26.1
+     - 7.34
+     - 20
+   * - ss_cold
+     - -3
+     - 2
+     - 1, 1
+     - 786
+     - 23.8
+     - 6.93
+     - 18.75
+   * - ss_cold
+     - -2
+     - 2
+     - 1, 1
+     - 809
+     - 24.0
+     - 6.94
+     - 18.75
+   * - ss_cold
+     - 0
+     - 2
+     - 1, 1
+     - 846
+     - 24.8
+     - 6.96
      - 
+   * - ss_cold
+     - +2
+     - 2
+     - 1, 1
+     - 875
+     - 25.6
+     - 6.98
+     - 20
+   * - ss_cold
+     - +3
+     - 2
+     - 1, 1
+     - 886
+     - 25.9
+     - 7.00
+     - 21.25
+   * - ff_hot
+     - -3
+     - 11
+     - 1, 1
+     - 644
+     - 23.3
+     - 7.64
+     - 21.25
+   * - ff_hot
+     - -2
+     - 11
+     - 1, 1
+     - 686
+     - 23.7
+     - 7.64
+     - 20
+   * - ff_hot
+     - 0
+     - 11
+     - 1, 1
+     - 748
+     - 24.1
+     - 7.65
+     - 
+   * - ff_hot
+     - +2
+     - 11
+     - 1, 1
+     - 796
+     - 24.5
+     - 7.65
+     - 18.75
+   * - ff_hot
+     - +3
+     - 11
+     - 1, 1
+     - 817
+     - 24.8
+     - 7.66
+     - 18.75
 
-Every crossing locks at both band edges. The vstress_v figures above 1.98 V
-came from the on bank switches, whose gates then sat at their bit pins. With
-the gate dividers now drawn, hand runs of the lock bench on commit 9ac9395
-read 1.9803 V at ff with high R and C and 1.9807 V at ff, 1.98 V, 0 C. Those
-two figures exceed 1.98 V by under 1 mV, which is the supply itself plus
-ripple on devices that sit across the rails. The figures of the schematic
-core at the same points are in the README.
+Every corner locks at both band edges over the whole window. hrr_worst stays
+at 23.3 dBc or more and vout at 644 mV or more, and the supply current moves
+by no more than 0.07 mA at any corner. At the points with a 1.98 V supply
+vstress_v read 1.9805 to 1.9813 V. Commit 0f39055 lacks the prescaler
+changes of section 4.1, which bring the figure to 1.98 V as printed at
+ff_hot and 0 dBm. vstress5_v reached 2.95 V at most (ff_hot, +3 dBm),
+against the 5.5 V rating.
+
+`make crossings` also records the held code. The lock bench's code at each
+process at 1.8 V and 27 C is held, and the lock bench is run with that code
+at 1.62 and 1.98 V and at 0 and 70 C.
 
 7. Mismatch
 ===========
@@ -583,6 +812,11 @@ Injection-Locked Frequency Triplers, Section II and its appendices. Its
 bench (epilot/model_bench.py) runs one ngspice process a sample on the same
 netlists as the macro's benches, with the extracted core, and alters one
 instance of each block between runs, so a sample keeps one mismatch draw.
+Because the pair current loop sets vcm, the bench first runs the core for
+60 ns with the reference on and the tank forced at 0.4 V, reads the vcm that
+the loop settles to and holds it for every run that follows. It picks its
+code from the tanks with the reference off, where the loop holds the pair in
+class A, and takes Q, H0 and the range from the tanks at the locked bias.
 
 .. list-table::
    :header-rows: 1
@@ -619,6 +853,8 @@ band edge, where sin(phi) is the detuning over the half range, and a
 reference of -140 dBc/Hz. It is an estimate from .noise, because ngspice has
 no periodic noise analysis. The table below gives the model's figures at each
 corner (model bench, commit 51d8f8e: tt and ss_cold in CI, ff_hot by hand).
+That commit predates the pair current loop, and its model read the free run
+with the pair at its locked bias.
 
 .. list-table::
    :header-rows: 1
@@ -688,8 +924,8 @@ corner (model bench, commit 51d8f8e: tt and ss_cold in CI, ff_hot by hand).
 The model picks the same codes as the transistors, its free run lies within
 3.4 MHz of theirs, and its pull is 0.5 to 4.2 MHz above theirs. Its range
 is 15 to 19 % short of theirs at every corner, because (6) holds the swing fixed
-while the transistors' swing falls towards the lock edges (doc/failures.rst,
-note 17). At 1 MHz the phase noise is within 0.05 dB of the floor of
+while the transistors' swing falls towards the lock edges (Design failures,
+section 17). At 1 MHz the phase noise is within 0.05 dB of the floor of
 -140 + 9.54 dB, because the corner of (10) lies 65 MHz out.
 
 9. Curves
@@ -711,16 +947,57 @@ runs were made on the circuits of commit 51d8f8e.
 
 .. figure:: lock_range_power.png
 
-   Lock edges against reference power at tt and ss_cold, extracted core,
-   by bisection of static runs (`make power_png`).
+   Lock edges against reference power at tt, ss_cold and ff_hot, extracted
+   core, by bisection of static runs at -3, -1.5, 0, +1.5 and +3 dBm, with
+   the model's range at -3, 0 and +3 dBm (`make power_png`).
 
-The range grows from 64 MHz at -3 dBm to 624 MHz at +2 dBm at tt, and from 56
-to 570 MHz at ss_cold. At -3 dBm neither corner reaches 2400 MHz (tt 2414.7
-to 2478.7 MHz, ss_cold 2406.1 to 2462.1 MHz), while at -2 dBm tt still spans
-the band (2386.7 to 2490.7 MHz). Three points are missing. At +3 dBm at both
-corners the range bench found no bracket within six doubling steps of its
-predicted upper edge, and the run at ss_cold and -2 dBm passed the bench's
-30-minute limit while CI shared the machine.
+The range bench's figures at 0 dBm, and at -3 dBm at ss_cold where the range
+is narrowest, are given below. They come from the range bench on the
+extracted core on commit 9e50560 (`signoff sim`), which differs from commit
+0f39055 only in the tester's pull and the half range from which the range
+bench predicts its edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 10 16 16 14 12
+
+   * - Corner
+     - Reference (dBm)
+     - Code
+     - Lower edge (MHz)
+     - Upper edge (MHz)
+     - Range (MHz)
+     - Pull (MHz)
+   * - tt
+     - 0
+     - 6
+     - 2319.46
+     - 2567.46
+     - 248
+     - -26
+   * - ss_cold
+     - 0
+     - 2
+     - 2335.75
+     - 2585.75
+     - 250
+     - -33
+   * - ff_hot
+     - 0
+     - 11
+     - 2309.59
+     - 2539.59
+     - 230
+     - -19
+   * - ss_cold
+     - -3
+     - 2
+     - 2359.75
+     - 2551.75
+     - 192
+     - -28
+
+At -3 dBm the range at ss_cold still spans the band with room at both edges.
 
 .. figure:: spectrum_2400.png
 
@@ -777,12 +1054,40 @@ path to the tester is static.
 
 CI runs `make check` in a clean clone: the unit tests of the measurement code,
 then the GDS and extraction of the core, then `signoff run` on
-signoff/epilot_core.toml and on signoff/epilot.toml. In the CI run of commit
-51d8f8e both ended SIGNOFF PASS, with all four planted faults caught
-(bias_startup, model_vcm_source, counter_stale_count, and layout_bank_gate in
-the core's configuration), and `make check` took 1655 s on 8 cores while a
-sweep outside CI shared them. The CPU time of each command bench, summed from
-the cpu_s figure of its runs in that CI run, is given below.
+signoff/epilot_core.toml and on signoff/epilot.toml.
+
+The stability bench takes the loop gain of both loops of the bias block by
+Tian's method with the DC loops closed. The bias reference's loop is broken
+at the gate stopper of xn_amp, and the pair current loop at the gate stopper
+of xp_sense, closed through the drawn core, the coil and the transformer
+with the reference off. Each loop's phase margin must be 45 degrees or more.
+The startup bench ramps the bias block slowly and quickly, each time with a
+DC stand-in of the pair and R1 on vcm and cs. After the slow ramp the
+reference must carry more than 1 uA and hold more than 5 mV on R1, and the
+fast ramp must come within 10 % of the slow one in both.
+
+Four faults are planted, each a patch applied to a copy, and each must fail
+its row:
+
+- bias_startup ties the start-up device's gate to the wrong node (startup);
+- model_target_length writes the pair current loop's target resistor
+  xr_target with a length of 4.33 um for 43.3 um, which holds the pair at a
+  tenth of its current (the model's phase noise);
+- counter_stale_count clears the count on a divout edge (counter bench);
+- layout_bank_gate wires the gates of the bit-1 bank switches to the bit-2
+  gate line in the layout script (LVS, in the core's configuration).
+
+With model_target_length in place the model read -115.3 dBc/Hz at 1 MHz at
+ss_cold against the -128 dBc/Hz limit, and the fault was caught (commit
+0f39055). It replaces model_vcm_source, a slip in the vcm replica that the
+loop removed.
+
+In the CI run of commit 51d8f8e, before the pair current loop, both
+configurations ended SIGNOFF PASS with the four faults of that commit caught
+(model_vcm_source in place of model_target_length), and `make check` took
+1655 s on 8 cores while a sweep outside CI shared them. The CPU time of each
+command bench, summed from the cpu_s figure of its runs in that CI run, is
+given below.
 
 .. list-table::
    :header-rows: 1

@@ -297,7 +297,7 @@ Every forced run of the model starts from an operating point with the
 reference off, where the loop holds vcm near 0.9 V. Four reference periods
 are far too short for the loop to settle, so the pair would have been
 driven from its class A bias. The model bench now runs the core with the
-reference on and the tank forced for 80 ns, reads vcm over the last two
+reference on and the tank forced for 60 ns, reads vcm over the last two
 periods and holds it there for every run that follows.
 
 25. The bank could not keep two steps for both extraction cases
@@ -347,3 +347,17 @@ clock_bias of the CML divider, 0.85 mV above vdd through its 8 kohm, nb_div,
 
 The third stands. Its margin is below the printed resolution of the
 figure, so a larger LO at ff_hot could show it again.
+
+28. Model seeds three times slower with the loop
+================================================
+
+With the pair current loop in the bias block, a model seed took 21 to 30
+CPU-seconds against 6.4, and the 200 seeds 73.9 CPU-minutes in the CI run
+of commit fdb1bd6. Timing each step of one seed under the sign-off's
+start-up file put 10 to 19 s in the DC sweeps, against 0.2 s without it. The
+bias block is turned off for those sweeps with its outputs held, and with its
+supply left open the loop's nodes floated, which brought back the gmin
+stepping of note 19. Grounding the block's supply while it is held cut the
+sweeps to 1 s and a seed to 7.8 s. The settle run was also cut from 80 to
+60 ns at a 20 ps step. The model's range and pull moved by less than 0.5 %
+(model at tt and ss_cold, before and after).

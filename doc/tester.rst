@@ -17,7 +17,7 @@ Each number below says where it comes from. "Arithmetic" means it follows
 from the window and the frequencies. "Bank bench" means the free-running
 frequencies of the whole macro with the extracted core, read at lop and lon
 with div_en low at all 16 codes by `make bank_png` (benches/plots.toml, run
-on the circuits of commit 51d8f8e). "Counter
+on the circuits of commit fdb1bd6). "Counter
 bench" means the self-checking Icarus bench of the counter (`make counter`),
 and "whole bench" the test-mode run of the macro with the counter in the loop
 (`make whole`).
@@ -71,7 +71,8 @@ whole bench's code search reads divout in the same order and needs four
 windows in all.
 
 The free-running counts expected at the end codes, for T = 50 us, are given
-below (bank bench, extracted core; counts by arithmetic, N = f·T/16).
+below (bank bench, `make bank_png` on commit fdb1bd6, extracted core; counts
+by arithmetic, N = f·T/16).
 
 .. list-table::
    :header-rows: 1
@@ -83,20 +84,20 @@ below (bank bench, extracted core; counts by arithmetic, N = f·T/16).
      - Span (MHz, counts)
      - Chosen code (MHz, count)
    * - tt
-     - 2688.4, 8401
-     - 2275.0, 7109
-     - 413.4, 1292
-     - 7: 2476.7, 7740
+     - 2652.3, 8288
+     - 2156.2, 6738
+     - 496.0, 1550
+     - 6: 2417.5, 7555
    * - ss_cold
-     - 2560.4, 8001
-     - 2150.0, 6719
-     - 410.4, 1282
-     - 3: 2462.1, 7694
+     - 2518.8, 7871
+     - 2030.5, 6345
+     - 488.3, 1526
+     - 2: 2427.8, 7587
    * - ff_hot
-     - 2834.9, 8859
-     - 2411.7, 7537
-     - 423.2, 1322
-     - 12: 2478.1, 7744
+     - 2799.4, 8748
+     - 2297.9, 7181
+     - 501.5, 1567
+     - 11: 2405.6, 7517
 
 3. Bank-span check
 ==================
@@ -105,27 +106,30 @@ A part is accepted only if the free-running count falls by at least 782 from
 code 0 to code 15, which is 250 MHz at T = 50 us (arithmetic). The check
 catches a dead tank. With no LO the AC-coupled CML divider can self-oscillate
 near 3.3 GHz, and divout then shows a believable count that does not move
-with the code. A good part spans more than 1280 counts at every corner (table
-above), so the check leaves a margin of about 500 counts.
+with the code. A good part spans more than 1520 counts at every corner (table
+above), so the check leaves a margin of about 740 counts.
 
-The datasheet's bank span, 453.7 MHz at tt in the CI run of commit 51d8f8e,
-is larger because it is read from the extracted core alone, with an ideal
-tail reference and centre-tap bias and no buffer or top-level route on the
-tank. In the macro the buffer's input and the 25 fF route add about 100 fF
-to each tank node, which by 1/sqrt(LC) narrows the span by about 40 MHz. The
+The datasheet's bank span, 518.4 to 528.0 MHz over the corners from the
+core's own configuration (`signoff run` on the bank of commit b6236ab), is
+larger because it is read from the extracted core alone, with an ideal tail
+reference and centre-tap bias and no buffer or top-level route on the tank.
+In the macro the buffer's input and the 25 fF route add about 100 fF to each
+tank node, which narrows the span by about 30 MHz (30.1 MHz at ss_cold). The
 counts above are those of the macro, which is what the tester reads.
 
 4. Code choice
 ==============
 
 The code is the one whose free-running count is nearest the count of
-2442 MHz plus the pull, 2471 MHz, which is 7722 counts (arithmetic). The pull
-of 29 MHz is the free-running frequency less the centre of the lock range,
-measured once at typical by the range bench on the extracted core. In the CI
-run of commit 51d8f8e the range bench read 26 to 28 MHz over the three
-corners and the model 28.5 to 31.8 MHz (ff_hot by hand on the same commit),
-so one fixed pull serves every part. The code step is 21 to 39 MHz, 64 to
-121 counts (bank bench). A tie goes to the lower code. The chosen code stays on b3..b0
+2442 MHz plus the pull, 2416 MHz, which is 7550 counts (arithmetic). The pull
+of -26 MHz is the free-running frequency less the centre of the lock range,
+measured once at typical by the range bench on the extracted core (`signoff
+sim` on commit 9e50560). It is negative because with the reference off the
+bias block's pair current loop holds the pair in class A, which lowers the
+free-running frequency below the locked centre. On that commit the range
+bench read -26, -33 and -19 MHz at tt, ss_cold and ff_hot, so one fixed pull
+leaves each part within 7 MHz of its own. The code step is 22.5 to 50.2 MHz,
+70 to 157 counts (bank bench). A tie goes to the lower code. The chosen code stays on b3..b0
 for the lock checks and in the application.
 
 5. Lock confirmation

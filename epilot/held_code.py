@@ -59,9 +59,13 @@ def tester_codes(folder):
 
 
 def simulate(arguments):
+    """Run signoff sim. Its exit code 1 means that a row missed, which this record reports from the
+    figures; any other failure stops it."""
     print("#", " ".join(arguments), file=sys.stderr, flush=True)
     done = subprocess.run(arguments)
-    if done.returncode != 0:
+    if done.returncode == 1:
+        print("# a row missed at these conditions; the figures below show which", file=sys.stderr, flush=True)
+    elif done.returncode != 0:
         raise HeldCodeError(f"{arguments[0]} ended with exit code {done.returncode}")
 
 
@@ -74,11 +78,11 @@ def main(argv=None):
     try:
         search = out / "search"
         simulate(["signoff", "sim", args.config, "lock", "--corner", ",".join(CORNERS), "--samples", "0",
-                  "--at", "vdd=1.8", "--at", "temp=27", "--out", str(search)])
+                  "--at", "ref_dbm=0", "--at", "vdd=1.8", "--at", "temp=27", "--out", str(search)])
         codes = tester_codes(search)
         for corner, code in codes.items():
             simulate(["signoff", "sim", args.config, "lock", "--corner", corner, "--samples", "0",
-                      "--at", f"code={code}", "--at", f"vdd={EXTREMES['vdd']}", "--at", f"temp={EXTREMES['temp']}",
+                      "--at", "ref_dbm=0", "--at", f"code={code}", "--at", f"vdd={EXTREMES['vdd']}", "--at", f"temp={EXTREMES['temp']}",
                       "--out", str(out / corner)])
         for corner, code in codes.items():
             print(f"{corner}: code {code} chosen at 1.8 V and 27 C")

@@ -38,7 +38,7 @@ STEP = 8e-12
 # The pair current loop holds vcm, which settles within about 50 ns of the
 # reference turning on. Its settled value is read over the last two periods
 # of this run with the tank forced at a typical locked swing.
-SETTLE_STOP, SETTLE_STEP, SETTLE_SWING = 80e-9, 16e-12, 0.4
+SETTLE_STOP, SETTLE_STEP, SETTLE_SWING = 60e-9, 20e-12, 0.4
 LOCKED_SHARE = 0.68            # locked over free-running tank swing, typical
 REFORCE = 0.1
 SWEEP = 2.0                    # differential DC sweeps reach +-SWEEP volts, past +3 dBm of drive
@@ -99,6 +99,7 @@ def circuit(header, cells, vdd):
         "",
         "* Test switches, closed at 1 mohm and open at 1 Tohm",
         "rsw_bias vdd      vdd_b    1m  noisy=0",
+        "rsw_boff vdd_b    0        1T  noisy=0",
         "rsw_hvcm h_vcm    vcm      1T  noisy=0",
         "rsw_hosc h_osc    nb_osc   1T  noisy=0",
         "rsw_hbuf h_buf    nb_buf   1T  noisy=0",
@@ -267,9 +268,10 @@ def settled_level(stamps, values, stop, period):
 
 def hold_bias(session, vcm):
     """Hold the bias block's outputs, vcm at its settled value and the tail references at their
-    operating point, and turn the block off. In the kit's HSPICE-compatible mode each point of a
-    sweep of the whole circuit needed gmin stepping, about 36 ms a point, and with the bias
-    outputs held none did."""
+    operating point, and turn the block off with its supply grounded. In the kit's
+    HSPICE-compatible mode each point of a sweep of the whole circuit needed gmin stepping, about
+    36 ms a point, and with the bias outputs held none did. The pair current loop's nodes left
+    floating with the supply open brought the stepping back, so the supply is grounded too."""
     held = {"vcm": vcm}
     text = session.send(["op"] + [f"print v({node})" for node in ("vcm", "nb_osc", "nb_buf")])
     held["vcm_free"] = printed(text, "v(vcm)")
@@ -277,14 +279,14 @@ def hold_bias(session, vcm):
         if node != "vcm":
             held[node] = printed(text, f"v({node})")
         session.send([f"alter {source} dc = {held[node]:.9g}"])
-    session.send(alter_switches(hvcm=True, hosc=True, hbuf=True, bias=False))
+    session.send(alter_switches(hvcm=True, hosc=True, hbuf=True, bias=False, boff=True))
     return held
 
 
 def release_bias(session):
     """Turn the bias block on again with vcm still held, since every forced run starts from an
     operating point with the reference off, where the loop holds the pair in class A."""
-    session.send(alter_switches(hosc=False, hbuf=False, bias=True))
+    session.send(alter_switches(hosc=False, hbuf=False, boff=False, bias=True))
 
 
 def run_tank(session, vdd, noisy=True):

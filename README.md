@@ -56,62 +56,84 @@ The macro's ports are listed below.
 
 ## 3. Results
 
-The figures below come from the CI run of commit 51d8f8e in a clean clone
-(`bash .ci/run`, which runs `make check`, so `signoff run` on
-signoff/epilot_core.toml and signoff/epilot.toml). Both ended SIGNOFF PASS.
-The Source column gives what made each figure. "Macro" is the whole macro in
-ngspice with the extracted core and the bias block, buffer and prescaler as
-schematics with estimated wire loads. "Model" is the Python model on block
-runs of the same netlists. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
-0 C, high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors
-and capacitors). doc/datasheet.rst holds the full tables, the crossings, the
-mismatch spread and the curves.
+The figures below come from a CI run of commit fdb1bd6 in a clean clone
+beside a copy of the specification's files, with an empty HOME (`bash
+.ci/run`, which runs `make check`, so `signoff run` on
+signoff/epilot_core.toml and signoff/epilot.toml). Both ended SIGNOFF PASS,
+with 26 of 26 rows of the macro met and every planted fault caught. The
+column "Before" gives the same figure from the CI run of commit c9892a6, the
+last one before the pair current loop, the symmetric core and the wider
+bank. The Source column gives what made each figure. "Macro" is the whole
+macro in ngspice with the extracted core and the bias block, buffer and
+prescaler as schematics with estimated wire loads. "Model" is the Python
+model on block runs of the same netlists. Corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, 0 C, high resistors and capacitors) and ff_hot (1.98 V,
+70 C, low resistors and capacitors). doc/datasheet.rst holds the full
+tables, the crossings, the mismatch spread and the curves.
 
-| Figure | Source | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| Locked at 2442 MHz in test mode, count f_LO/16 within one (test_ok) | macro with the counter | 1 | 1 | 1 | 1 |
-| Counter's count over 240 ns (36.63 expected) | macro with the counter | within one | 37 | 37 | 36 |
-| Locks at 2400 MHz, at 2484 MHz | macro | 1 | 1, 1 | 1, 1 | 1, 1 |
-| Locking range (MHz) | macro | 120 tt, 110 | 296 | 272 | 276 |
-| Worst of 1st, 2nd, 4th harmonic rejection (dBc) | macro | 20 | 23.8 | 23.6 | 23.5 |
-| LO amplitude, peak differential (mV) | macro | 500 | 820 | 801 | 760 |
-| Supply current, normal mode (mA) | macro | 8.5 at tt | 7.43 | 6.89 | 7.75 |
-| Mismatch, 10 seeds: lock at both edges, least hrr2 (dBc) | macro | 1, 20 | | 1, 60.2 | |
-| Bias start-up, fast and slow ramps | bias schematic | 1 | 1 | 1 | 1 |
-| Bias loop phase margin (deg) | bias schematic | 45 | 91.3 | 112.4 | 65.1 |
-| Bank span of the core alone (MHz) | extracted core | 250 | 453.7 | 448.0 | 455.2 |
-| Phase noise at 1 MHz, worse edge, estimate from .noise (dBc/Hz) | model | -128 at ss_cold | -130.41 | -130.41 | -130.40 * |
-| Locking range (MHz) | model | | 242.4 | 231.0 | 222.7 * |
-| Model's range against the transistors' at tt (%) | model, macro | 20 | -18.1 | | |
-| Lock yield, 200 seeds (stretch) | model | 1 | | 1.00 | |
-| Counter bench and reset test, failed checks | Icarus | 0 | 0 of 25 | | |
-| Counter setup, hold slack, 5 % derate (ns) | OpenROAD, sky130hd slow and fast | 0 | 0.731, 0.210 | | |
-| Counter routing, antenna and unrouted violations | OpenROAD | 0 | 0 | | |
+| Figure | Source | Limit | tt | ss_cold | ff_hot | Before (tt, ss_cold, ff_hot) |
+|---|---|---|---|---|---|---|
+| Locked at 2442 MHz in test mode, count f_LO/16 within one (test_ok) | macro with the counter | 1 | 1 | 1 | 1 | 1, 1, 1 |
+| Counter's count over 240 ns (36.63 expected) | macro with the counter | within one | 37 | 37 | 37 | 37, 37, 36 |
+| Locks at 2400 MHz, at 2484 MHz | macro | 1 | 1, 1 | 1, 1 | 1, 1 | all 1 |
+| Locks at 2400 MHz, at 2484 MHz, reference at -3 dBm | macro | 1 at ss_cold | | 1, 1 | | 0, 0 at every corner * |
+| Locking range (MHz) | macro | 120 tt, 110 | 248 | 250 | 230 | 296, 272, 276 |
+| Worst of 1st, 2nd, 4th harmonic rejection (dBc) | macro | 20 | 24.9 | 24.8 | 24.1 | 23.8, 23.6, 23.5 |
+| The same, reference at +3 dBm (dBc) | macro | 20 at ff_hot, target 23 | | | 24.8 | 16.6 * |
+| LO amplitude, peak differential (mV) | macro | 500 | 826 | 846 | 748 | 820, 801, 760 |
+| Supply current, normal mode (mA) | macro | 8.5 at tt | 7.32 | | | 7.43 |
+| The same, reference at +3 dBm (mA) | macro | 8.5 at tt | 7.34 | | | 9.53 * |
+| Highest voltage on a 1.8 V device (V) | macro | 1.98 | 1.8001 | 1.6201 | 1.98 | |
+| Highest voltage on a 5 V device (V) | macro | 5.5 | 2.185 | 1.983 | 2.442 | |
+| Mismatch, 10 seeds: lock at both edges, least hrr2 (dBc) | macro | 1, 20 | | 1, 64.6 | | 1, 60.2 |
+| Bias start-up, fast and slow ramps | bias schematic, pair stand-in | 1 | 1 | 1 | 1 | 1, 1, 1 |
+| Bias reference loop phase margin (deg) | bias schematic | 45 | 91.7 | 113.0 | 65.4 | 91.3, 112.4, 65.1 |
+| Pair current loop phase margin (deg) | macro's bias, core and buffer | 45 | 60.1 | 57.5 | 62.9 | |
+| Bank span of the core alone (MHz) | extracted core | 250 | 524.9 | 518.4 | 528.0 | 453.7, 448.0, 455.2 |
+| Phase noise at 1 MHz, worse edge, estimate from .noise (dBc/Hz) | model | -128 at ss_cold | -130.41 | -130.42 | | -130.41, -130.41 |
+| Locking range (MHz) | model | | 231.7 | 246.6 | | 242.4, 231.0 |
+| Model's range against the transistors' at tt (%) | model, macro | 20 | -6.6 | | | -18.1 |
+| Lock yield, 200 seeds (stretch) | model | 1 | | 1.00 | | 1.00 |
+| Counter bench and reset test, failed checks | Icarus | 0 | 0 | | | 0 |
+| Counter setup, hold slack, 5 % derate (ns) | OpenROAD, sky130hd slow and fast | 0 | 0.731, 0.210 | | | 0.731, 0.210 |
+| Counter routing, antenna and unrouted violations | OpenROAD | 0 | 0 | | | 0 |
 
-\* The model runs at ff_hot in no row. These two figures come from
-`signoff sim signoff/epilot.toml model --corner ff_hot` on commit 51d8f8e.
+\* Not measured by the CI run of c9892a6. The figures come from the lock
+bench at -3 and +3 dBm on commit 0fd5366, as recorded in Epilot
+architecture, section 11.1 (+3 dBm: ff_hot for hrr, tt for the current).
+
+The gain margin of the pair current loop is 13.3, 12.4 and 14.6 dB at tt,
+ss_cold and ff_hot, its unity-gain frequency 17 to 21 MHz. The startup bench
+brings the drop on R1 to 15.2, 17.1 and 13.8 mV on the slow ramp. The lock
+bench's lock time, from the reference's start until the phase stays within
+5 degrees of its final value, is 17.5 to 35 ns over the corners, crossings and
+reference powers (`make crossings`, section 5). The highest 1.8 V device
+voltage at ff_hot is 1.98 V as the bench prints it, the worst device 4.6 uV
+over on the prescaler's convert_out (lock bench at ff_hot on the design of
+fdb1bd6, doc/failures.rst, note 27).
 
 The bank span row is the core's own configuration (signoff/epilot_core.toml):
 the extracted core alone with the coil and transformer, an ideal tail
 reference of 94 uA a unit and 0.48 V on the pair's centre tap. doc/tester.rst
 reads the span of the whole macro at lop and lon instead (`make bank_png` on
-the circuits of commit 51d8f8e), 413.4 MHz at tt. There the buffer's input
-and the 25 fF route load each tank node and the bias block sets the tail. By
-1/sqrt(LC), about 100 fF more on each tank node accounts for the 40 MHz
-less span.
+commit fdb1bd6), 496.0 MHz at tt. There the buffer's input and the 25 fF
+route load each tank node and the bias block sets the tail, which narrows
+the span by about 30 MHz.
 
-The model picks the same code as the transistors at every corner (7, 3, 12),
-and its pull is 28.5 to 31.8 MHz against their 26 to 28. Its range is 15 to 19 %
-short of theirs, because (6) holds the tank's swing fixed while the
-transistors' swing falls towards the lock edges. The pre-generator's
-normalised third harmonic peaks at Id3/Idmax = 0.136 at a conduction angle of
-98 degrees (`make conduction`, pair of commit 9a6773b), near the 100 degrees
-that Chen and Wu find (Section III). The pair runs a little past that peak,
-where its third harmonic depends less steeply on the reference power.
+The model picks code 6 at tt like the transistors and code 3 at ss_cold
+against their 2, where its free run at code 3 lies 16 MHz from the target.
+Its pull with the reference off is -32.7 and -37.5 MHz against the range
+bench's -26 and -33 MHz, and its range is 6.6 % short of the transistors' at
+tt. The pre-generator's normalised third harmonic peaks at Id3/Idmax = 0.136
+at a conduction angle of 98 degrees (`make conduction`, pair of commit
+9a6773b), near the 100 degrees that Chen and Wu find (Section III). The pair
+current loop holds the pair's average current, so as the reference grows the
+conduction angle narrows and the third harmonic stays close to twice the
+average current.
 
 ![Id3/Idmax against conduction angle](doc/conduction_angle.png)
 
-Only the CPU budget stands in signoff/pending.
+Only the CPU budget stands in signoff/pending (section 8.1).
 
 ## 4. Layout
 
@@ -261,7 +283,7 @@ Before the pair current loop no corner locked at -3 dBm, hrr_worst fell to
 the window (Epilot architecture, section 11.1). `make power_png` on commit
 c9892a6 gave 64 MHz of range at tt at -3 dBm. Now every corner
 locks at both band edges from -3 to +3 dBm, hrr_worst stays at 23.3 dBc or
-more, and the current moves by 0.04 mA. vout is 644 mV or more over the
+more, and the current moves by 0.07 mA at most. vout is 644 mV or more over the
 window. With ss transistors and low resistors and capacitors, every current
 of the bias block rises with 1/R, so the macro draws 9.31 mA and hrr_worst
 falls to 20.3 dBc, against 21.9 dBc before the loop. The gain margin of the
@@ -288,7 +310,8 @@ the macro, which is what CI runs through `.ci/run`. One bench at a time:
 `make range`, `make whole`, `make startup`, `make stability`, `make model`
 (slow corner), `make counter`, `make flow`. `make coupling` and `make
 mim_overlap` read the core's extraction (section 4). Records outside CI: `make yield`
-(the model over 200 seeds), `make crossings`, `make cosim` (the counter under
+(the model over 200 seeds), `make crossings` (section 5), `make headroom`
+(section 4), `make cosim` (the counter under
 ngspice on an ideal divout), `make ports` (the port figures of the
 datasheet, section 5.1), and `make plots`, which draws the datasheet's
 curves (`conduction`, `bank_png`, `power_png`, `spectrum_png`,
@@ -303,10 +326,14 @@ block as transistors. The lock, range and whole benches are Python commands
 (`python3 -m epilot.benches NAME`) that pick the bank code as the tester
 does. The reference is turned off, codes 0 and 15 are read first and must lie
 at least 250 MHz apart, and the code whose free-running frequency is nearest
-2442 MHz plus a pull of 29 MHz is found by interpolation in 1/f^2. The pull,
-and the half range of 147 MHz from which the range bench predicts its edges,
-come from a run of the range bench by hand at typical on the extracted core
-(`signoff sim` on commit 59420d2), which read 29 MHz and 294 MHz. The whole
+2442 MHz plus a pull of -26 MHz is found by interpolation in 1/f^2. With the
+reference off the pair current loop holds the pair in class A, which puts
+the free run below the locked centre, so the pull is negative. The pull, and
+the half range of 124 MHz from which the range bench predicts its edges,
+come from the range bench at typical on the extracted core (`signoff sim` on
+commit 9e50560), which read -26 MHz and 248 MHz. A code held from an earlier
+search can be given to the lock bench as the parameter code, which `make
+crossings` does for the held-code record (epilot/held_code.py). The whole
 bench reads these frequencies from divout in test mode, as the tester
 does, and the others from lop and lon. In the whole bench the counter itself
 counts divout: rtl/epilot_counter.sv runs in Icarus inside the ngspice run
@@ -318,13 +345,22 @@ the phase of the LO against three times the reference, taken once per whole
 reference period, drifts by less than 5 degrees over at least 100 ns. The
 range bench predicts each edge, checks the bracket, and bisects it to 2 MHz
 with static runs. The startup and stability benches are plain decks. The
-stability bench breaks the bias loop at the gate stopper of xn_amp and takes
-the loop gain by Tian's method with the DC loop closed.
+stability bench takes the gain of both loops of the bias block by Tian's
+method with the DC loops closed: the bias reference's loop broken at the gate
+stopper of xn_amp, and the pair current loop at the gate stopper of xp_sense,
+closed through the drawn core, the coil and the transformer with the
+reference off. The startup bench ramps the bias block with a DC stand-in of
+the pair and R1, and requires the drop on R1 to reach its target on both
+ramps.
 
 The model bench (`python3 -m epilot.model_bench`) drives one interactive
 ngspice process a sample and keeps the commands it sent, so each run folder
-holds replay.sp, a plain deck that repeats the run in batch. A mismatch seed
-skips the noise runs and takes about 6 CPU-seconds. The counter bench
+holds replay.sp, a plain deck that repeats the run in batch. It first runs
+the core for 60 ns with the reference on and the tank forced, reads the vcm
+that the loop settles to and holds it for every run after. It picks its code
+from the tank with the reference off, where the loop holds the pair in class
+A, and takes Q, H0 and the range from the tank at the locked gate bias. A
+mismatch seed skips the noise runs. The counter bench
 compiles the counter's testbench and reset test with Icarus, and the flow
 bench runs the stock OpenROAD flow for sky130hd (flow/config.mk) and times
 the routed counter with OpenSTA at the slow and fast corners, one at a time,
@@ -332,12 +368,13 @@ with a 5 % derate.
 
 Four planted faults are in place, each a patch in tests/faults/ applied to a
 copy. bias_startup ties the start-up device's gate to the wrong node and must
-fail the startup row. model_vcm_source gives the vcm replica's source a
-length of 0.8 um for 8 um, which pulls vcm to ground, and must fail the
-model's phase-noise row. counter_stale_count clears the count on a divout edge
-and must fail the counter bench. layout_bank_gate wires the gates of the bit-1
-bank switches to the bit-2 gate line in the layout script and must fail LVS.
-All four were caught in the CI run of commit 51d8f8e.
+fail the startup row. model_target_length writes the pair current loop's
+target resistor with a length of 4.33 um for 43.3 um, which holds the pair at
+a tenth of its current, and must fail the model's phase-noise row. It
+replaces model_vcm_source, a slip in the vcm replica that the loop removed.
+counter_stale_count clears the count on a divout edge and must fail the
+counter bench. layout_bank_gate wires the gates of the bit-1 bank switches to
+the bit-2 gate line in the layout script and must fail LVS.
 
 The design review of the plan, of the test procedure and of the first
 circuit is kept in doc/design_review.rst, and each design failure in
