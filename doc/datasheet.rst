@@ -269,8 +269,8 @@ ratings at every corner. `make crossings` runs the other corners at -3, -2,
 The lock bench prints the highest voltage between any two terminals of every
 device in the macro over both band-edge runs, as vstress_v for the 1.8 V
 devices and vstress5_v for the 5 V devices. The figures below come from the
-CI run of commit 51d8f8e, with the extracted core, which predates the pair
-current loop and the prescaler changes described below.
+CI run of commit a103264 with the extracted core, where the rows vstress
+(1.98 V) and vstress5 (5.5 V) hold them at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -281,13 +281,13 @@ current loop and the prescaler changes described below.
      - ss_cold
      - ff_hot
    * - 1.8 V devices (V)
-     - 1.801
-     - 1.621
-     - 1.980
+     - 1.8001
+     - 1.6201
+     - 1.98
    * - 5 V devices (V)
-     - 2.152
-     - 1.981
-     - 2.417
+     - 2.185
+     - 1.983
+     - 2.442
 
 At ff_hot the supply is itself 1.98 V, so a 1.8 V device that spans the
 rails reads the limit, and any LO ripple on one of its terminals takes it
@@ -315,13 +315,12 @@ it again. The on bank switches are kept below the limit by gate dividers at
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and
 capacitors) and ff_hot (1.98 V, 70 C, low resistors and capacitors). Every
-figure below comes from the CI run of commit 51d8f8e (`bash .ci/run` in a
+figure below comes from the CI run of commit a103264 (`bash .ci/run` in a
 clean clone, which ends with `signoff run signoff/epilot.toml`, SIGNOFF PASS)
-unless the Source column names another run. "Macro" means the whole macro in
-ngspice with the extracted core and the bias block, buffer and prescaler as
+unless the text names another run. "Macro" means the whole macro in ngspice
+with the extracted core and the bias block, buffer and prescaler as
 schematics. "Model" means the Python model on block runs of the same netlists
-at the same corner. That commit predates the pair current loop and the
-enlarged bank, so its codes and pull are not those of section 3.3.
+at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -344,104 +343,139 @@ enlarged bank, so its codes and pull are not those of section 3.3.
      - within one
      - 37
      - 37
-     - 36
+     - 37
    * - Locks at 2400 MHz and at 2484 MHz
      - macro
      - 1
      - 1, 1
      - 1, 1
      - 1, 1
+   * - Locks at 2400 MHz and at 2484 MHz, reference at -3 dBm
+     - macro
+     - 1 at ss_cold
+     - 
+     - 1, 1
+     - 
    * - Locking range (MHz)
      - macro
      - 120 tt, 110
-     - 296
-     - 272
-     - 276
+     - 248
+     - 250
+     - 230
    * - Lower and upper lock edge (MHz)
      - macro
      - 
-     - 2300.7, 2596.7
-     - 2300.1, 2572.1
-     - 2312.1, 2588.1
+     - 2319.5, 2567.5
+     - 2335.8, 2585.8
+     - 2309.6, 2539.6
    * - Worst of 1st, 2nd, 4th harmonic rejection (dBc)
      - macro
      - 20
-     - 23.8
-     - 23.6
-     - 23.5
+     - 24.9
+     - 24.8
+     - 24.1
+   * - The same, reference at +3 dBm (dBc)
+     - macro
+     - 20 at ff_hot
+     - 
+     - 
+     - 24.8
    * - LO amplitude, peak differential (mV)
      - macro
      - 500
-     - 820
-     - 801
-     - 760
+     - 826
+     - 846
+     - 748
    * - Supply current, normal mode (mA)
      - macro
      - 8.5 at tt
-     - 7.43
-     - 6.89
-     - 7.75
+     - 7.32
+     - 6.96
+     - 7.65
+   * - The same, reference at +3 dBm (mA)
+     - macro
+     - 8.5 at tt
+     - 7.34
+     - 
+     - 
+   * - Lock time (ns)
+     - macro
+     - 
+     - 18.75
+     - 18.75
+     - 18.75
    * - Bank code chosen, and its free-running LO (MHz)
      - macro
      - 
-     - 7, 2476.7
-     - 3, 2462.1
-     - 12, 2478.1
+     - 6, 2417.5
+     - 2, 2427.8
+     - 11, 2405.6
    * - Pull, free run less range centre (MHz)
      - macro
      - 
-     - 28
-     - 26
-     - 28
+     - -26
+     - -33
+     - -19
    * - Bias start-up from fast and slow ramps
-     - bias schematic
+     - bias schematic, pair stand-in
      - 1
      - 1
      - 1
      - 1
-   * - Bias loop phase margin (deg)
+   * - Bias reference loop phase margin (deg)
      - bias schematic
      - 45
-     - 91.3
-     - 112.4
-     - 65.1
-   * - Bias loop gain margin (dB)
+     - 91.7
+     - 113.0
+     - 65.4
+   * - Bias reference loop gain margin (dB)
      - bias schematic
      - 
-     - 14.2
-     - 11.9
+     - 13.9
+     - 11.5
      - 11.8
+   * - Pair current loop phase margin (deg)
+     - bias schematic, extracted core
+     - 45
+     - 60.1
+     - 57.5
+     - 62.9
+   * - Pair current loop gain margin (dB)
+     - bias schematic, extracted core
+     - 
+     - 13.3
+     - 12.4
+     - 14.6
    * - Bank span of the core alone, code 0 to 15 (MHz)
      - extracted core
      - 250
-     - 453.7
-     - 448.0
-     - 455.2
+     - 524.9
+     - 518.4
+     - 528.0
    * - Phase noise at 1 MHz, worse band edge, estimate from .noise (dBc/Hz)
      - model
      - -128 at ss_cold
      - -130.41
-     - -130.41
+     - -130.42
      - -130.40
    * - Locking range (MHz)
      - model
      - 
-     - 242.4
-     - 231.0
-     - 222.7
+     - 231.3
+     - 246.4
+     - 212.9
    * - Model's range against the transistors' at tt (%)
      - model and macro
      - 20
-     - -18.1
+     - -6.7
      - 
      - 
 
 The bank span of the core alone comes from the core's own configuration
 (signoff/epilot_core.toml) in the same CI run, which also passed its DRC,
 LVS and planted layout fault. The model's figures at ff_hot come from
-`signoff sim signoff/epilot.toml model --corner ff_hot` on commit 51d8f8e,
-since no row runs the model there. The count at ff_hot is 36 against 36.63
-expected, inside the tolerance of one.
+`make power_png` on commit a103264 (its model run at 0 dBm), since no row
+runs the model there.
 
 5.1 Port figures
 ----------------
@@ -756,21 +790,53 @@ against the 5.5 V rating.
 
 `make crossings` also records the held code. The lock bench's code at each
 process at 1.8 V and 27 C is held, and the lock bench is run with that code
-at 1.62 and 1.98 V and at 0 and 70 C.
+at 1.62 and 1.98 V and at 0 and 70 C. The table below comes from its run on
+commit fdb1bd6 (`python3 -m epilot.held_code`). Each cell gives lock at both
+band edges, the free-running frequency and hrr_worst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Process, code
+     - 0 C, 1.62 V
+     - 0 C, 1.98 V
+     - 70 C, 1.62 V
+     - 70 C, 1.98 V
+   * - tt, 6
+     - yes, 2408.5 MHz, 23.9 dBc
+     - yes, 2412.1 MHz, 25.1 dBc
+     - yes, 2424.3 MHz, 24.4 dBc
+     - yes, 2427.6 MHz, 25.4 dBc
+   * - ss, 3
+     - yes, 2389.2 MHz, 23.9 dBc
+     - yes, 2393.1 MHz, 25.3 dBc
+     - yes, 2403.8 MHz, 23.7 dBc
+     - yes, 2407.4 MHz, 24.9 dBc
+   * - ff, 10
+     - yes, 2411.4 MHz, 22.6 dBc
+     - yes, 2414.4 MHz, 23.4 dBc
+     - yes, 2429.9 MHz, 23.7 dBc
+     - yes, 2432.5 MHz, 24.7 dBc
+
+The part keeps its code over supply and temperature. Its free run moves by
+-9.8 to +11.3 MHz from the value at 1.8 V and 27 C, since the free run is
+read with the pair in class A at the loop's current.
 
 7. Mismatch
 ===========
 
 The lock bench ran ten fixed mismatch seeds at ss_cold with the extracted
-core in the CI run of commit 51d8f8e. Every seed chose code 3 and locked at
-both band edges. The 2nd-harmonic rejection lay between 60.2 and 70.8 dBc
-(limit 20 dBc), the worst rejection of any harmonic was 22.8 dBc or more, and
-vout lay between 747 and 836 mV.
+core in the CI run of commit a103264. Every seed chose code 2 or 3 and locked
+at both band edges. The 2nd-harmonic rejection lay between 64.6 and 79.7 dBc
+(limit 20 dBc), the worst rejection of any harmonic between 22.9 and
+25.4 dBc, and vout between 798 and 871 mV. Each seed also draws the pair
+current loop's offset, so its pair current differs from the nominal one.
 
 The model ran 200 fixed seeds at ss_cold in the same run (the stretch row
-lock_yield). Every seed chose code 3 and locked at both band edges, a yield of
-200 of 200. The table below gives the spread of the model's figures over the
-seeds.
+lock_yield). Every seed chose code 2 or 3 and locked at both band edges, a
+yield of 200 of 200. The table below gives the spread of the model's figures
+over the seeds.
 
 .. list-table::
    :header-rows: 1
@@ -781,27 +847,27 @@ seeds.
      - Greatest
      - Mean
    * - Locking range (MHz)
-     - 179.3
-     - 310.8
-     - 236.7
+     - 166.5
+     - 352.1
+     - 248.0
    * - Lower lock edge (MHz)
-     - 2277.2
-     - 2349.4
-     - 2316.8
+     - 2277.6
+     - 2362.5
+     - 2325.1
    * - Upper lock edge (MHz)
-     - 2528.5
-     - 2588.0
-     - 2553.5
+     - 2529.0
+     - 2644.5
+     - 2573.1
    * - Injection ratio rho
-     - 0.430
-     - 0.626
-     - 0.523
+     - 0.411
+     - 0.656
+     - 0.533
    * - Pull (MHz)
-     - 26.6
-     - 34.9
-     - 30.4
+     - -44.1
+     - -25.6
+     - -36.8
 
-The narrowest margin is 50.6 MHz below 2400 MHz and 44.5 MHz above 2484 MHz.
+The narrowest margin is 37.5 MHz below 2400 MHz and 45.0 MHz above 2484 MHz.
 
 8. Model
 ========
@@ -852,9 +918,12 @@ phase noise is (9), with the corner of (10) and (11) falling by cos(phi) at a
 band edge, where sin(phi) is the detuning over the half range, and a
 reference of -140 dBc/Hz. It is an estimate from .noise, because ngspice has
 no periodic noise analysis. The table below gives the model's figures at each
-corner (model bench, commit 51d8f8e: tt and ss_cold in CI, ff_hot by hand).
-That commit predates the pair current loop, and its model read the free run
-with the pair at its locked bias.
+corner (model bench on commit a103264: tt and ss_cold in its CI run, ff_hot
+from `make power_png`). The model first runs the core with the reference on
+for 60 ns and holds vcm where the pair current loop settles. It reads the
+free run and picks the code with the reference off, where the loop holds the
+pair in class A, and takes Q, H0 and the range from the tank at the locked
+gate bias.
 
 .. list-table::
    :header-rows: 1
@@ -864,53 +933,57 @@ with the pair at its locked bias.
      - tt
      - ss_cold
      - ff_hot
-   * - Code, free-running LO (MHz)
-     - 7, 2476.5
-     - 3, 2465.5
-     - 12, 2478.3
-   * - Q, H0 (ohm), reference off
-     - 8.62, 682
-     - 8.77, 691
-     - 8.29, 657
+   * - Code, free-running LO with the reference off (MHz)
+     - 6, 2425.4
+     - 3, 2400.2
+     - 11, 2411.9
+   * - Q, H0 (ohm), reference off, locked gate bias
+     - 8.57, 681
+     - 8.67, 684
+     - 8.26, 652
    * - Q, H0 (ohm), locked
-     - 6.22, 492
-     - 6.44, 508
-     - 6.07, 481
+     - 6.22, 495
+     - 6.31, 499
+     - 6.08, 480
    * - Tank swing free, locked (V peak differential)
-     - 0.599, 0.403
-     - 0.585, 0.405
-     - 0.594, 0.401
+     - 0.598, 0.406
+     - 0.579, 0.395
+     - 0.589, 0.400
    * - Gate drive V_i (V peak differential)
+     - 1.261
      - 1.257
-     - 1.252
-     - 1.262
+     - 1.266
+   * - vcm locked, reference off (V)
+     - 0.471, 0.890
+     - 0.556, 0.977
+     - 0.373, 0.785
    * - I3 in circuit, isolated (uA)
-     - 426, 444
-     - 412, 429
-     - 399, 420
+     - 411, 415
+     - 422, 422
+     - 388, 393
    * - rho
-     - 0.520
-     - 0.517
-     - 0.479
+     - 0.501
+     - 0.533
+     - 0.465
    * - Pull (MHz)
-     - 31.8
-     - 30.2
-     - 28.5
+     - -32.8
+     - -37.5
+     - -30.1
    * - Locking range (MHz)
-     - 242.4
-     - 231.0
-     - 222.7
+     - 231.3
+     - 246.4
+     - 212.9
    * - Corner of (10) (MHz)
-     - 68.1
-     - 65.2
-     - 66.1
+     - 66.7
+     - 68.0
+     - 64.4
    * - Free-running phase noise at 1 MHz (dBc/Hz)
+     - -115.2
      - -115.4
-     - -115.6
      - -114.7
    * - Pre-generator's own phase noise (dBc/Hz)
-     - -156.9
-     - -156.9
+     - -156.8
+     - -157.1
      - -156.0
    * - Close-in penalty over the reference (dB)
      - 9.58
@@ -919,20 +992,22 @@ with the pair at its locked bias.
    * - Phase noise at 1 MHz, 2400 and 2484 MHz (dBc/Hz)
      - -130.41, -130.41
      - -130.42, -130.41
-     - -130.40, -130.41
+     - -130.40, -130.40
 
-The model picks the same codes as the transistors, its free run lies within
-3.4 MHz of theirs, and its pull is 0.5 to 4.2 MHz above theirs. Its range
-is 15 to 19 % short of theirs at every corner, because (6) holds the swing fixed
-while the transistors' swing falls towards the lock edges (Design failures,
-section 17). At 1 MHz the phase noise is within 0.05 dB of the floor of
--140 + 9.54 dB, because the corner of (10) lies 65 MHz out.
+The model picks the transistors' codes at tt and ff_hot (6 and 11), and
+code 3 at ss_cold against their 2, where the two codes' free runs lie about
+as far from the target. Its pull is 4.5 to 11.1 MHz more negative than
+theirs, and
+its range at 0 dBm is 1.4 to 7.4 % short of theirs (section 9 compares them
+from -3 to +3 dBm). At 1 MHz the phase noise is within 0.05 dB of the floor
+of -140 + 9.54 dB, because the corner of (10) lies more than 60 MHz out.
 
 9. Curves
 =========
 
 Each curve below is made by its own make target from runs outside CI. The
-runs were made on the circuits of commit 51d8f8e.
+bank, spectrum and phase-noise curves come from runs on commit fdb1bd6, and
+the lock range against reference power from runs on commit a103264.
 
 .. figure:: conduction_angle.png
 
@@ -951,53 +1026,134 @@ runs were made on the circuits of commit 51d8f8e.
    core, by bisection of static runs at -3, -1.5, 0, +1.5 and +3 dBm, with
    the model's range at -3, 0 and +3 dBm (`make power_png`).
 
-The range bench's figures at 0 dBm, and at -3 dBm at ss_cold where the range
-is narrowest, are given below. They come from the range bench on the
-extracted core on commit 9e50560 (`signoff sim`), which differs from commit
-0f39055 only in the tester's pull and the half range from which the range
-bench predicts its edges.
+The range bench's edges from -3 to +3 dBm, and the model's range at -3, 0
+and +3 dBm, are given below (`make power_png` on commit a103264, extracted
+core).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 10 16 16 14 12
+   :widths: 14 14 18 18 14 14 8
 
    * - Corner
      - Reference (dBm)
-     - Code
      - Lower edge (MHz)
      - Upper edge (MHz)
      - Range (MHz)
+     - Model (MHz)
      - Pull (MHz)
    * - tt
-     - 0
-     - 6
-     - 2319.46
-     - 2567.46
+     - -3.0
+     - 2347.5
+     - 2531.5
+     - 184
+     - 157.6
+     - -22
+   * - tt
+     - -1.5
+     - 2331.5
+     - 2549.5
+     - 218
+     - 
+     - -23
+   * - tt
+     - +0.0
+     - 2319.5
+     - 2567.5
      - 248
+     - 231.3
      - -26
+   * - tt
+     - +1.5
+     - 2307.5
+     - 2581.5
+     - 274
+     - 
+     - -27
+   * - tt
+     - +3.0
+     - 2297.5
+     - 2595.5
+     - 298
+     - 286.2
+     - -29
    * - ss_cold
-     - 0
-     - 2
-     - 2335.75
-     - 2585.75
-     - 250
-     - -33
-   * - ff_hot
-     - 0
-     - 11
-     - 2309.59
-     - 2539.59
-     - 230
-     - -19
-   * - ss_cold
-     - -3
-     - 2
-     - 2359.75
-     - 2551.75
+     - -3.0
+     - 2359.8
+     - 2551.8
      - 192
+     - 169.5
      - -28
+   * - ss_cold
+     - -1.5
+     - 2345.8
+     - 2569.8
+     - 224
+     - 
+     - -30
+   * - ss_cold
+     - +0.0
+     - 2335.8
+     - 2585.8
+     - 250
+     - 246.4
+     - -33
+   * - ss_cold
+     - +1.5
+     - 2329.8
+     - 2599.8
+     - 270
+     - 
+     - -37
+   * - ss_cold
+     - +3.0
+     - 2321.8
+     - 2611.8
+     - 290
+     - 305.2
+     - -39
+   * - ff_hot
+     - -3.0
+     - 2343.6
+     - 2503.6
+     - 160
+     - 141.7
+     - -18
+   * - ff_hot
+     - -1.5
+     - 2325.6
+     - 2521.6
+     - 196
+     - 
+     - -18
+   * - ff_hot
+     - +0.0
+     - 2309.6
+     - 2539.6
+     - 230
+     - 212.9
+     - -19
+   * - ff_hot
+     - +1.5
+     - 2297.6
+     - 2553.6
+     - 256
+     - 
+     - -20
+   * - ff_hot
+     - +3.0
+     - 2287.6
+     - 2567.6
+     - 280
+     - 266.1
+     - -22
 
-At -3 dBm the range at ss_cold still spans the band with room at both edges.
+From -3 to +3 dBm the range grows from 184 to 298 MHz at tt, from 192 to
+290 MHz at ss_cold and from 160 to 280 MHz at ff_hot, against 64 to 624 MHz
+at tt from -3 to +2 dBm with a fixed gate bias (`make power_png` on commit
+c9892a6). At -3 dBm every corner spans
+the band with at least 19 MHz to spare at each edge. The model's range is
+11.4 to 14.3 % short of the transistors' at -3 dBm, 1.4 to 7.4 % short at
+0 dBm, and between 5.0 % short and 5.2 % long at +3 dBm.
 
 .. figure:: spectrum_2400.png
 
@@ -1082,10 +1238,9 @@ ss_cold against the -128 dBc/Hz limit, and the fault was caught (commit
 0f39055). It replaces model_vcm_source, a slip in the vcm replica that the
 loop removed.
 
-In the CI run of commit 51d8f8e, before the pair current loop, both
-configurations ended SIGNOFF PASS with the four faults of that commit caught
-(model_vcm_source in place of model_target_length), and `make check` took
-1655 s on 8 cores while a sweep outside CI shared them. The CPU time of each
+In the CI run of commit a103264, in a clean clone on an otherwise idle
+machine, both configurations ended SIGNOFF PASS with every planted fault
+caught, and `make check` took 1172 s on 8 cores. The CPU time of each
 command bench, summed from the cpu_s figure of its runs in that CI run, is
 given below.
 
@@ -1097,28 +1252,26 @@ given below.
      - Runs
      - CPU-minutes
    * - lock
-     - 3 corners and 10 seeds
-     - 41.5
+     - 3 corners, 10 seeds, -3 dBm at ss_cold, +3 dBm at tt and ff_hot
+     - 45.7
    * - range
      - 3 corners
-     - 38.0
+     - 33.4
    * - whole
      - 3 corners
-     - 15.4
+     - 15.8
    * - model
      - 2 corners and 200 seeds
-     - 21.7
+     - 31.6
    * - flow
      - once
-     - 4.9
+     - 3.6
    * - counter
      - once
      - under 0.1
 
-A model seed took 4.5 to 9.9 CPU-seconds, 6.4 on average, against the 5 of
-the plan. The plain decks, the core's configuration and the faults print no
-CPU figure. A hand run of the core's configuration took about 3 CPU-minutes,
-and the faults took 15 s of wall time in CI, which puts the total near 125
-CPU-minutes against the 100 of the plan. A second clean-clone CI run, of
-commit c9892a6 on an otherwise idle machine, gave the same figures,
-122.9 CPU-minutes of command benches and 1208 s for `make check`.
+That is 130.1 CPU-minutes of command benches. The whole run, with the
+builds, the plain decks, the core's configuration and the faults, took
+136.3 CPU-minutes of user and system time. A model seed took 6.8 to
+12.5 CPU-seconds, 9.4 on average. It runs a 60 ns settle run of the core
+and reads the tank with the reference both off and at the locked bias.

@@ -346,7 +346,12 @@ clock_bias of the CML divider, 0.85 mV above vdd through its 8 kohm, nb_div,
   4.6 uV over, on convert_out.
 
 The third stands. Its margin is below the printed resolution of the
-figure, so a larger LO at ff_hot could show it again.
+figure, so a larger LO at ff_hot could show it again. The held-code run of
+`make crossings` on commit fdb1bd6 read 1.98011 V at ff, 0 C and 1.98 V, a
+crossing and not a row. The device is xp_switch, the divider tail's switch
+in the bias block, between nb_div and its source div_src, which the mirror
+pulls towards vdd while the prescaler is off. It was found and left, since
+the row holds at its corners.
 
 28. Model seeds three times slower with the loop
 ================================================

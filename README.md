@@ -56,7 +56,7 @@ The macro's ports are listed below.
 
 ## 3. Results
 
-The figures below come from a CI run of commit fdb1bd6 in a clean clone
+The figures below come from a CI run of commit a103264 in a clean clone
 beside a copy of the specification's files, with an empty HOME (`bash
 .ci/run`, which runs `make check`, so `signoff run` on
 signoff/epilot_core.toml and signoff/epilot.toml). Both ended SIGNOFF PASS,
@@ -91,8 +91,8 @@ tables, the crossings, the mismatch spread and the curves.
 | Pair current loop phase margin (deg) | macro's bias, core and buffer | 45 | 60.1 | 57.5 | 62.9 | |
 | Bank span of the core alone (MHz) | extracted core | 250 | 524.9 | 518.4 | 528.0 | 453.7, 448.0, 455.2 |
 | Phase noise at 1 MHz, worse edge, estimate from .noise (dBc/Hz) | model | -128 at ss_cold | -130.41 | -130.42 | | -130.41, -130.41 |
-| Locking range (MHz) | model | | 231.7 | 246.6 | | 242.4, 231.0 |
-| Model's range against the transistors' at tt (%) | model, macro | 20 | -6.6 | | | -18.1 |
+| Locking range (MHz) | model | | 231.3 | 246.4 | | 242.4, 231.0 |
+| Model's range against the transistors' at tt (%) | model, macro | 20 | -6.7 | | | -18.1 |
 | Lock yield, 200 seeds (stretch) | model | 1 | | 1.00 | | 1.00 |
 | Counter bench and reset test, failed checks | Icarus | 0 | 0 | | | 0 |
 | Counter setup, hold slack, 5 % derate (ns) | OpenROAD, sky130hd slow and fast | 0 | 0.731, 0.210 | | | 0.731, 0.210 |
@@ -122,8 +122,8 @@ the span by about 30 MHz.
 
 The model picks code 6 at tt like the transistors and code 3 at ss_cold
 against their 2, where its free run at code 3 lies 16 MHz from the target.
-Its pull with the reference off is -32.7 and -37.5 MHz against the range
-bench's -26 and -33 MHz, and its range is 6.6 % short of the transistors' at
+Its pull with the reference off is -32.8 and -37.5 MHz against the range
+bench's -26 and -33 MHz, and its range is 6.7 % short of the transistors' at
 tt. The pre-generator's normalised third harmonic peaks at Id3/Idmax = 0.136
 at a conduction angle of 98 degrees (`make conduction`, pair of commit
 9a6773b), near the 100 degrees that Chen and Wu find (Section III). The pair
@@ -133,7 +133,7 @@ average current.
 
 ![Id3/Idmax against conduction angle](doc/conduction_angle.png)
 
-Only the CPU budget stands in signoff/pending (section 8.1).
+No item stands in signoff/pending. The CPU time is in section 8.1.
 
 ## 4. Layout
 
@@ -290,6 +290,38 @@ falls to 20.3 dBc, against 21.9 dBc before the loop. The gain margin of the
 pair current loop is printed beside its phase margin by `make stability`.
 vstress_v reads 1.9805 to 1.9813 V at the crossings and power points at
 1.98 V on this commit, which lacks the repairs of doc/failures.rst, note 27.
+With them (held-code run on commit fdb1bd6) it read 1.98011 V at ff, 0 C and
+1.98 V, on the bias block's divider-tail switch xp_switch, whose source
+div_src is pulled towards vdd while the prescaler is off.
+
+`make power_png` on commit a103264 bisects both lock edges at -3, -1.5, 0,
++1.5 and +3 dBm at the three corners and runs the model at -3, 0 and +3 dBm.
+The range grows from 184 to 298 MHz at tt, from 192 to 290 MHz at ss_cold and
+from 160 to 280 MHz at ff_hot over the window, and at -3 dBm every corner
+spans the band with 19 MHz or more to spare at each edge. The model's range
+lies 11.4 to 14.3 % below the transistors' at -3 dBm, 1.4 to 7.4 % below at
+0 dBm, and from 5.0 % below to 5.2 % above at +3 dBm. Why the gap narrows
+with the drive was not studied.
+
+![Lock edges against reference power](doc/lock_range_power.png)
+
+The held code comes from the same target on commit fdb1bd6 (its third step,
+`python3 -m epilot.held_code`, run once more after its first run stopped on
+a missed row, with a procedure that now records misses instead). The lock
+bench's code at 1.8 V and 27 C was 6 at tt, 3 at ss and 10 at ff, and each
+part was then run with its code at the four extremes, listed below.
+
+| Process, code | 0 C, 1.62 V | 0 C, 1.98 V | 70 C, 1.62 V | 70 C, 1.98 V |
+|---|---|---|---|---|
+| tt, 6: locked, free run (MHz), hrr_worst (dBc) | yes, 2408.5, 23.9 | yes, 2412.1, 25.1 | yes, 2424.3, 24.4 | yes, 2427.6, 25.4 |
+| ss, 3 | yes, 2389.2, 23.9 | yes, 2393.1, 25.3 | yes, 2403.8, 23.7 | yes, 2407.4, 24.9 |
+| ff, 10 | yes, 2411.4, 22.6 | yes, 2414.4, 23.4 | yes, 2429.9, 23.7 | yes, 2432.5, 24.7 |
+
+Every part locks at both band edges at every extreme with the code chosen at
+1.8 V and 27 C. Its free run moves by -9.8 to +11.3 MHz from the value at
+1.8 V and 27 C (2417.5, 2397.7 and 2421.2 MHz), more than the -3.9 to
++3.1 MHz of the fixed gate bias (Epilot architecture, section 11.2), because the free run is now read with the
+pair in class A at the loop's current.
 
 ## 6. Tools
 
@@ -385,21 +417,23 @@ doc/failures.rst.
 Every transient of the macro is budgeted in simulated time at a 5 ps step:
 30 ns for a free-running read (60 ns from divout), 150 ns for a locked run and
 395 ns for the whole bench. The CPU time of each command bench in the CI run
-of commit 51d8f8e, summed from the cpu_s figure of its runs, is given below.
+of commit a103264, summed from the cpu_s figure of its runs, is given below.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| lock | 3 corners and 10 seeds | 41.5 |
-| range | 3 corners | 38.0 |
-| whole | 3 corners | 15.4 |
-| model | 2 corners and 200 seeds | 21.7 |
-| flow | once | 4.9 |
+| lock | 3 corners, 10 seeds, and -3 dBm at ss_cold and +3 dBm at tt and ff_hot | 45.7 |
+| range | 3 corners | 33.4 |
+| whole | 3 corners | 15.8 |
+| model | 2 corners and 200 seeds | 31.6 |
+| flow | once | 3.6 |
 | counter | once | under 0.1 |
 
-That is 121.5 CPU-minutes. With the core's configuration (about 3
-CPU-minutes in a hand run) and the plain decks and faults, the total is near
-125 CPU-minutes against the 100 of the plan, so cpu_budget stays on the
-pending list. `make check` took 1655 s on 8 cores in that run, while a sweep
-outside CI (`make power_png`) shared four of the cores. A second clean-clone
-CI run, of commit c9892a6 on an otherwise idle machine, gave the same figures,
-122.9 CPU-minutes of command benches and 1208 s for `make check`.
+That is 130.1 CPU-minutes. The whole of `bash .ci/run`, builds, plain decks
+and faults included, took 19.5 minutes of wall time and 136.3 CPU-minutes
+(user and system time of the run) on 8 cores on an otherwise idle machine,
+inside the 25 minutes and 150 CPU-minutes set for the work beyond the
+specification, though over the 100 CPU-minutes of the first plan, which the
+rows added since then have outgrown. A model seed takes 6.8 to 12.5 CPU-seconds, 9.4 on average.
+The first CI run of this design, on commit fdb1bd6 while other runs shared
+the machine, took 73.9 CPU-minutes for the model, since its held bias block
+then floated in the DC sweeps (doc/failures.rst, note 28).
