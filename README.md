@@ -286,7 +286,7 @@ locks at both band edges from -3 to +3 dBm, hrr_worst stays at 23.3 dBc or
 more, and the current moves by 0.07 mA at most. vout is 644 mV or more over the
 window. With ss transistors and low resistors and capacitors, every current
 of the bias block rises with 1/R, so the macro draws 9.31 mA and hrr_worst
-falls to 20.3 dBc, against 21.9 dBc before the loop. The gain margin of the
+falls to 20.3 dBc, against 21.9 dBc before the loop (commit 59420d2). The gain margin of the
 pair current loop is printed beside its phase margin by `make stability`.
 vstress_v reads 1.9805 to 1.9813 V at the crossings and power points at
 1.98 V on this commit, which lacks the repairs of doc/failures.rst, note 27.
@@ -434,6 +434,11 @@ and faults included, took 19.5 minutes of wall time and 136.3 CPU-minutes
 inside the 25 minutes and 150 CPU-minutes set for the work beyond the
 specification, though over the 100 CPU-minutes of the first plan, which the
 rows added since then have outgrown. A model seed takes 6.8 to 12.5 CPU-seconds, 9.4 on average.
-The first CI run of this design, on commit fdb1bd6 while other runs shared
-the machine, took 73.9 CPU-minutes for the model, since its held bias block
-then floated in the DC sweeps (doc/failures.rst, note 28).
+A second clean-clone run, of commit e1e7ddd, which changed only documents
+and the list of open items, gave the same figures and verdicts in 21.7
+minutes and 148.7 CPU-minutes, with the lock, range and model benches 11 to 12 % slower in CPU
+time. The margin to 150 CPU-minutes is therefore within the spread between
+runs on this machine. The first CI run of this design, on commit fdb1bd6
+while other runs shared the machine, took 73.9 CPU-minutes for the model,
+since its held bias block then floated in the DC sweeps (doc/failures.rst,
+note 28).
