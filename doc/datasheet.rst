@@ -100,7 +100,8 @@ The counter's ports follow.
 ---------------
 
 In normal mode div_en is low and divout is held low. The prescaler draws
-only the 3 uA or so that holds its clock bias 25 mV below vdd (section 4.1).
+only the 4 uA or so that holds its clock bias 31 to 35 mV below vdd (section
+4.1).
 The bank code on b3..b0 is the one that the tester chose for the part, and
 it stays fixed over supply and temperature.
 
@@ -296,7 +297,7 @@ prescaler that is held at a rail while div_en is low (clock_bias of the CML
 divider, nb_div, convert_out and div_off). These nodes are now kept off the
 rails or held harder while the prescaler is off:
 
-- clock_bias rests 25 mV below vdd through a pull-down of about 3 uA;
+- clock_bias rests 31 to 35 mV below vdd through a pull-down of about 4 uA;
 - the gates of the CML tails are fed from nb_div through 10 kohm with their
   own 0.5 pF, which keeps their coupling off nb_div;
 - nb_div carries 0.5 pF and a 4 um clamp;

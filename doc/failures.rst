@@ -335,7 +335,7 @@ clock_bias of the CML divider, 0.85 mV above vdd through its 8 kohm, nb_div,
 0.5 mV below vss through a 1 um clamp, convert_out, 0.21 mV, and div_off,
 0.03 mV. Three attempts followed (lock bench at ff_hot and 0 dBm):
 
-- clock_bias rests 25 mV below vdd through a 3 uA pull-down while the
+- clock_bias rests 31 to 35 mV below vdd through a 4 uA pull-down while the
   divider is off, nb_div gets 0.5 pF and a 4 um clamp, the convert_out hold
   device is 4 um wide and the enable inverter 3 um: 1.98008 V;
 - the nb_div clamp 16 um with 2 pF and the convert_out hold 24 um wide:

@@ -58,8 +58,9 @@ xp_target target  pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.
 xr_target target  vss               sky130_fd_pr__res_generic_po w=1 l=43.3                                                $ 2.21 kohm, R1's material, 15 mV at typical
 
 * The inputs sit 15 to 20 mV above ground, so the first stage has a PMOS
-* pair over an NMOS mirror. Its output level matches the mirror's, so the
-* driver of the second stage runs at the mirror's current density.
+* pair over an NMOS mirror. The second stage's driver is short for speed, so
+* out1 sits about 8 mV off the mirror's level, which the 60 dB of loop gain
+* turns into under 0.1 mV between cs and target.
 xp_tail1  tail1   pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2      $ as xp_diode, 2 u
 xp_sense  mirror  sense_g tail1 vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=45.8 ps=68.7                   $ gm/ID 16.8: 0.155 uA/um at L 1, wide for offset
 xp_level  out1    target  tail1 vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=45.8 ps=68.7                   $ as xp_sense
@@ -67,7 +68,7 @@ xn_mirror mirror  mirror  vss  vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16
 xn_out1   out1    mirror  vss  vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32                 $ as xn_mirror
 
 * Second stage, Miller-compensated with a nulling resistor
-xn_drive  vcm     out1    vss  vss  sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=5.8 pd=34.3 ps=43.0                $ gm/ID 17.8: 1.6 uA/um at L 0.5, the mirror's density per square
+xn_drive  vcm     out1    vss  vss  sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=5.8 pd=34.3 ps=43.0                $ gm/ID 17.8: 1.6 uA/um at L 0.5, short for the 20 MHz unity gain
 xp_load   vcm     pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=8 m=8      $ as xp_diode, 8 u
 xr_zero   out1    zero    vss       sky130_fd_pr__res_high_po w=1 l=8                                                      $ 3 kohm, zero in the left half plane
 xc_miller zero    vcm               sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5                                                 $ 0.12 pF, unity near 20 MHz

@@ -14,7 +14,7 @@ xcouple_n     inn         clkn        sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2    
 
 * Clock gates 0.4 V below vdd. With the divider off, clock_bias would rest at
 * vdd with the mirror's gate at vss, and the LO's ripple on it would take the
-* mirror past 1.98 V. xbias_rest holds it 25 mV below vdd, and the tails'
+* mirror past 1.98 V. xbias_rest holds it 31 to 35 mV below vdd, and the tails'
 * gate line sits behind xtail_stop, which keeps their coupling off nb_div.
 xbias_mirror  clock_bias  gate_tail   vss   vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ one unit, 50 uA
 xbias_drop    vdd         clock_bias  vss        sky130_fd_pr__res_high_po w=0.35 l=7.07                                  $ 8 kohm
@@ -23,7 +23,7 @@ xbias_n       clock_bias  clkn        vss        sky130_fd_pr__res_high_po w=0.3
 xbias_filter  clock_bias  vss                    sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                     $ 1 pF, 66 ohm at the LO
 xtail_stop    nb_div      gate_tail   vss        sky130_fd_pr__res_high_po w=1 l=26                                       $ 10 kohm, keeps the tails' coupling off nb_div
 xtail_filter  gate_tail   vss                    sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                     $ 0.5 pF
-xbias_rest    clock_bias  div_en      vss   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ about 3 uA while off, clock_bias rests 25 mV below vdd
+xbias_rest    clock_bias  div_en      vss   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ about 4 uA through xbias_drop while off
 
 * ----------------------------------------------------------------------------
 * Master latch, tracks while clkp is high
