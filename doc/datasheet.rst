@@ -162,8 +162,9 @@ sim` on commit 9e50560), which gave -26 MHz and a range of 248 MHz. Every
 bit's capacitor and switch are 1.2 times the size of the earlier bank, so
 that the code keeps two steps from either end of the bank with and without
 the MIM overlap excess of the extraction (Design failures, section 25). The
-step near 2416 MHz is about 34 MHz at typical (extracted core, commit
-0f39055), and the chosen code's free run lies within half a step of its aim.
+step near 2416 MHz is 32 to 38 MHz at typical (`make bank_png` on commit
+fdb1bd6, extracted core), and the chosen code's free run lies within half a
+step of its aim.
 The procedure, its counts and its test time are in Epilot production test.
 
 4. Ratings and operating conditions
@@ -1234,9 +1235,9 @@ its row:
 - layout_bank_gate wires the gates of the bit-1 bank switches to the bit-2
   gate line in the layout script (LVS, in the core's configuration).
 
-With model_target_length in place the model read -115.3 dBc/Hz at 1 MHz at
-ss_cold against the -128 dBc/Hz limit, and the fault was caught (commit
-0f39055). It replaces model_vcm_source, a slip in the vcm replica that the
+With model_target_length in place the model read -115.27 dBc/Hz at 1 MHz at
+ss_cold against the -128 dBc/Hz limit, and the fault was caught (CI run of
+commit a103264). It replaces model_vcm_source, a slip in the vcm replica that the
 loop removed.
 
 In the CI run of commit a103264, in a clean clone on an otherwise idle

@@ -366,3 +366,18 @@ stepping of note 19. Grounding the block's supply while it is held cut the
 sweeps to 1 s and a seed to 7.8 s. The settle run was also cut from 80 to
 60 ns at a 20 ps step. The model's range and pull moved by less than 0.5 %
 (model at tt and ss_cold, before and after).
+
+29. Records stopped on a missed row, and stale fault patches
+============================================================
+
+`make crossings` stopped after its power points, because `signoff sim`
+exits 1 when a row misses (vstress at 1.98 V on commit 0f39055), so the
+held-code step never ran. The record's sims now carry on through a miss.
+The held-code procedure then refused its own search, which held two lock
+runs at a corner, since rows with a reference-power condition add runs. It
+now pins the search and the extremes to 0 dBm, and it takes exit code 1 as
+a missed row, reported in its figures, while any other failure or a missing
+figure still stops it. The planted bias faults' patches kept context lines
+that the pair current loop had changed (the old "Pair gate bias" heading),
+so they applied only with fuzz. Both were regenerated for the same slips and
+now apply exactly.

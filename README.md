@@ -180,7 +180,8 @@ each tank and gate node to each neighbouring net and the worst p/n mismatch,
 and fails above 5 %. Couplings under 1 fF on both sides are printed but not
 judged. The largest couplings before the redraw (the layout of commit
 79c7285 with the cs pin added) and after it are given below, from `signoff
-extract`.
+extract` and `make coupling` (after: the layout of commit b6236ab, which
+this commit still draws).
 
 | Coupling | Before, p (fF) | Before, n (fF) | After, p (fF) | After, n (fF) |
 |---|---|---|---|---|
@@ -209,7 +210,8 @@ Magic's sky130A technology file applies its overlap rule for metal 4 over
 metal 3 under each MIM top plate as well, where the capacitor's own plate
 shields it. `make mim_overlap` extracts each capacitor size of the core
 alone, through `signoff extract` as the core is, and reads the capacitance
-between its two plates on top of the device. The figures are listed below.
+between its two plates on top of the device. The figures below come from
+`make mim_overlap` on the sizes of commit b6236ab.
 
 | Capacitor (um) | Use | Excess (fF) |
 |---|---|---|
