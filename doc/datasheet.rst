@@ -1274,6 +1274,9 @@ given below.
 
 That is 130.1 CPU-minutes of command benches. The whole run, with the
 builds, the plain decks, the core's configuration and the faults, took
-136.3 CPU-minutes of user and system time. A model seed took 6.8 to
+136.3 CPU-minutes of user and system time. Two later clean-clone runs of the
+same design took 148.7 and 156.2 CPU-minutes and 1303 and 1352 s, so the
+150 CPU-minutes set for this work are met only within the spread between
+runs, and the CPU budget stays an open item. A model seed took 6.8 to
 12.5 CPU-seconds, 9.4 on average. It runs a 60 ns settle run of the core
 and reads the tank with the reference both off and at the locked bias.

@@ -133,7 +133,7 @@ average current.
 
 ![Id3/Idmax against conduction angle](doc/conduction_angle.png)
 
-No item stands in signoff/pending. The CPU time is in section 8.1.
+Only the CPU budget stands in signoff/pending (section 8.1).
 
 ## 4. Layout
 
@@ -432,15 +432,16 @@ of commit a103264, summed from the cpu_s figure of its runs, is given below.
 
 That is 130.1 CPU-minutes. The whole of `bash .ci/run`, builds, plain decks
 and faults included, took 19.5 minutes of wall time and 136.3 CPU-minutes
-(user and system time of the run) on 8 cores on an otherwise idle machine,
-inside the 25 minutes and 150 CPU-minutes set for the work beyond the
-specification, though over the 100 CPU-minutes of the first plan, which the
-rows added since then have outgrown. A model seed takes 6.8 to 12.5 CPU-seconds, 9.4 on average.
-A second clean-clone run, of commit e1e7ddd, which changed only documents
-and the list of open items, gave the same figures and verdicts in 21.7
-minutes and 148.7 CPU-minutes, with the lock, range and model benches 11 to 12 % slower in CPU
-time. The margin to 150 CPU-minutes is therefore within the spread between
-runs on this machine. The first CI run of this design, on commit fdb1bd6
+(user and system time of the run) on 8 cores on an otherwise idle machine.
+Two more clean-clone runs of the same design, of commits e1e7ddd and b9c6053,
+which changed only documents, comments and fault patches, gave the same
+figures and verdicts in 21.7 and 22.6 minutes and 148.7 and 156.2
+CPU-minutes, with the lock, range and model benches 11 to 12 % slower in CPU
+time in the second. The 25 minutes set for the work beyond the specification
+are met, but the 150 CPU-minutes only within the spread between runs, so
+cpu_budget stays in signoff/pending. Both are over the 100 CPU-minutes of
+the first plan. A model seed takes 6.8 to 12.5 CPU-seconds, 9.4 on average
+(a103264). The first CI run of this design, on commit fdb1bd6
 while other runs shared the machine, took 73.9 CPU-minutes for the model,
 since its held bias block then floated in the DC sweeps (doc/failures.rst,
 note 28).
