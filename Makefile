@@ -79,9 +79,16 @@ signoff: extracted
 gds:
 	$(PYTHON) layout/epilot_core.py
 
+# The simulated netlist carries each generic poly strip's licons and the
+# metal between the sense points and the strips: 0.06 ohm of cs plate and
+# vias in R1's path, 11 ohm of metal 1 links in the target chain
+# (layout/epilot_core.py, resistor_array).
 extracted: gds
 	$(SIGNOFF) extract $(CORE) epilot_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/epilot_core.spice build/extracted/epilot_core_merged.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/epilot_core.spice build/extracted/epilot_core_fingers.spice
+	$(PYTHON) -m epilot.netlist build/extracted/epilot_core_fingers.spice epilot_core
+	$(PYTHON) -m epilot.contacts build/extracted/epilot_core_fingers.spice build/extracted/epilot_core_merged.spice \
+	    --series cs=0.06 --series target=11
 
 # p/n balance of the tank and gate nodes in the extraction
 coupling: extracted

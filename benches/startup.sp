@@ -23,8 +23,8 @@ vmeter_fast supply_fast bias_fast  0
 * Bias under test
 * ----------------------------------------------------------------------------
 
-xslow       bias_slow 0 0 vcm_slow osc_slow buf_slow div_slow cs_slow  epilot_bias
-xfast       bias_fast 0 0 vcm_fast osc_fast buf_fast div_fast cs_fast  epilot_bias
+xslow       bias_slow 0 0 vcm_slow osc_slow buf_slow div_slow cs_slow target_slow  epilot_bias
+xfast       bias_fast 0 0 vcm_fast osc_fast buf_fast div_fast cs_fast target_fast  epilot_bias
 
 * ----------------------------------------------------------------------------
 * Loads
@@ -38,13 +38,17 @@ xbuf_fast   supply_fast buf_fast 0 0  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=
 xdiv_slow   supply_slow div_slow 0 0  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=8 m=8
 xdiv_fast   supply_fast div_fast 0 0  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=8 m=8
 
-* The pair and R1 as the pair current loop sees them at DC, drains at the
-* tank's level and gates on vcm through the transformer's centre tap. A
-* running tank over 125 us would cost far more than it shows.
+* The pair, R1 and the target chain as the pair current loop sees them at
+* DC, drains at the tank's level and gates on vcm through the transformer's
+* centre tap. A running tank over 125 us would cost far more than it shows.
+* The unit strips carry their licons as epilot/contacts.py adds them to the
+* core, and the target's seven units in series are one strip seven units long.
 xpair_slow  supply_slow vcm_slow cs_slow 0  sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=80 ad=58 as=60.9 pd=423.2 ps=444.4
 xpair_fast  supply_fast vcm_fast cs_fast 0  sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=80 ad=58 as=60.9 pd=423.2 ps=444.4
-xr1_slow    cs_slow 0  sky130_fd_pr__res_generic_po w=10 l=2.9
-xr1_fast    cs_fast 0  sky130_fd_pr__res_generic_po w=10 l=2.9
+xr1_slow    cs_slow 0  sky130_fd_pr__res_generic_po w=2 l=8 r={2*rcp1/5} mult=20 m=20
+xr1_fast    cs_fast 0  sky130_fd_pr__res_generic_po w=2 l=8 r={2*rcp1/5} mult=20 m=20
+xt_slow     target_slow 0  sky130_fd_pr__res_generic_po w=2 l=56 r={14*rcp1/5}
+xt_fast     target_fast 0  sky130_fd_pr__res_generic_po w=2 l=56 r={14*rcp1/5}
 cvcm_slow   vcm_slow 0  0.6p
 cvcm_fast   vcm_fast 0  0.6p
 

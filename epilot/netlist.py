@@ -78,3 +78,81 @@ def devices(subcircuits, top, instance, nets):
         elif model in subcircuits:
             found += devices(subcircuits, model, path, [name(node) for node in nodes])
     return found
+
+
+# ----------------------------------------------------------------------------
+# Pair current ratio
+# ----------------------------------------------------------------------------
+
+GENERIC_POLY = "sky130_fd_pr__res_generic_po"
+
+
+def poly_strips(words):
+    """(node a, node b, w, l, copies) of one generic poly instance, as written by hand or by Magic."""
+    plain = [word for word in words[1:] if "=" not in word]
+    values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    try:
+        w, l = float(values["w"]), float(values["l"])
+        copies = int(float(values.get("m", 1)))
+    except (KeyError, ValueError):
+        raise NetlistError(f"generic poly strip without a readable w, l or m: {' '.join(words)}") from None
+    if len(plain) != 3:
+        raise NetlistError(f"generic poly strip without two nodes: {' '.join(words)}")
+    return plain[0], plain[1], w, l, copies
+
+
+def pair_ratio(subcircuits, cell, sense="cs", target="target", ground="vss"):
+    """(unit, parallel, series): the unit strip (w, l) that R1 (sense to ground) and the loop's
+    target (a chain from target to ground) share, and their counts. The pair's current is the
+    bias unit times parallel times series only if every strip of both is that unit."""
+    if cell not in subcircuits:
+        raise NetlistError(f"no subcircuit {cell}")
+    strips = [poly_strips(words) for words in subcircuits[cell][1] if GENERIC_POLY in words]
+    units = set()
+    parallel = 0
+    links = {}
+    for a, b, w, l, copies in strips:
+        if {a, b} == {sense, ground}:
+            parallel += copies
+            units.add((w, l))
+        elif a == b:
+            continue
+        else:
+            if copies != 1:
+                raise NetlistError(f"a target strip from {a} to {b} has {copies} copies")
+            for node, other in ((a, b), (b, a)):
+                links.setdefault(node, []).append((other, (w, l)))
+    if not parallel:
+        raise NetlistError(f"no strip between {sense} and {ground} in {cell}")
+
+    series, node, previous = 0, target, None
+    while node != ground:
+        onward = [(other, unit) for other, unit in links.get(node, []) if other != previous]
+        if len(onward) != 1:
+            raise NetlistError(f"the target chain of {cell} branches or ends at {node}")
+        previous, (node, unit) = node, onward[0]
+        units.add(unit)
+        series += 1
+    if len(units) != 1:
+        raise NetlistError(f"R1 and the target of {cell} are drawn from {len(units)} different strips")
+    return units.pop(), parallel, series
+
+
+def main(argv=None):
+    import argparse
+    import sys
+    parser = argparse.ArgumentParser(description="Print the pair current ratio that a netlist draws.")
+    parser.add_argument("netlist")
+    parser.add_argument("cell")
+    args = parser.parse_args(argv)
+    try:
+        (w, l), parallel, series = pair_ratio(read_files([args.netlist]), args.cell.lower())
+    except (NetlistError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"pair_ratio = {parallel * series} (unit w {w:g} l {l:g}, {parallel} in parallel, {series} in series)")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

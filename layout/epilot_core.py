@@ -22,7 +22,8 @@ DEVICES = ROOT / "build" / "gds" / "epilot_core_devices"
 SIZES = {
     "xm1":   dict(w=200,   l=0.5,   nf=40),
     "xm2":   dict(w=200,   l=0.5,   nf=40),
-    "xr1":   dict(w=10,    l=2.9),
+    "xr1":   dict(w=2,     l=8,     m=20),
+    "xt":    dict(w=2,     l=8,     series=7),
     "xm3":   dict(w=24,    l=0.15,  nf=8),
     "xm4":   dict(w=24,    l=0.15,  nf=8),
     "xm5":   dict(w=80,    l=0.5,   nf=16),
@@ -57,6 +58,16 @@ SIZES = {
 
 # Bias resistors are drawn as straight 25 um segments in series
 SEGMENT = 25.0
+
+# R1 and the loop's target share one array of unit strips, 2.3 um apart, its
+# centre line ARRAY_Y above the origin. Strip positions are in pitches from
+# the axis; the target's strips sit symmetrically among R1's, in the order of
+# the series chain from the target port to its tie at vss, and one dummy
+# closes each end.
+ARRAY_PITCH = 2.3
+ARRAY_Y = 9.2
+ARRAY_SLOTS = 14
+TARGET_CHAIN = [0, 4, 8, 12, -4, -8, -12]
 
 # ----------------------------------------------------------------------------
 # Layers (GDS layer, datatype)
@@ -315,7 +326,10 @@ def build():
 
     bits = [(f"xc{bit}p", f"xs{bit}p", f"xr{bit}p") for bit in range(4)]
     assert SIZES["xm1"] == SIZES["xm2"] and SIZES["xm3"] == SIZES["xm4"] and SIZES["xrm1"] == SIZES["xrm2"]
-    requests = [("res_r1", "res_generic_po", dict(w=SIZES["xr1"]["w"], l=SIZES["xr1"]["l"], guard=0))]
+    unit = SIZES["xr1"]
+    assert (SIZES["xt"]["w"], SIZES["xt"]["l"]) == (unit["w"], unit["l"]), "R1 and the target share one unit strip"
+    assert len(TARGET_CHAIN) == SIZES["xt"]["series"] and 2 * ARRAY_SLOTS - 1 == unit["m"] + len(TARGET_CHAIN)
+    requests = [("res_unit", "res_generic_po", dict(w=unit["w"], l=unit["l"], guard=0))]
     for name in ["xcfixa", "xcfixb"] + [cap for cap, _, _ in bits]:
         requests.append((cap_name(SIZES[name]), "cap_mim_m3_1", dict(w=SIZES[name]["w"], l=SIZES[name]["l"])))
     for name in ["xrm1"] + [res for _, _, res in bits] + [f"xg{bit}b" for bit in range(4)]:
@@ -350,7 +364,7 @@ def build():
     # Drain straps stop at their own bus, which keeps the source and gate
     # wiring off the tank. The pair drains are current sources, so the longer
     # path through local interconnect costs little.
-    pair = Fingers(c, -row_width(diffs, size["l"], True) / 2, 14.0, size["w"] / size["nf"], size["l"], diffs, gates,
+    pair = Fingers(c, -row_width(diffs, size["l"], True) / 2, ARRAY_Y + 13.3, size["w"] / size["nf"], size["l"], diffs, gates,
                    ["tankn", "cs", "tankp"], thick=True, short=("tankp", "tankn"))
     ring_pair = (pair.x0 - 1.6, pair.y0 - 1.6, pair.x1 + 1.6, pair.y1 + 1.6)
     tap_ring(c, *ring_pair)
@@ -417,25 +431,19 @@ def build():
         c.stack(sign * (gate_line - 0.3), ya, sign * (gate_line + 0.3), yb, 2, 3)
         c.rect(M3, sign * (gate_line - 0.3), pair.bars["t"][1], sign * (gate_line + 0.3), edge)
 
-    # R1 under the pair, on the axis
-    r1 = devices["res_r1"]
-    r1_y = ring_pair[1] - 0.6 - 3.0 - 3.62
-    top.add(gdstk.Reference(r1, (0, r1_y)))
+    # R1 and the target under the pair, on the axis
+    plates = resistor_array(c, top, library, devices["res_unit"], ring_pair, bus, edge)
+
     # The cs riser runs on to the top of the ring, so that it crosses both
     # tank buses and both gate bars alike.
     ya, yb = pair.bus["cs"]
     c.stack(-1.5, ya, 1.5, yb, 2, 3)
-    c.rect(M3, -1.5, r1_y + 3.0, 1.5, ring_pair[3] + 0.6)
-    c.stack(-2.5, r1_y + 1.6, 2.5, r1_y + 3.45, 1, 3)
-    c.stack(-2.5, r1_y - 3.45, 2.5, r1_y - 1.6, 1, 2)
-    c.rect(M2, -2.5, bus["vss"][0], 2.5, r1_y - 1.6)
-
-    # cs pin, on metal 3 over R1 and the buses
-    c.rect(M3, -0.5, edge, 0.5, r1_y + 3.0)
+    c.stack(-1.5, plates["cs"][1] - 0.8, 1.5, plates["cs"][1], 2, 3)
+    c.rect(M3, -1.5, plates["cs"][1] - 0.8, 1.5, ring_pair[3] + 0.6)
 
     # Ground bands of equal height above and below the pair ring, the lower
-    # one widened down to the vss bus. Each gate bar then sees the same
-    # ground on its own side of the pair.
+    # one strapped down to the vss bus beside the resistor array. Each gate
+    # bar then sees the same ground on its own side of the pair.
     band = 2.0
     left, right = ring_pair[0] - 0.6, ring_pair[2] + 0.6
     for ya, yb in ((ring_pair[3], ring_pair[3] + 0.6 + band), (ring_pair[1] - 0.6 - band, ring_pair[1])):
@@ -443,7 +451,7 @@ def build():
     for ya, yb in ((ring_pair[3], ring_pair[3] + 0.6), (ring_pair[1] - 0.6, ring_pair[1])):
         c.cuts(VIA1, left + 0.6, ya, right - 0.6, yb, 0.15, 0.17, 0.085)
     for sign in (-1, 1):
-        xa, xb = sorted((sign * 6.5, sign * (ring_pair[2] - 4.0)))
+        xa, xb = sorted((sign * (plates["vss"][2] - 1.0), sign * right))
         c.rect(M2, xa, bus["vss"][0], xb, ring_pair[1])
         c.rect(M1, sign * 6.5, ring_pair[3], sign * 7.5, ring_cross[1])
 
@@ -540,7 +548,8 @@ def build():
         c.cuts(VIA3, sign * x - width / 2, ya, sign * x + width / 2, yb, 0.2, 0.2, 0.09)
         for tie in (10.0, 16.0, 22.0, 28.0):
             c.stack(sign * tie - 1.0, bus["vss"][0], sign * tie + 1.0, bus["vss"][1], 2, 4)
-    for net, x in (("gp", -gate_line), ("nb_osc", 4.0), ("gn", gate_line), ("cs", 0.0)):
+    for net, x in (("gp", -gate_line), ("nb_osc", 4.0), ("gn", gate_line), ("cs", plates["cs_line"]),
+                   ("target", plates["target_line"])):
         c.label(M3, net, x, edge + 0.3, 0.2)
 
     # ------------------------------------------------------------------------
@@ -596,6 +605,93 @@ def build():
             start = chain_x + chain_half + 1.5
 
     return library, top
+
+
+def resistor_array(c, top, library, unit, ring_pair, bus, edge):
+    """R1 as parallel unit strips and the target as a series chain of the same strips.
+
+    R1's tops join on a metal 2 plate fed by the pair's riser, with metal 3
+    over it clear of the nb_osc lines, and its bottoms drop onto a metal 2
+    plate that is the vss bus. The target's links run on metal 1 lanes under
+    those plates. Its port leaves the first strip's top on metal 3 beside the
+    cs sense line, and its last strip ties to the vss plate at one point.
+    """
+    pitch, y = ARRAY_PITCH, ARRAY_Y
+    pad = extent(unit, M1)
+    pad_low, pad_high = pad[1], pad[3]
+    top_pad = (y + 4.025, y + pad_high)
+    bottom_pad = (y + pad_low, y - 4.025)
+    half = pad[2]
+    targets = set(TARGET_CHAIN)
+    slots = range(-ARRAY_SLOTS, ARRAY_SLOTS + 1)
+    for slot in slots:
+        top.add(gdstk.Reference(unit, (slot * pitch, y)))
+
+    # lanes of the target's links, under the plates
+    lanes = {"b": (y - 7.9, y - 6.5), "a1": (y + 6.5, y + 7.3), "a2": (y + 7.6, y + 8.6)}
+
+    # vss plate over the bottom pads, down onto the vss bus
+    outer = ARRAY_SLOTS * pitch + half
+    vss_plate = (-outer, bus["vss"][0], outer, y - 3.9)
+    c.rect(M2, *vss_plate)
+    for slot in slots:
+        if slot not in targets or slot == TARGET_CHAIN[-1]:
+            x = slot * pitch
+            c.cuts(VIA1, x - half, bottom_pad[0], x + half, bottom_pad[1], 0.15, 0.17, 0.085)
+
+    # cs plate over R1's tops, with metal 3 outside the nb_osc lines
+    inner = (ARRAY_SLOTS - 1) * pitch + half + 0.3
+    cs_plate = (-inner, y - 2.0, inner, y + 8.7)
+    first = TARGET_CHAIN[0] * pitch
+    hole = (first + 0.1 - 0.3, top_pad[0] + 0.175 - 0.3, first + half + 0.3, top_pad[1] - 0.23 + 0.3)
+    for xa, xb in ((cs_plate[0], hole[0]), (hole[2], cs_plate[2])):
+        c.rect(M2, xa, cs_plate[1], xb, cs_plate[3])
+    c.rect(M2, hole[0], cs_plate[1], hole[2], hole[1])
+    c.rect(M2, hole[0], hole[3], hole[2], cs_plate[3])
+    for sign in (-1, 1):
+        xa, xb = sorted((sign * 4.8, sign * inner))
+        c.rect(M3, xa, cs_plate[1], xb, cs_plate[3])
+        c.cuts(VIA2, xa, cs_plate[1], xb, cs_plate[3], 0.2, 0.2, 0.085)
+    for slot in slots:
+        if abs(slot) < ARRAY_SLOTS and slot not in targets:
+            x = slot * pitch
+            c.cuts(VIA1, x - half, top_pad[0], x + half, top_pad[1], 0.15, 0.17, 0.085)
+
+    # The dummies' tops reach vss through the ground straps beside the array
+    for sign in (-1, 1):
+        xa, xb = sorted((sign * (outer - 1.0), sign * outer))
+        c.cuts(VIA1, xa, top_pad[0], xb, top_pad[1], 0.15, 0.17, 0.085)
+
+    # target chain: top, bottom, top links in turn from the port
+    lane_of = {}
+    for index, (a, b) in enumerate(zip(TARGET_CHAIN, TARGET_CHAIN[1:])):
+        end = "b" if index % 2 == 0 else "t"
+        # the long link back across the axis takes the second top lane
+        lane = "b" if end == "b" else ("a2" if abs(a - b) > 4 else "a1")
+        ya, yb = lanes[lane]
+        xa, xb = sorted((a * pitch, b * pitch))
+        c.rect(M1, xa - 0.6, ya, xb + 0.6, yb)
+        for slot in (a, b):
+            x = slot * pitch
+            if end == "b":
+                c.rect(M1, x - 0.6, ya, x + 0.6, bottom_pad[0])
+            else:
+                c.rect(M1, x - 0.6, top_pad[1], x + 0.6, yb)
+        lane_of[(a, b)] = lane
+
+    # target port on metal 3, beside the cs sense line
+    island = (first + 0.1, top_pad[0] + 0.175, first + half, top_pad[1] - 0.23)
+    c.rect(M2, *island)
+    c.cuts(VIA1, *island, 0.15, 0.17, 0.085)
+    target_line = (first + 0.3, first + 0.9)
+    c.stack(target_line[0], island[1], target_line[1], island[3], 2, 3)
+    c.rect(M3, target_line[0], edge, target_line[1], island[3])
+    cs_line = (first - 1.1, first - 0.5)
+    c.stack(cs_line[0], y + 6.5, cs_line[1], cs_plate[3] - 1.0, 2, 3)
+    c.rect(M3, cs_line[0], edge, cs_line[1], cs_plate[3])
+    return dict(cs=(cs_plate[1], cs_plate[3]), vss=vss_plate, cs_line=sum(cs_line) / 2,
+                target_line=sum(target_line) / 2)
+
 
 
 def top_plate(cap):

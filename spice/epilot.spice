@@ -12,9 +12,9 @@
 * Blocks
 * ----------------------------------------------------------------------------
 
-xbias  vdd vss div_en vcm nb_osc nb_buf nb_div cs              epilot_bias
+xbias  vdd vss div_en vcm nb_osc nb_buf nb_div cs target       epilot_bias
 xxfmr  refp refn gp gn vcm                                     epilot_xfmr
-xcore  vdd vss gp gn tankp tankn nb_osc b0 b1 b2 b3 cs         epilot_core
+xcore  vdd vss gp gn tankp tankn nb_osc b0 b1 b2 b3 cs target  epilot_core
 xcoil  tankp tankn vdd                                         epilot_coil
 xbuf   vdd vss tankp tankn lop lon nb_buf                      epilot_buffer
 xpre   vdd vss lop lon nb_div div_en divout                    epilot_prescaler
@@ -30,6 +30,7 @@ cw_tankn   tankn   vss  25f    $ route, core to coil and buffer
 cw_gp      gp      vss  10f    $ route, transformer to core
 cw_gn      gn      vss  10f    $ route, transformer to core
 cw_cs      cs      vss  10f    $ route, core to bias
+cw_target  target  vss  10f    $ route, core to bias
 
 * Bias lines across the macro
 cw_vcm     vcm     vss  10f

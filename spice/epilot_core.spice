@@ -2,7 +2,7 @@
 * epilot_core.spice    Pre-generator, LC oscillator and 4-bit bank
 * ----------------------------------------------------------------------------
 
-.subckt epilot_core vdd vss gp gn tankp tankn nb_osc b0 b1 b2 b3 cs
+.subckt epilot_core vdd vss gp gn tankp tankn nb_osc b0 b1 b2 b3 cs target
 
 * ----------------------------------------------------------------------------
 * Pre-generator
@@ -16,8 +16,20 @@ xm1   tankp  gp      cs    vss  sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=40 a
 xm2   tankn  gn      cs    vss  sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2      $ as xm1
 
 * R1 carries only the even harmonics. Each pulse also flows through it alone,
-* so it is kept at 14 ohm to spare the third harmonic.
-xr1   cs     vss           sky130_fd_pr__res_generic_po w=10 l=2.9                                                   $ 48 ohm/sq, 0.29 sq
+* so it is kept near 12 ohm to spare the third harmonic.
+xr1   cs     vss           sky130_fd_pr__res_generic_po w=2 l=8 mult=20 m=20                                         $ 20 units, 12.3 ohm with contacts at typical, 14.7 at the high corner
+
+* The pair current loop holds V(cs) to the bias block's unit u times this
+* chain, so the pair carries u x 7 x 20. The chain is R1's unit strip, drawn
+* in R1's array, so the sheet, the width bias and the contacts cancel.
+xt1   target t1            sky130_fd_pr__res_generic_po w=2 l=8                                                      $ one unit, 246 ohm at typical
+xt2   t1     t2            sky130_fd_pr__res_generic_po w=2 l=8                                                      $ as xt1
+xt3   t2     t3            sky130_fd_pr__res_generic_po w=2 l=8                                                      $ as xt1
+xt4   t3     t4            sky130_fd_pr__res_generic_po w=2 l=8                                                      $ as xt1
+xt5   t4     t5            sky130_fd_pr__res_generic_po w=2 l=8                                                      $ as xt1
+xt6   t5     t6            sky130_fd_pr__res_generic_po w=2 l=8                                                      $ as xt1
+xt7   t6     vss           sky130_fd_pr__res_generic_po w=2 l=8                                                      $ as xt1
+xtd   vss    vss           sky130_fd_pr__res_generic_po w=2 l=8 mult=2 m=2                                           $ dummy at each end of the array
 
 * ----------------------------------------------------------------------------
 * Oscillator
