@@ -59,7 +59,7 @@ save v(lop) v(lon) v(refp) v(refn) v(srcp) v(divout) v(vdd) i(vdd) i(vb0) i(vb1)
 * As .param fref
 let fref = 814e6
 * The tester aims at the band centre plus its pull, PULL_MHZ of epilot/benches.py
-let target = 2442e6 - 26e6
+let target = 2442e6 - 19e6
 let fprobe = 10e6
 
 * Free-running reads at codes 0 and 15, reference off

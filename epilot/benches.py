@@ -25,7 +25,7 @@ CENTRE_MHZ = 2442.0
 # typical by the range bench on the extracted core. With the reference off the
 # pair current loop holds the pair in class A, which lowers the free run below
 # the locked centre, so the tester aims this far below the band centre.
-PULL_MHZ = -26.0
+PULL_MHZ = -19.0
 # Least fall of the free-running frequency from code 0 to code 15 before a
 # code is accepted. A bank that does not move means the reading is not the LO.
 MIN_SPAN_MHZ = 250.0
@@ -59,7 +59,7 @@ WHOLE_REF_HZ = 814e6
 # Range bench: each edge is predicted from the free-running frequency, the
 # pull and this half range (typical, 0 dBm, extracted core), then bracketed
 # and bisected.
-HALF_RANGE_MHZ = 124.0
+HALF_RANGE_MHZ = 113.0
 
 
 class BenchError(Exception):

@@ -13,6 +13,12 @@ from epilot import model, model_bench
 CASES = Path(__file__).parent / "cases"
 
 
+@pytest.fixture(autouse=True)
+def synthetic_pull(monkeypatch):
+    """The synthetic parts below are centred for a tester's pull of -26 MHz."""
+    monkeypatch.setattr(model_bench, "PULL", -26e6)
+
+
 def write(path, text):
     path.write_text(text)
     return path
