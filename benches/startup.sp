@@ -69,5 +69,6 @@ rwindow     window 0  1e15
 .meas tran started find par('v(window) < 1n ? 1 : 0') at=125u
 .meas tran iref_ua find par('i(vmeter_slow) * 1e6') at=108u
 .meas tran cs_mv find par('v(cs_slow) * 1e3') at=108u
+.meas tran target_mv find par('v(target_slow) * 1e3') at=108u
 
 .end

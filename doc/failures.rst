@@ -381,3 +381,50 @@ figure still stops it. The planted bias faults' patches kept context lines
 that the pair current loop had changed (the old "Pair gate bias" heading),
 so they applied only with fuzz. Both were regenerated for the same slips and
 now apply exactly.
+
+30. R1's contacts set the pair's current in silicon
+===================================================
+
+The pair current loop holds the pair's average current at u times the
+target resistor over R1. Both were generic poly, whose kit model is a bare
+sheet resistance, while the kit's resistance of one licon on poly (rcp1) is
+61, 145 and 214 ohm at the low, typical and high resistor corners. R1 was
+0.29 square (w 10, l 2.9) with 29 licons at each end, so its contacts added
+4.2 to 14.8 ohm to a body of 12.7 to 15.5 ohm, while the 43-square target
+gained 2 to 7 %. Neither the simulation nor Magic's capacitance-only
+extraction saw it. Run with the contacts added as resistors on commit
+627a012, the typical range fell from 248 to 110 MHz and 2484 MHz was lost at
+0 dBm (Epilot architecture, section 11.5). R1 and the target are now drawn
+from one strip (w 2, l 8) in one array in the core, R1 as 20 strips in
+parallel and the target as 7 in series with a dummy at each end, so the
+pair carries u x 140 whatever the sheet, the width bias and the contacts do.
+The strip is 8 um long because a strip's contact share is 2.08/L at
+typical whatever its width. epilot/contacts.py adds each strip's licons to
+the netlist that CI simulates, with the metal between the sense points and
+the strips, and R1 with its contacts is 14.7 ohm at the high resistor
+corner.
+
+31. The first array failed DRC
+==============================
+
+The first draw of the array put its dummies as plain poly strips beside the
+resistors, which breaks the 0.48 um spacing of a poly resistor to other poly
+(poly.9), and it stacked the cs sense line's vias onto the pair riser's,
+which merged two via 2 arrays (via2.1a, via2.2). The cs plate also came
+within 0.2 um of the pair ring's ground band, under the 0.28 um that wide
+metal 2 needs. The dummies are now resistor strips with both ends on vss,
+listed in the schematic, the sense line's vias stop below the riser's, and
+the plate ends 0.4 um from the band.
+
+32. The pull and the codes moved with the array
+===============================================
+
+With the array in the core, the range bench at typical read 226 MHz (2329.9
+to 2555.9 MHz) against 248 MHz before, and a pull of -19 MHz against the
+-26 MHz that the tester aimed with, so the lock range sat 72 MHz above
+2484 MHz and 70 MHz below 2400 MHz. The startup bench holds the drop on R1
+to 12.33 mV against a target of 12.27 mV at typical, so the loop's offset
+is 0.07 mV and the pair carries 1.00 mA. What narrowed the range was not
+isolated. The tester's pull and the range bench's half range were set again
+from that run (-19 and 113 MHz), which moves the code at ss_cold from 3 to
+2.
