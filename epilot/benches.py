@@ -136,16 +136,25 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def deck(setup, code, f_ref, amplitude, div_en, stop, start, stress=False, counter=None, folder=None):
-    """One transient of the whole macro. amplitude 0 turns the reference off but for a start-up kick."""
+def deck(setup, code, f_ref, amplitude, div_en, stop, start, stress=False, counter=None, folder=None, steps=(),
+         probes=()):
+    """One transient of the whole macro. amplitude 0 turns the reference off but for a start-up kick.
+    Each (delay, share) of steps adds a sine of share times the reference in series with it from
+    delay on, and probes are more vectors to record."""
     vdd = setup.vdd
     if amplitude > 0:
-        sources = [f"vrefp srcp 0 sin(0 {amplitude / 2} {f_ref})", f"vrefn srcn 0 sin(0 {-amplitude / 2} {f_ref})"]
+        ends = {side: [f"step{side}{index}" for index in range(1, len(steps) + 1)] + ["0"] for side in "pn"}
+        sources = [f"vrefp srcp {ends['p'][0]} sin(0 {amplitude / 2} {f_ref})",
+                   f"vrefn srcn {ends['n'][0]} sin(0 {-amplitude / 2} {f_ref})"]
+        for index, (delay, share) in enumerate(steps):
+            for side, sign in (("p", 1), ("n", -1)):
+                sources.append(f"vstep{side}{index + 1} {ends[side][index]} {ends[side][index + 1]} "
+                               f"sin(0 {sign * share * amplitude / 2:.6g} {f_ref} {delay})")
     else:
         # One 0.3 ns differential kick, so the balanced tank leaves its metastable state
         sources = [f"vrefp srcp 0 pulse(0 {EMF_PEAK / 2} 2n 0.1n 0.1n 0.3n 1)",
                    f"vrefn srcn 0 pulse(0 {-EMF_PEAK / 2} 2n 0.1n 0.1n 0.3n 1)"]
-    saves = ["v(lop)", "v(lon)", "i(vdd)"] + ["v(divout)"] * div_en + (cosim.SAVES if counter else [])
+    saves = ["v(lop)", "v(lon)", "i(vdd)"] + ["v(divout)"] * div_en + (cosim.SAVES if counter else []) + list(probes)
     lines = [
         f"* epilot bench run, code {code}",
         f'.include "{setup.header}"',
