@@ -21,14 +21,15 @@ PERIOD = 1 / F_REF
 STEP_DB = 1.0
 SHARE = 10 ** (STEP_DB / 20) - 1
 
-# The loop's unity gain lies near 20 MHz, so it settles within about 100 to
-# 150 ns. The steps fall on whole reference periods, so the added sines start
-# at a zero crossing in phase with the reference. The first step waits until
-# the loop has pulled vcm from its class-A value at the operating point and
-# the LO has been locked for 100 ns.
+# The loop settles to 1 % of the step within about 35 ns at typical, and vcm
+# settles from its class-A value at the operating point within 60 ns of the
+# reference's start. The steps fall on whole reference periods, so each added
+# sine starts at a zero crossing in phase with the reference. Each stretch
+# leaves 50 ns for settling ahead of the 100 ns over which the lock rule reads
+# the LO.
 UP_PERIODS = 122                           # 149.9 ns
-DOWN_PERIODS = 285                         # 350.1 ns
-STOP = 550e-9
+DOWN_PERIODS = 244                         # 299.8 ns
+STOP = 450e-9
 T_UP = UP_PERIODS * PERIOD
 T_DOWN = DOWN_PERIODS * PERIOD
 

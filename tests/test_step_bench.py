@@ -155,7 +155,7 @@ def test_step_response_bad_input_fails():
 # The bench's verdict and deck
 # ----------------------------------------------------------------------------
 
-def record(lo_offset=0.0, settle_tau=15e-9):
+def record(lo_offset=0.0, settle_tau=10e-9):
     """A locked LO and vcm stepping up at T_UP and back at T_DOWN, with cs held by the loop."""
     t = grid(step_bench.STOP)
     lo = 0.8 * np.cos(2 * math.pi * (3 * F_REF + lo_offset) * t + 0.4)
@@ -171,7 +171,7 @@ def test_judge_reads_both_steps_and_the_lock():
     assert figures["vcm_after_v"] == pytest.approx(0.562, abs=1e-5)
     assert figures["vcm_step_mv"] == pytest.approx(12.0, abs=0.01)
     for prefix in ("vcm", "vcm_down"):
-        assert figures[f"{prefix}_settle_ns"] == pytest.approx(15 * math.log(100), abs=1.5 * T * 1e9)
+        assert figures[f"{prefix}_settle_ns"] == pytest.approx(10 * math.log(100), abs=1.5 * T * 1e9)
         assert figures[f"{prefix}_overshoot_pct"] == pytest.approx(0.0, abs=0.01)
     assert figures["vcm_settled"] == 1
     assert figures["locked"] == 1
