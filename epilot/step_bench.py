@@ -131,9 +131,9 @@ def judge(data, free_running_ok):
     up = step_response(time, vcm, F_REF, T_UP, T_DOWN, HOLD)
     down = step_response(time, vcm, F_REF, T_DOWN, STOP, HOLD)
     for name, response, start, end in (("up", up, T_UP, T_DOWN), ("down", down, T_DOWN, STOP)):
-        drop = step_response(time, cs, F_REF, start, end, HOLD)
+        drops = [np.mean(period_means(time, cs, F_REF, moment - HOLD, moment)) * 1e3 for moment in (start, end)]
         benches.say(f"step {name}: vcm {response.before:.4f} to {response.after:.4f} V, {response.reason}; "
-                    f"drop on R1 {drop.before * 1e3:.3f} to {drop.after * 1e3:.3f} mV")
+                    f"drop on R1 {drops[0]:.3f} to {drops[1]:.3f} mV")
 
     verdicts = [measure.lock_verdict(time, data["v(lop)"] - data["v(lon)"], F_REF, end - LOCK_HOLD, end,
                                      free_running_ok=free_running_ok)
