@@ -56,6 +56,9 @@ TCLK_CYCLES = 12
 WHOLE_OPENS = 60e-9
 WHOLE_REF_HZ = 814e6
 
+# The drop on R1 at the core's sense port
+SENSE = "v(xdut.cs)"
+
 # Range bench: each edge is predicted from the free-running frequency, the
 # pull and this half range (typical, 0 dBm, extracted core), then bracketed
 # and bisected.
@@ -268,11 +271,11 @@ class Locked:
 
 
 def locked_run(setup, code, f_lo_mhz, f_free, stress=False, div_en=0, stop=LOCK_STOP, window=LOCK_WINDOW, counter=None,
-               start=None):
+               start=None, probes=()):
     f_ref = f_lo_mhz * 1e6 / 3
     start = window[0] - 10e-9 if start is None else start
     data, printed = simulate(setup, f"lock{f_lo_mhz:.0f}", code, f_ref, setup.emf, div_en, stop, start,
-                             stress=stress, counter=counter)
+                             stress=stress, counter=counter, probes=probes)
     time, lo = differential(data)
     result = measure.lock_verdict(time, lo, f_ref, *window, free_running_ok=f_free is not None)
     say(f"{f_lo_mhz:.1f} MHz: {result.reason}, drift {result.drift_deg:.2f} deg, "
@@ -309,8 +312,8 @@ def bench_lock(setup):
             figure("f_free_mhz", f_free)
 
     # Saved from the reference's start for the lock time, so the stress figures cover the start too
-    edges = {2400: locked_run(setup, code, 2400.0, f_free, stress=True, start=0.0),
-             2484: locked_run(setup, code, 2484.0, f_free, stress=True, start=0.0)}
+    edges = {edge: locked_run(setup, code, float(edge), f_free, stress=True, start=0.0, probes=(SENSE,))
+             for edge in (2400, 2484)}
     figure("locked_2400", int(edges[2400].result.locked))
     figure("locked_2484", int(edges[2484].result.locked))
 
@@ -337,6 +340,10 @@ def bench_lock(setup):
         figure(f"{name}_dbc", min(rejection[name] for rejection in rejections))
     figure("hrr_worst_dbc", min(rejection["worst"] for rejection in rejections))
     figure("idd_ma", max(currents))
+
+    # The pair's average current times R1, which the pair current loop holds
+    drops = [measure.average(run.data["time"], run.data[SENSE], *LOCK_WINDOW) for run in edges.values()]
+    figure("vcs_mv", sum(drops) / len(drops) * 1e3)
 
     thin, thick = worst_stress(setup.devices, [run.stress for run in edges.values()])
     figure("vstress_v", thin)
