@@ -55,10 +55,19 @@ cosim:
 ports: extracted
 	$(SIGNOFF) sim benches/ports.toml ports --out build/ports
 
-# Crossings of the corner ranges, the reference from -3 to +3 dBm and the held code, once
+# Crossings of the corner ranges, the reference from -6 to +6 dBm, the
+# poly contacts, the pair current loop's step, the mismatch seeds at -3 dBm
+# and the held code, once
 crossings: extracted
 	-$(SIGNOFF) sim benches/crossings.toml lock startup stability --samples 0 --out build/crossings/corners
-	-$(SIGNOFF) sim $(CONFIG) lock --samples 0 --at ref_dbm=-3,-2,2,3 --out build/crossings/power
+	-$(SIGNOFF) sim $(CONFIG) lock --corner tt,ss_cold,ff_hot --samples 0 --at ref_dbm=-6,-3,-2,2,3,4,5,6 --out build/crossings/power
+	-$(SIGNOFF) sim benches/contacts.toml lock range --corner tt --out build/crossings/contacts/tt
+	-$(SIGNOFF) sim benches/contacts.toml lock range --corner tt -D extraction=fingers --out build/crossings/contacts/tt_bare
+	-$(SIGNOFF) sim benches/contacts.toml lock --corner ss_cold --at ref_dbm=-3 --out build/crossings/contacts/ss_cold
+	-$(SIGNOFF) sim benches/contacts.toml lock --corner ss_cold --at ref_dbm=-3 -D extraction=fingers --out build/crossings/contacts/ss_cold_bare
+	-$(SIGNOFF) sim benches/step.toml step --out build/crossings/step
+	-$(SIGNOFF) sim $(CONFIG) lock --corner ss_cold --samples 10 --at ref_dbm=-3 --out build/crossings/seeds
+	$(PYTHON) -m epilot.ref_rating build/crossings/power
 	$(PYTHON) -m epilot.held_code --out build/crossings/held
 
 # Python packages that the benches, tests and make targets import

@@ -365,3 +365,126 @@ Figures named in it come from the runs given in the README.
        startup`` no longer builds the core. ``make stability`` does, since
        it now closes the pair current loop through the drawn core.
      - The make targets.
+
+5. Findings on the landed reference window and the plan for the rest
+====================================================================
+
+The design with the pair current loop was read as netlists, layout, logs
+and documents, and run outside the project: the whole CI in a clean clone,
+the lock bench at -6 and +6 dBm at the three corners, and the lock and range
+benches with the kit's poly contact resistance added. The plan for the
+power-down mode, the drawn blocks and the top level was then read by hand
+against the kit's model cards. The table below gives each finding with its
+fix and cover, or the work that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Cover
+   * - 37
+     - R1 (0.29 square of generic poly) gained 4.2 to 14.8 ohm of licons
+       that the kit's model and the extraction leave out, while the target
+       gained 2 to 7 %. With them, the typical range fell from 248 to
+       110 MHz and 2484 MHz was lost at 0 dBm.
+     - serious
+     - R1 and the target drawn from one unit strip in one array, 20 strips
+       in parallel and 7 in series, so the pair carries u x 140. The
+       netlist that CI simulates carries each strip's licons.
+     - tests/test_unit_array.py, the ratio printed after each extraction,
+       and the contacts case of ``make crossings``.
+   * - 38
+     - The pair current loop was shown stable only with the reference off,
+       where the pair sits in class A.
+     - moderate
+     - A transient locked at 2442 MHz with the reference stepped 1 dB up
+       and down.
+     - The step bench in ``make crossings`` at the three corners.
+   * - 39
+     - No absolute maximum reference power was stated. At +6 dBm at
+       ff_hot hrr1 fell to 19.7 dBc and a 1.8 V device reached 1.9983 V.
+     - moderate
+     - The datasheet states the highest power within every rating, found
+       by the lock bench from -6 to +6 dBm.
+     - ``make crossings`` and epilot/ref_rating.py.
+   * - 40
+     - CI took 156 CPU-minutes with only the core extracted, and the drawn
+       blocks would take it to about 275.
+     - serious
+     - Levers measured one at a time against a reference run, recorded in
+       the README.
+     - The CPU time of the CI run, on 8 cores.
+   * - 41
+     - The loop's input offset is about 1.71 mV per sigma against a 15 mV
+       target, 11.4 % of the pair's current, and its single-unit target
+       current adds 5.9 %.
+     - moderate
+     - A first stage sized for about 0.4 mV and a target current of eight
+       or more units, with the bias block's layout.
+     - The mismatch seeds at -3 dBm at ss_cold with the drop on R1 printed,
+       in ``make crossings``; the sizing with the drawn bias block.
+   * - 42
+     - A strip's contact share is 2.08/L at typical whatever its width, so
+       widening R1 could not hide its contacts.
+     - moderate
+     - The unit strip is 8 um long, and every simulated netlist carries
+       the contacts.
+     - epilot/contacts.py with its tests, on the core's netlist in CI.
+   * - 43
+     - R1's parallel strips share buses carrying the whole pair current,
+       and the target's port carries u and is sensed, so metal enters the
+       ratio.
+     - moderate
+     - Separate sense lines for cs and target, the target tied to R1's
+       ground plate at one point, wide plates, and the remaining metal
+       added to the netlist (0.06 ohm in R1's path, 11 ohm in the
+       target's).
+     - The contacts case of ``make crossings``.
+   * - 44
+     - With pd and div_en both high, the TSPC stages' state nodes would be
+       held by nothing in power-down.
+     - serious
+     - One enable, div_en and not pd, for every hold and clamp of the
+       prescaler.
+     - The power-down work, with the powerdown bench at both phases of
+       divout.
+   * - 45
+     - The planned top level had two pin lists, one with the coil and
+       transformer inside and one without.
+     - moderate
+     - The drawn cell is the macro alone, and the benches place it with
+       the lumped parts.
+     - The top-level work, by its LVS and LEF.
+   * - 46
+     - The kit's MOS subcircuits leave diffusion-length stress off, so a
+       lone mirror diode in silicon would sit about 26 mV above its card.
+     - serious
+     - Every mirror's diode an interior finger of its output's row, with
+       dummies, and currents passed between blocks.
+     - The drawn-blocks work, with a record run with sa and sb written.
+   * - 47
+     - The kit has no well-proximity model.
+     - serious
+     - Matched channels at least 3 um from any n-well edge, at equal
+       distances within a set.
+     - The drawn bias block's layout.
+   * - 48
+     - The lumped coil has no self-capacitance or metal temperature
+       coefficient, and 100 fF across the tank would move it 4 to 5 bank
+       steps.
+     - serious
+     - The datasheet states the coil's allowed spread and self-capacitance
+       from the bank's headroom.
+     - The top-level work, with a record of the lock and range benches on
+       such a coil.
+   * - 49
+     - The cards carry no gate resistance, and a buffer pair of long
+       fingers contacted at one end would load the tank with about 300 ohm.
+     - moderate
+     - Short fingers contacted at both ends, and the gate resistance of
+       wide RF devices added to the simulated netlists.
+     - The drawn buffer.

@@ -148,8 +148,23 @@ metal 4 and metal 5. The fixed tank capacitor is two antiparallel halves, so
 each tank node carries one top plate and one bottom plate. The gate dividers
 of the bank switches sit in a row under the bit buses, the p side mirrored to
 the n side, and each bit pin is a labelled stub on the bottom edge. The
-pair's common source leaves on the axis as the pin cs, a metal 3 stub over R1
-that reaches the bottom edge beside gp, nb_osc and gn.
+pair's common source comes down on the axis onto R1.
+
+R1 and the pair current loop's target are drawn from one unit strip of
+generic poly (w 2 um, l 8 um) in one array of 29 strips under the pair, on
+the axis. R1 is 20 strips in parallel and the target 7 in series, placed
+symmetrically among them (the axis and 4, 8 and 12 pitches either side), with
+a dummy strip at each end. The loop holds the drop on R1 to the bias
+block's unit u times the target, so the pair carries u x 140, and neither
+the poly's sheet, its width bias nor its licons enter that ratio. R1's tops
+join on a metal 2 plate with metal 3 over its outer parts, fed by the pair's
+riser at the centre, and its bottoms drop onto a metal 2 plate that is the
+vss bus. The target's links run on metal 1 under those plates, and its last
+strip ties to the vss plate at one point. The cs sense line and the
+target's port leave the array side by side on metal 3 and reach the bottom
+edge as the pins cs and target. `python3 -m epilot.netlist` reads the
+ratio back from the extraction after every build, and tests/test_unit_array.py
+holds the schematic and the layout script to one unit.
 
 ![Core layout](doc/epilot_core_layout.png)
 
