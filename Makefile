@@ -33,9 +33,10 @@ stability: extracted
 model: extracted
 	$(SIGNOFF) sim $(CONFIG) model --corner ss_cold --samples 0
 
-# Stretch row: the model's lock yield over 200 seeds at the slow corner
+# Stretch row: the model's lock yield over 200 seeds at the slow corner, which
+# CI skips
 yield: extracted
-	$(SIGNOFF) sim $(CONFIG) model --corner ss_cold --samples 200 --out build/yield
+	$(SIGNOFF) sim $(CONFIG) model --corner ss_cold --samples 200 -D model_seeds=run --out build/yield
 
 counter:
 	$(SIGNOFF) sim $(CONFIG) counter

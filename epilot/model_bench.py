@@ -2,6 +2,7 @@
 # model_bench.py    Block runs and equations of the tripler model
 # ----------------------------------------------------------------------------
 
+import argparse
 import os
 import re
 import resource
@@ -488,7 +489,19 @@ def evaluate(tanks, tank_noise, oscillator, oscillator_noise, pair, pair_noise, 
     return figures
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the tripler model at one corner or mismatch seed.")
+    parser.add_argument("--seeds", choices=("run", "skip"), default="run",
+                        help="run a mismatch seed's block runs, or skip them and print no figure")
+    args = parser.parse_args(argv)
+
+    # The 200-seed lock yield is a stretch row recorded by make yield. Under
+    # CI a seed prints no figure, which sign-off notes as not measured.
+    seed = os.environ.get("SIGNOFF_SEED")
+    if seed and args.seeds == "skip":
+        print(f"# seed {seed} not simulated: the model's seeds run with --seeds run (make yield)", flush=True)
+        return 0
+
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
                if not os.environ.get(name)]
     try:

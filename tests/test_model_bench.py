@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -181,3 +182,36 @@ def test_penalty_of_the_bench_is_near_9_54_db():
     assert figures["locks_both"] == 1
     assert figures["penalty_db"] == pytest.approx(9.54, abs=0.2)
     assert figures["pn_1mhz_dbc"] >= -140 + 9.54 - 0.01
+
+
+# ----------------------------------------------------------------------------
+# Mismatch seeds skipped under CI
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def bare_environment(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_SEED"):
+        monkeypatch.delenv(name, raising=False)
+    return monkeypatch
+
+
+def test_a_skipped_seed_prints_no_figure(bare_environment, capsys):
+    bare_environment.setenv("SIGNOFF_SEED", "17")
+    assert model_bench.main(["--seeds", "skip"]) == 0
+    printed = capsys.readouterr().out
+    assert printed.startswith("# seed 17 not simulated")
+    assert not re.search(r"(?m)^\w+ = ", printed)
+
+
+@pytest.mark.parametrize("seed, seeds", [("", "skip"), ("17", "run"), (None, "skip")])
+def test_a_nominal_run_or_a_wanted_seed_is_simulated(bare_environment, capsys, seed, seeds):
+    if seed is not None:
+        bare_environment.setenv("SIGNOFF_SEED", seed)
+    assert model_bench.main(["--seeds", seeds]) == 1
+    assert "not set: run the bench through signoff sim" in capsys.readouterr().err
+
+
+def test_an_unknown_seed_setting_fails(bare_environment):
+    bare_environment.setenv("SIGNOFF_SEED", "17")
+    with pytest.raises(SystemExit):
+        model_bench.main(["--seeds", "maybe"])
