@@ -61,6 +61,24 @@ WHOLE_REF_HZ = 814e6
 # and bisected.
 HALF_RANGE_MHZ = 124.0
 
+# ----------------------------------------------------------------------------
+# Bank code of each corner
+# ----------------------------------------------------------------------------
+
+# The code that the nominal lock bench's own search picks at each corner of
+# the specification (signoff sim on commit 627a012). A mismatch seed holds its
+# corner's code, as a part keeps the code found at test, and the nominal run
+# fails when its search picks another. After any change to the core or the
+# bank, copy the nominal lock bench's code figures here.
+# A row applies only at its own supply and temperature, because the held-code
+# record runs these corner names at 1.8 V and 27 C, where the codes differ.
+CORNER_CODES = {
+    # corner      vdd    temp   code
+    "tt":        (1.80,  27.0,   6),
+    "ss_cold":   (1.62,   0.0,   2),
+    "ff_hot":    (1.98,  70.0,  11),
+}
+
 
 class BenchError(Exception):
     pass
@@ -87,6 +105,8 @@ class Setup:
     corner: str
     emf: float = EMF_PEAK
     held: int = None
+    temp: float = None
+    seed: str = ""
     runs: int = 0
     devices: list = field(default_factory=list)
 
@@ -99,13 +119,17 @@ def reference_emf(dbm):
 def setup():
     """Header and cells of the sign-off run. A run by hand goes through signoff sim, so that it
     carries the sign-off's models and .spiceinit."""
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
                if not os.environ.get(name)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set: run the bench through signoff sim")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, cells = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     vdd, corner = float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", "")
+    try:
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise BenchError(f"temp reads {os.environ['SIGNOFF_TEMP']!r}, not a number") from None
     try:
         dbm = float(os.environ.get("SIGNOFF_REF_DBM") or 0.0)
     except ValueError:
@@ -116,7 +140,7 @@ def setup():
     if not devices:
         raise BenchError("the macro holds no kit transistor")
     return Setup(folder, header, cells, vdd, corner, emf=reference_emf(dbm), held=held_code(os.environ.get("SIGNOFF_CODE")),
-                 devices=devices)
+                 temp=temp, seed=os.environ.get("SIGNOFF_SEED", ""), devices=devices)
 
 
 def held_code(text):
@@ -130,6 +154,17 @@ def held_code(text):
     if value != int(value) or not 0 <= value <= 15:
         raise BenchError(f"code reads {text!r}, not a bank code from 0 to 15")
     return int(value)
+
+
+def corner_code(corner, vdd, temp):
+    """The tabled code of a corner run at its own supply and temperature, else None."""
+    row = CORNER_CODES.get(corner)
+    if row is None:
+        return None
+    row_vdd, row_temp, code = row
+    if not (math.isclose(vdd, row_vdd, abs_tol=1e-6) and math.isclose(temp, row_temp, abs_tol=1e-6)):
+        return None
+    return code
 
 
 def bits(code):
@@ -287,17 +322,32 @@ def supply_ma(run, window=LOCK_WINDOW):
 # Benches
 # ----------------------------------------------------------------------------
 
-def bench_lock(setup):
-    if setup.held is None:
+def lock_code(setup):
+    """(code, f_free) of the lock bench. A code given as a parameter is held, and so is a mismatch
+    seed's corner code. Otherwise the tester's search runs, and at a tabled corner it must pick
+    the tabled code."""
+    tabled = corner_code(setup.corner, setup.vdd, setup.temp)
+    held = setup.held
+    if held is None and setup.seed:
+        held = tabled
+    if held is None:
         choice = pick_code(setup)
         print_choice(choice)
-        code, f_free = choice.code, choice.f_free
-    else:
-        # The part keeps the code that the tester chose at 1.8 V and 27 C
-        code, f_free = setup.held, free_running(setup, setup.held)
-        figure("code", code)
-        if f_free is not None:
-            figure("f_free_mhz", f_free)
+        if not setup.seed and tabled is not None and choice.code != tabled:
+            raise BenchError(f"the search picked code {choice.code} at {setup.corner}, but CORNER_CODES holds "
+                             f"{tabled}: put the new code in the table in epilot/benches.py")
+        return choice.code, choice.f_free
+
+    # The part keeps the code chosen at test, so only its free run is read
+    f_free = free_running(setup, held)
+    figure("code", held)
+    if f_free is not None:
+        figure("f_free_mhz", f_free)
+    return held, f_free
+
+
+def bench_lock(setup):
+    code, f_free = lock_code(setup)
 
     # Saved from the reference's start for the lock time, so the stress figures cover the start too
     edges = {2400: locked_run(setup, code, 2400.0, f_free, stress=True, start=0.0),

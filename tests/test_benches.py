@@ -185,3 +185,107 @@ def test_held_code_reads_the_parameter():
 def test_held_code_refuses_a_bad_parameter(text):
     with pytest.raises(benches.BenchError):
         benches.held_code(text)
+
+
+# ----------------------------------------------------------------------------
+# Corner codes
+# ----------------------------------------------------------------------------
+
+def test_corner_code_reads_the_table():
+    assert benches.corner_code("tt", 1.8, 27.0) == 6
+    assert benches.corner_code("ss_cold", 1.62, 0.0) == 2
+    assert benches.corner_code("ff_hot", 1.98, 70.0) == 11
+
+
+@pytest.mark.parametrize("corner, vdd, temp", [
+    ("ss_hot", 1.62, 70.0),     # a crossing
+    ("ss_cold", 1.8, 27.0),     # held-code record at 1.8 V and 27 C
+    ("ff_hot", 1.98, 0.0),
+    ("tt", 1.62, 27.0),
+    ("", 1.8, 27.0),
+])
+def test_corner_code_of_other_conditions_is_none(corner, vdd, temp):
+    assert benches.corner_code(corner, vdd, temp) is None
+
+
+def lock_setup(corner, vdd, temp, seed="", held=None):
+    return benches.Setup(None, None, None, vdd, corner, held=held, temp=temp, seed=seed)
+
+
+@pytest.fixture
+def bank_reads(monkeypatch):
+    """Free-running reads and searches of a part whose search picks searched["code"]."""
+    reads, searched = [], {"code": 2, "count": 0}
+
+    def pick_code(setup, div_en=0):
+        searched["count"] += 1
+        return benches.Choice(searched["code"], 2416.0, 300.0, 200.0)
+
+    def free_running(setup, code, div_en=0):
+        reads.append(code)
+        return 2410.0 + code
+
+    monkeypatch.setattr(benches, "pick_code", pick_code)
+    monkeypatch.setattr(benches, "free_running", free_running)
+    return reads, searched
+
+
+@pytest.mark.parametrize("corner, vdd, temp, code", [("ss_cold", 1.62, 0.0, 2), ("ff_hot", 1.98, 70.0, 11)])
+def test_a_seed_holds_its_corners_code_without_a_search(bank_reads, capsys, corner, vdd, temp, code):
+    reads, searched = bank_reads
+    assert benches.lock_code(lock_setup(corner, vdd, temp, seed="4")) == (code, 2410.0 + code)
+    assert reads == [code] and searched["count"] == 0
+    assert f"code = {code}\n" in capsys.readouterr().out
+
+
+def test_a_held_code_wins_over_the_table(bank_reads):
+    reads, searched = bank_reads
+    assert benches.lock_code(lock_setup("ss_cold", 1.62, 0.0, seed="4", held=5)) == (5, 2415.0)
+    assert reads == [5] and searched["count"] == 0
+
+
+@pytest.mark.parametrize("corner, vdd, temp, seed", [
+    ("ss_cold", 1.62, 0.0, ""),       # nominal, agrees with the table
+    ("ss_hot", 1.62, 70.0, "4"),      # seed at a crossing
+    ("ss_cold", 1.8, 27.0, "4"),      # seed at other conditions
+])
+def test_search_runs_where_no_code_is_held(bank_reads, corner, vdd, temp, seed):
+    reads, searched = bank_reads
+    assert benches.lock_code(lock_setup(corner, vdd, temp, seed=seed)) == (2, 2416.0)
+    assert reads == [] and searched["count"] == 1
+
+
+def test_a_stale_table_fails_the_nominal_run(bank_reads):
+    _, searched = bank_reads
+    searched["code"] = 3
+    with pytest.raises(benches.BenchError, match="picked code 3 at ss_cold, but CORNER_CODES holds 2"):
+        benches.lock_code(lock_setup("ss_cold", 1.62, 0.0))
+    searched["code"] = 5
+    with pytest.raises(benches.BenchError, match="picked code 5 at tt, but CORNER_CODES holds 6"):
+        benches.lock_code(lock_setup("tt", 1.8, 27.0))
+
+
+def test_another_code_off_the_tabled_conditions_passes(bank_reads):
+    _, searched = bank_reads
+    searched["code"] = 3
+    assert benches.lock_code(lock_setup("ss_cold", 1.8, 27.0))[0] == 3
+    assert benches.lock_code(lock_setup("ss_hot", 1.62, 70.0))[0] == 3
+
+
+def signoff_environment(monkeypatch, tmp_path, **values):
+    settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": str(tmp_path),
+                "SIGNOFF_VDD": "1.62", "SIGNOFF_TEMP": "0", "SIGNOFF_CORNER": "ss_cold"}
+    settings.update(values)
+    for name, value in settings.items():
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+
+
+@pytest.mark.parametrize("temp, words", [(None, "SIGNOFF_TEMP not set"), ("cold", "temp reads 'cold'")])
+def test_setup_without_a_temperature_fails(monkeypatch, tmp_path, temp, words):
+    signoff_environment(monkeypatch, tmp_path, SIGNOFF_TEMP=temp)
+    with pytest.raises(benches.BenchError, match=words):
+        benches.setup()
+
