@@ -408,6 +408,10 @@ def worst_stress(devices, runs):
 
 BRACKET_MHZ = 8.0
 MOST_STEPS = 6
+# Edges are bisected to 8 MHz, one probe in a 16 MHz bracket, and the locked
+# end is reported, so the range reads at most 16 MHz short and never long.
+# Every corner's range lies more than 100 MHz above its row.
+EDGE_RESOLUTION_MHZ = 8.0
 
 
 def bracket(locked_at, predicted, outward):
@@ -441,8 +445,8 @@ def bench_range(setup):
             probed[key] = locked_run(setup, code, f_lo, f_free).result.locked
         return probed[key]
 
-    low, _ = search.find_edge(locked_at, *bracket(locked_at, centre - half, -1))
-    high, _ = search.find_edge(locked_at, *bracket(locked_at, centre + half, +1))
+    low, _ = search.find_edge(locked_at, *bracket(locked_at, centre - half, -1), EDGE_RESOLUTION_MHZ)
+    high, _ = search.find_edge(locked_at, *bracket(locked_at, centre + half, +1), EDGE_RESOLUTION_MHZ)
     say(f"{len(probed)} edge probes")
     figure("f_low_mhz", low)
     figure("f_high_mhz", high)

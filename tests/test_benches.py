@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from epilot import benches, cosim, measure, netlist
+from epilot import benches, cosim, measure, netlist, search
 
 F_REF = 814e6
 VDD = 1.8
@@ -289,3 +289,19 @@ def test_setup_without_a_temperature_fails(monkeypatch, tmp_path, temp, words):
     with pytest.raises(benches.BenchError, match=words):
         benches.setup()
 
+
+@pytest.mark.parametrize("low_true, high_true, miss", [
+    (2318.6, 2565.2, 0.0),        # predictions close to both edges
+    (2318.6, 2565.2, 13.0),       # both predictions 13 MHz outward
+    (2331.9, 2552.1, -21.0),      # both 21 MHz inward
+])
+def test_range_at_the_bench_resolution_is_short_never_long(low_true, high_true, miss):
+    locked_at = lambda f_lo: low_true < f_lo < high_true
+    edges = []
+    for true, outward in ((low_true, -1), (high_true, +1)):
+        edge, _ = search.find_edge(locked_at, *benches.bracket(locked_at, true + outward * miss, outward),
+                                   benches.EDGE_RESOLUTION_MHZ)
+        assert 0 <= (true - edge) * outward <= benches.EDGE_RESOLUTION_MHZ
+        edges.append(edge)
+    assert 0 <= (high_true - low_true) - (edges[1] - edges[0]) <= 2 * benches.EDGE_RESOLUTION_MHZ
+    assert benches.EDGE_RESOLUTION_MHZ == 8.0

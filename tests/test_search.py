@@ -127,3 +127,16 @@ def test_find_edge_bracket_failures_lower(inside, outside):
 def test_find_edge_bracket_failures_upper(inside, outside):
     with pytest.raises(SearchError, match="on or beyond"):
         find_edge(lambda f: f <= 2512.7, inside, outside)
+
+
+@pytest.mark.parametrize("edge_true, inside, outside, edge", [
+    (2371.3, 2380.0, 2364.0, 2372.0),     # lower edge, the probe at 2372 locks
+    (2372.4, 2380.0, 2364.0, 2380.0),     # lower edge, the probe at 2372 does not
+    (2512.7, 2504.0, 2520.0, 2512.0),     # upper edge, the probe at 2512 locks
+    (2511.9, 2504.0, 2520.0, 2504.0),     # upper edge, the probe at 2512 does not
+])
+def test_find_edge_at_8_mhz_takes_one_probe_and_the_locked_end(edge_true, inside, outside, edge):
+    sense = 1 if outside > inside else -1
+    found, probes = find_edge(lambda f: (f - edge_true) * sense < 0, inside, outside, resolution_mhz=8.0)
+    assert found == edge
+    assert len(probes) == 3 and probes[2][0] == (inside + outside) / 2
