@@ -112,12 +112,15 @@ temperature, and the oscillator, buffer and divider tails are mirrored from
 this unit. The pair's gate bias vcm is set by a second loop, a two-stage
 Miller amplifier with a PMOS input pair that drives vcm directly. It compares
 V(cs), filtered by 1.5 kohm and 0.52 pF to strip the pulses at twice f_ref,
-with one unit on a 2.21 kohm resistor of R1's material (15 mV at typical). The
-loop thus holds the pair's average current near 1.08 mA at typical, and the
-target follows the reference core, like the oscillator tail, so the injection
+with one unit driven into the core's target chain. R1 and the target are
+drawn from one strip of generic poly, R1 as 20 strips in parallel and the
+target as 7 in series, so the loop holds the pair's average current at 140
+units, 1.01 mA at typical (12.46 mV on R1 in the lock bench, CI run named
+in section 5), whatever the poly's sheet and contact resistance. The target
+follows the reference core, like the oscillator tail, so the injection
 ratio holds over the corners. As the reference grows the loop lowers vcm,
-which narrows the pair's conduction angle and holds its third harmonic and its
-current. The replica branch that set vcm in earlier designs is gone.
+which narrows the pair's conduction angle and holds its third harmonic and
+its current.
 
 With the reference off the loop still holds the pair's average current, so
 the pair sits in class A at a vcm of about 0.8 to 1 V. Its capacitance then

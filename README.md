@@ -375,12 +375,17 @@ block as transistors. The lock, range and whole benches are Python commands
 (`python3 -m epilot.benches NAME`) that pick the bank code as the tester
 does. The reference is turned off, codes 0 and 15 are read first and must lie
 at least 250 MHz apart, and the code whose free-running frequency is nearest
-2442 MHz plus a pull of -26 MHz is found by interpolation in 1/f^2. With the
+2442 MHz plus a pull of -19 MHz is found by interpolation in 1/f^2. With the
 reference off the pair current loop holds the pair in class A, which puts
 the free run below the locked centre, so the pull is negative. The pull, and
-the half range of 124 MHz from which the range bench predicts its edges,
-come from the range bench at typical on the extracted core (`signoff sim` on
-commit 9e50560), which read -26 MHz and 248 MHz. A code held from an earlier
+the half range of 113 MHz from which the range bench predicts its edges,
+come from the range bench at typical on the extracted core with its poly
+contacts, bisected to 2 MHz (`signoff sim` on commit 85cb4ea), which read
+-19 MHz and 226 MHz. The specification fixes the code once per corner, so a
+mismatch seed of the lock bench reads one free run at its corner's code
+(CORNER_CODES in epilot/benches.py: tt 6, ss_cold 2, ff_hot 11) in place of
+the search, and a nominal run at a corner of that table fails if its own
+search picks another code. A code held from an earlier
 search can be given to the lock bench as the parameter code, which `make
 crossings` does for the held-code record (epilot/held_code.py). The whole
 bench reads these frequencies from divout in test mode, as the tester
@@ -392,15 +397,29 @@ through d_cosim, behind bridges with set delays and thresholds at vdd/2, over
 A run counts as locked when that code oscillates with the reference off and
 the phase of the LO against three times the reference, taken once per whole
 reference period, drifts by less than 5 degrees over at least 100 ns. The
-range bench predicts each edge, checks the bracket, and bisects it to 2 MHz
-with static runs. The startup and stability benches are plain decks. The
+range bench predicts each edge, checks the bracket, and bisects it to
+8 MHz with static runs, reporting the locked end, so the range reads at most
+16 MHz short and never long. The startup and stability benches are plain decks. The
 stability bench takes the gain of both loops of the bias block by Tian's
 method with the DC loops closed: the bias reference's loop broken at the gate
 stopper of xn_amp, and the pair current loop at the gate stopper of xp_sense,
 closed through the drawn core, the coil and the transformer with the
 reference off. The startup bench ramps the bias block with a DC stand-in of
-the pair and R1, and requires the drop on R1 to reach its target on both
-ramps.
+the pair, R1 and the target chain, and requires the drop on R1 to reach its
+target on both ramps.
+
+The core's netlist that every macro bench simulates is Magic's extraction
+with the fingers of each device merged (layout/merge_fingers.py) and the
+licons of every generic poly strip added by epilot/contacts.py: twice the
+corner's rcp1 over the licons at one end, as the model's series parameter
+r, which the kit's combined models take. Magic's generator draws 5 licons at
+each end of the 2 um strip, so each strip gains 2 rcp1/5, 58.1 ohm at
+typical. The same script adds the metal that the layout can't avoid between
+the sense points and the strips, 0.06 ohm in R1's path and 11 ohm in the
+target's, as one resistor each. The core's own sign-off
+(signoff/epilot_core.toml) simulates Magic's extraction as it is, without
+the contacts, since signoff extracts it itself. Its one row, the bank span,
+does not depend on R1.
 
 The model bench (`python3 -m epilot.model_bench`) drives one interactive
 ngspice process a sample and keeps the commands it sent, so each run folder
@@ -409,7 +428,10 @@ the core for 60 ns with the reference on and the tank forced, reads the vcm
 that the loop settles to and holds it for every run after. It picks its code
 from the tank with the reference off, where the loop holds the pair in class
 A, and takes Q, H0 and the range from the tank at the locked gate bias. A
-mismatch seed skips the noise runs. The counter bench
+mismatch seed skips the noise runs, and in CI the model's seeds print no
+figure (the entry model_seeds of signoff/epilot.toml), so the stretch row
+lock_yield is noted as not measured there and `make yield` runs the 200
+seeds. The counter bench
 compiles the counter's testbench and reset test with Icarus, and the flow
 bench runs the stock OpenROAD flow for sky130hd (flow/config.mk) and times
 the routed counter with OpenSTA at the slow and fast corners, one at a time,
@@ -417,10 +439,10 @@ with a 5 % derate.
 
 Four planted faults are in place, each a patch in tests/faults/ applied to a
 copy. bias_startup ties the start-up device's gate to the wrong node and must
-fail the startup row. model_target_length writes the pair current loop's
-target resistor with a length of 4.33 um for 43.3 um, which holds the pair at
-a tenth of its current, and must fail the model's phase-noise row. It
-replaces model_vcm_source, a slip in the vcm replica that the loop removed.
+fail the startup row. model_target_mirror writes the mirror device that
+feeds the core's target chain with a length of 5 um for 0.5 um, which holds
+the pair at about a tenth of its current, and must fail the model's
+phase-noise row.
 counter_stale_count clears the count on a divout edge and must fail the
 counter bench. layout_bank_gate wires the gates of the bit-1 bank switches to
 the bit-2 gate line in the layout script and must fail LVS.
