@@ -90,9 +90,9 @@ gds:
 	$(PYTHON) layout/epilot_core.py
 
 # The simulated netlist carries each generic poly strip's licons and the
-# metal between the sense points and the strips: 0.06 ohm of cs plate and
-# vias in R1's path, 11 ohm of metal 1 links in the target chain
-# (layout/epilot_core.py, resistor_array).
+# metal between the sense points and the strips, reckoned from the drawn
+# squares and cuts of layout/epilot_core.py (resistor_array): 0.06 ohm of
+# cs plate and vias in R1's path, 11 ohm of metal 1 links in the target's.
 extracted: gds
 	$(SIGNOFF) extract $(CORE) epilot_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/epilot_core.spice build/extracted/epilot_core_fingers.spice

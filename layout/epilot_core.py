@@ -432,7 +432,7 @@ def build():
         c.rect(M3, sign * (gate_line - 0.3), pair.bars["t"][1], sign * (gate_line + 0.3), edge)
 
     # R1 and the target under the pair, on the axis
-    plates = resistor_array(c, top, library, devices["res_unit"], ring_pair, bus, edge)
+    plates = resistor_array(c, top, devices["res_unit"], bus, edge)
 
     # The cs riser runs on to the top of the ring, so that it crosses both
     # tank buses and both gate bars alike.
@@ -607,7 +607,7 @@ def build():
     return library, top
 
 
-def resistor_array(c, top, library, unit, ring_pair, bus, edge):
+def resistor_array(c, top, unit, bus, edge):
     """R1 as parallel unit strips and the target as a series chain of the same strips.
 
     R1's tops join on a metal 2 plate fed by the pair's riser, with metal 3
@@ -662,8 +662,7 @@ def resistor_array(c, top, library, unit, ring_pair, bus, edge):
         xa, xb = sorted((sign * (outer - 1.0), sign * outer))
         c.cuts(VIA1, xa, top_pad[0], xb, top_pad[1], 0.15, 0.17, 0.085)
 
-    # target chain: top, bottom, top links in turn from the port
-    lane_of = {}
+    # target chain, bottom and top links in turn from the port
     for index, (a, b) in enumerate(zip(TARGET_CHAIN, TARGET_CHAIN[1:])):
         end = "b" if index % 2 == 0 else "t"
         # the long link back across the axis takes the second top lane
@@ -677,9 +676,9 @@ def resistor_array(c, top, library, unit, ring_pair, bus, edge):
                 c.rect(M1, x - 0.6, ya, x + 0.6, bottom_pad[0])
             else:
                 c.rect(M1, x - 0.6, top_pad[1], x + 0.6, yb)
-        lane_of[(a, b)] = lane
 
-    # target port on metal 3, beside the cs sense line
+    # target port on metal 3, beside the cs sense line, from a metal 2 island
+    # in a hole of the cs plate
     island = (first + 0.1, top_pad[0] + 0.175, first + half, top_pad[1] - 0.23)
     c.rect(M2, *island)
     c.cuts(VIA1, *island, 0.15, 0.17, 0.085)
@@ -691,7 +690,6 @@ def resistor_array(c, top, library, unit, ring_pair, bus, edge):
     c.rect(M3, cs_line[0], edge, cs_line[1], cs_plate[3])
     return dict(cs=(cs_plate[1], cs_plate[3]), vss=vss_plate, cs_line=sum(cs_line) / 2,
                 target_line=sum(target_line) / 2)
-
 
 
 def top_plate(cap):
