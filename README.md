@@ -418,8 +418,11 @@ typical. The same script adds the metal that the layout can't avoid between
 the sense points and the strips, 0.06 ohm in R1's path and 11 ohm in the
 target's, as one resistor each. The core's own sign-off
 (signoff/epilot_core.toml) simulates Magic's extraction as it is, without
-the contacts, since signoff extracts it itself. Its one row, the bank span,
-does not depend on R1.
+the contacts: `make extracted` extracts the core through that
+configuration, and `signoff extract` refuses a configuration that names a
+netlist not yet written. Its one row, the bank span, biases the pair from
+the bench at a fixed gate bias, where R1 sets only the pair's class-A
+current.
 
 The model bench (`python3 -m epilot.model_bench`) drives one interactive
 ngspice process a sample and keeps the commands it sent, so each run folder
