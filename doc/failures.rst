@@ -428,3 +428,25 @@ is 0.07 mV and the pair carries 1.00 mA. What narrowed the range was not
 isolated. The tester's pull and the range bench's half range were set again
 from that run (-19 and 113 MHz), which moves the code at ss_cold from 3 to
 2.
+
+33. CI over its CPU budget, and the levers tried
+================================================
+
+Three clean-clone CI runs of commit a103264's design took 136.3 to 156.2
+CPU-minutes, against the 150 that a 2-core machine allows within CI's 120
+minutes. Each lever was measured with `signoff sim` on the design of commit
+627a012 before it was adopted. The model's 200 mismatch seeds, which serve
+only the stretch row lock_yield, now print no figure in CI and run in
+`make yield` (31.6 CPU-minutes in CI before, about 2 after). The lock
+bench's mismatch seeds hold their corner's code in place of the tester's
+search (32.4 to 24.2 CPU-minutes for ten seeds). The range bench bisects
+each edge to 8 MHz in place of 2 MHz (38.2 to 25.9 CPU-minutes for three
+corners). A time step of 6.25 or 7.5 ps in place of 5 ps was tried and
+dropped: the locked phase moved by 0.6 and 1.3 degrees against the 0.5
+allowed, and the range bench's upper edge at tt fell by one whole
+bisection step, because a probe that read a drift of 4.94 degrees at 5 ps
+read 5.23 and 5.56 degrees. A reltol of 2e-3 changed the Newton iterations
+of a locked run by 0.04 %, since the step and not the tolerance sets the
+timepoints, and was not adopted. KLU had been measured before and was no
+faster. The CPU time of the CI run that followed is in the README, section
+8.1.
