@@ -450,3 +450,29 @@ of a locked run by 0.04 %, since the step and not the tolerance sets the
 timepoints, and was not adopted. KLU had been measured before and was no
 faster. The CPU time of the CI run that followed is in the README, section
 8.1.
+
+34. The core's configuration named a netlist before it was built
+================================================================
+
+The core's own sign-off was pointed at the netlist with the poly contacts,
+which `make extracted` writes after `signoff extract` has extracted the core
+through that same configuration. It passed in the work tree, where the file
+was left from an earlier build, and the clean-clone CI run of commit
+7325a49 stopped at the extraction, since signoff refuses a configuration
+that names a file that does not exist. The core's configuration again
+simulates Magic's extraction as it is, and the README says that its bank
+span row runs without the contacts.
+
+35. A few microvolts over 1.98 V above +2 dBm at ff_hot
+=======================================================
+
+The lock bench from -6 to +6 dBm (README, section 5.3) read 1.98001 V on
+the worst 1.8 V device at ff_hot at +2, +3 and +4 dBm, where the supply is
+itself 1.98 V. The devices are those whose gate sits at one rail while a
+node held at the other rail by a switch (nb_div under xn_clamp, the
+prescaler's convert_out) carries 5 to 10 uV of LO ripple past it. The
+repairs of note 27 keep it below the printed resolution at 0 dBm, where the
+row vstress is judged, and this excess was recorded rather than mended. At
++5 dBm the pair current loop runs out of range at ff_hot and xp_load passes
+1.98 V by 4.4 mV, which bounds the reference at +4 dBm for any part run at
+ff_hot.
