@@ -17,15 +17,16 @@ harmonic. Its drains sit on the tank of a cross-coupled NMOS LC oscillator,
 which locks to that harmonic. The pair's gate bias vcm reaches it through the
 centre tap of the input transformer and is set by a loop in the bias block.
 The loop holds the pair's average current, read as the drop on R1 at the
-core's port cs, to a target drawn from the bias block's reference core. The
-third harmonic, the fundamental and the supply current therefore follow the
-reference power far less than at a fixed gate bias. A 4-bit MIM bank centres
-the free-running frequency once per part. A resistor-loaded NMOS buffer drives
-the mixer, and in test mode a divide-by-16 prescaler and an on-chip counter
-let the production tester read the LO.
+core's port cs, to one unit current of the bias block driven into a target
+chain in the core (port target). The third harmonic, the fundamental and the
+supply current therefore follow the reference power far less than at a fixed
+gate bias. A 4-bit MIM bank centres the free-running frequency once per part.
+A resistor-loaded NMOS buffer drives the mixer, and in test mode a
+divide-by-16 prescaler and an on-chip counter let the production tester read
+the LO.
 
-The core (pre-generator, cross-coupled pair, tail, bank and the common-mode
-resistor R1 with its sense port cs) is drawn. The bias block, buffer and
+The core (pre-generator, cross-coupled pair, tail, bank, and the array that
+holds R1 and the target chain) is drawn. The bias block, buffer and
 prescaler are schematics with estimated wire loads, and the 5 nH coil (Q of
 12) and the 1:2 input transformer are lumped models outside the drawn core.
 
@@ -101,26 +102,71 @@ The counter's ports follow.
 
 In normal mode div_en is low and divout is held low. The prescaler draws
 only the 4 uA or so that holds its clock bias 31 to 35 mV below vdd (section
-4.1).
-The bank code on b3..b0 is the one that the tester chose for the part, and
-it stays fixed over supply and temperature.
+4.1). The bank code on b3..b0 is the one that the tester chose for the part,
+and it stays fixed over supply and temperature.
 
-The bias block's reference core is a loop that forces the Vgs of one finger of
-the pair across a resistor, which sets a unit current of 6.3 uA. Every current
-of the block therefore follows the strength of the pair over process and
+The bias block's reference core is a loop that forces the Vgs of one finger
+of the pair across a resistor, which sets a unit current u. Every current of
+the block therefore follows the strength of the pair over process and
 temperature, and the oscillator, buffer and divider tails are mirrored from
 this unit. The pair's gate bias vcm is set by a second loop, a two-stage
 Miller amplifier with a PMOS input pair that drives vcm directly. It compares
 V(cs), filtered by 1.5 kohm and 0.52 pF to strip the pulses at twice f_ref,
-with one unit driven into the core's target chain. R1 and the target are
-drawn from one strip of generic poly, R1 as 20 strips in parallel and the
-target as 7 in series, so the loop holds the pair's average current at 140
-units, 1.01 mA at typical (12.46 mV on R1 in the lock bench, CI run named
-in section 5), whatever the poly's sheet and contact resistance. The target
-follows the reference core, like the oscillator tail, so the injection
-ratio holds over the corners. As the reference grows the loop lowers vcm,
-which narrows the pair's conduction angle and holds its third harmonic and
-its current.
+with V(target), the drop of one unit (xp_target) on the core's target chain.
+
+R1 and the target chain are drawn from one unit strip of generic poly (w
+2 um, l 8 um) in one array in the core. R1 is 20 strips in parallel and the
+target 7 in series, with a dummy strip at each end. Because the loop holds
+the drop on R1 to u times the target, the pair's average current is 140 u
+whatever the poly's sheet, its width bias and its licon resistance. With its
+contacts R1 is 12.34, 14.70 and 9.82 ohm at tt, ss_cold and ff_hot, so the
+drops on R1 of section 5 put 1.01, 1.00 and 1.04 mA in the pair. The target follows the reference core, like the
+oscillator tail, so the injection ratio holds over the corners. As the
+reference grows the loop lowers vcm, which narrows the pair's conduction
+angle and holds its third harmonic and its current.
+
+The loop's response while locked is given below. The step bench locks the
+macro at 2442 MHz with the reference at 0 dBm, steps the reference up by
+1 dB at 150 ns and back down at 300 ns, and reads vcm averaged over each
+reference period (`make crossings` on commit f1783cb, whose netlists are
+those of the CI run of commit ac2c181).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 14 12 18 22 14
+
+   * - Corner
+     - Code
+     - vcm at 0 dBm (V)
+     - vcm step (mV)
+     - Overshoot up, down (% of the step)
+     - Settling to 1 % of the step, up, down (ns)
+     - Locked
+   * - tt
+     - 6
+     - 0.457
+     - -60.7
+     - 0.003, 0.002
+     - 38.1, 44.2
+     - 1
+   * - ss_cold
+     - 2
+     - 0.536
+     - -61.5
+     - 0.005, 0.004
+     - 34.4, 43.0
+     - 1
+   * - ff_hot
+     - 11
+     - 0.362
+     - -60.1
+     - 0.002, 0.002
+     - 51.6, 56.5
+     - 1
+
+The loop settles within 57 ns with an overshoot under 0.01 % of the step,
+and the LO stays locked through both steps at every corner. Its phase margin
+with the reference off is given in section 5.
 
 With the reference off the loop still holds the pair's average current, so
 the pair sits in class A at a vcm of about 0.8 to 1 V. Its capacitance then
@@ -131,9 +177,12 @@ The LO locks to three times the reference at either band edge once the
 reference appears. The lock bench prints the lock time as lock_time_ns,
 taken at the slower band edge as the time from the reference's start after
 which the LO's phase stays within 5 degrees of its mean over the lock
-window. Over the crossings and reference powers of section 6 it read 17.5 to
-35 ns (`make crossings` on commit 0f39055, extracted core), the longest at
-ff with high R and C.
+window. In the CI run of commit ac2c181 it read 21.25 to 26.25 ns at the
+three corners (section 5) and 18.75 to 32.5 ns over the ten mismatch seeds
+(section 7).
+Over the crossings of section 6.1 it read 17.5 to 35 ns, the longest at ff
+with high R and C (`make crossings` on commit 0f39055, before the unit
+array).
 
 3.2 Test mode and counter
 -------------------------
@@ -144,8 +193,8 @@ on the next tclk edge for window[15:0] cycles. It reaches the divout domain
 through two flip-flops, and done rises 4 tclk cycles after the gate closes,
 in the tclk domain, so a dead divout still ends its window, with a count of
 zero. done thus rises W + 5 cycles after the edge that takes start, for a
-window of W cycles. The
-count over a window of T seconds is f_LO·T/16 within one.
+window of W cycles. The count over a window of T seconds is f_LO·T/16 within
+one.
 
 3.3 Code choice and lock test
 -----------------------------
@@ -157,18 +206,19 @@ confirms lock at 800 and 828 MHz by a count within one of 3·f_ref·T/16 with
 T of 50 us.
 
 The pull is the free-running frequency less the centre of the lock range. It
-is -26 MHz, so the tester aims the free run at 2416 MHz, and the range then
+is -19 MHz, so the tester aims the free run at 2423 MHz, and the range then
 lies about 2442 MHz once the reference is on. The pull is negative because
 the pair runs in class A while the reference is off (section 3.1). It was
-read once at typical by the range bench on the extracted core (`signoff
-sim` on commit 9e50560), which gave -26 MHz and a range of 248 MHz. Every
-bit's capacitor and switch are 1.2 times the size of the earlier bank, so
-that the code keeps two steps from either end of the bank with and without
-the MIM overlap excess of the extraction (Design failures, section 25). The
-step near 2416 MHz is 32 to 38 MHz at typical (`make bank_png` on commit
-fdb1bd6, extracted core), and the chosen code's free run lies within half a
-step of its aim.
-The procedure, its counts and its test time are in Epilot production test.
+read once at typical by the range bench on the extracted core with its poly
+contacts, with both edges bisected to 2 MHz (`signoff sim` on commit
+85cb4ea), which gave -19 MHz and a range of 226 MHz. The range bench
+predicts its edges from half that range, 113 MHz. The step between the two
+codes nearest the aim is 31.6, 37.9 and 26.7 MHz at tt, ss_cold and ff_hot
+(lock bench, CI run of commit ac2c181), and the chosen code's free run lies
+within half a step of the aim. The bank is sized so that the code keeps two
+steps from either end with and without the MIM overlap excess of the
+extraction (Design failures, section 25). The procedure, its counts and its
+test time are in Epilot production test.
 
 4. Ratings and operating conditions
 ===================================
@@ -220,8 +270,8 @@ terminals, and the thick-oxide pre-generator pair to 5.5 V.
 
 The reference power window holds at every corner. The sign-off rows below
 hold each end of it at the corner where the figure is worst, and the device
-ratings at every corner. `make crossings` runs the other corners at -3, -2,
-+2 and +3 dBm (section 6).
+ratings at every corner at 0 dBm. `make crossings` runs the three corners
+from -6 to +6 dBm (section 4.2).
 
 .. list-table::
    :header-rows: 1
@@ -274,8 +324,8 @@ ratings at every corner. `make crossings` runs the other corners at -3, -2,
 The lock bench prints the highest voltage between any two terminals of every
 device in the macro over both band-edge runs, as vstress_v for the 1.8 V
 devices and vstress5_v for the 5 V devices. The figures below come from the
-CI run of commit a103264 with the extracted core, where the rows vstress
-(1.98 V) and vstress5 (5.5 V) hold them at every corner.
+CI run of commit ac2c181 at 0 dBm, where the rows vstress (1.98 V) and
+vstress5 (5.5 V) hold them at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -286,20 +336,19 @@ CI run of commit a103264 with the extracted core, where the rows vstress
      - ss_cold
      - ff_hot
    * - 1.8 V devices (V)
-     - 1.8001
-     - 1.6201
+     - 1.80008
+     - 1.62008
      - 1.98
    * - 5 V devices (V)
-     - 2.185
-     - 1.983
-     - 2.442
+     - 2.194
+     - 1.981
+     - 2.452
 
 At ff_hot the supply is itself 1.98 V, so a 1.8 V device that spans the
 rails reads the limit, and any LO ripple on one of its terminals takes it
-over. Every device found over 1.98 V had one terminal on a node of the
-prescaler that is held at a rail while div_en is low (clock_bias of the CML
-divider, nb_div, convert_out and div_off). These nodes are now kept off the
-rails or held harder while the prescaler is off:
+over. The nodes of the prescaler that are held at a rail while div_en is low
+(clock_bias of the CML divider, nb_div, convert_out and div_off) are
+therefore kept off the rails or held hard while the prescaler is off:
 
 - clock_bias rests 31 to 35 mV below vdd through a pull-down of about 4 uA;
 - the gates of the CML tails are fed from nb_div through 10 kohm with their
@@ -308,24 +357,104 @@ rails or held harder while the prescaler is off:
 - the device that holds convert_out is 24 um wide, and the PMOS of the
   enable inverter 3 um.
 
-The lock bench at ff_hot and 0 dBm (`signoff sim`, design of commit fdb1bd6)
-then printed 1.98 V for vstress_v, against 1.98085 V before (Design
-failures, section 27). The worst device, on convert_out, is 4.6 uV over.
-That is below the printed resolution, so a larger LO at ff_hot could show
-it again. The on bank switches are kept below the limit by gate dividers at
-0.968 of their bit pins.
+With these, `signoff sim` of the lock bench at ff_hot and 0 dBm found the
+worst device on convert_out, 4.6 uV over, on the design of commit fdb1bd6
+before the unit array (Design failures, section 27). That is below the
+printed resolution, and a larger reference shows it (section 4.2). The on bank switches are kept below the limit by gate
+dividers at 0.968 of their bit pins.
+
+4.2 Reference power
+-------------------
+
+Read strictly to the printed figure, the reference's absolute maximum is
+0 dBm, the highest power run at which every device stays within 1.98 V at
+every corner. From +2 to +4 dBm the worst device at ff_hot reads 1.98001 V.
+Nodes held at a rail (nb_div under xn_clamp, and the prescaler's
+convert_out) carry 5 to 10 uV of LO ripple past the rail while the supply is
+itself 1.98 V. The CI run of commit ac2c181 printed the same 1.98001 V at
+ff_hot and +3 dBm. This excess is recorded rather than mended (Design
+failures, section 27), so above 0 dBm the window holds the 1.98 V rating
+only to within 10 uV at ff_hot. At +5 dBm the pair current loop runs out of range at
+ff_hot and xp_load, whose drain is vcm, passes 1.98 V by 4.4 mV
+(1.98439 V). At +6 dBm it reads 1.99905 V.
+
+The lock bench ran at the three corners at -6, -3, -2, +2, +3, +4, +5 and
++6 dBm (`make crossings` on commit f1783cb), and the 0 dBm points come from
+the CI run of commit ac2c181. `python3 -m epilot.ref_rating` reads the worst
+device voltages of those runs. Each cell below gives lock at both band
+edges, hrr_worst (dBc), idd (mA) and the highest voltage on a 1.8 V device
+(V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - dBm
+     - tt
+     - ss_cold
+     - ff_hot
+   * - -6
+     - yes, 24.2, 7.18, 1.80004
+     - 2400 lost, 19.8, 6.76, 1.62005
+     - 2484 lost, 17.6, 7.54, 1.98
+   * - -3
+     - yes, 25.2, 7.19, 1.80005
+     - yes, 24.9, 6.79, 1.62006
+     - yes, 24.0, 7.55, 1.98
+   * - -2
+     - yes, 25.4, 7.20, 1.80006
+     - yes, 25.2, 6.80, 1.62007
+     - yes, 24.3, 7.55, 1.98
+   * - 0
+     - yes, 25.8, 7.21, 1.80008
+     - yes, 25.9, 6.82, 1.62008
+     - yes, 24.7, 7.56, 1.98
+   * - +2
+     - yes, 26.5, 7.22, 1.8001
+     - yes, 26.4, 6.85, 1.62009
+     - yes, 25.0, 7.57, 1.98001
+   * - +3
+     - yes, 26.9, 7.23, 1.80011
+     - yes, 26.6, 6.86, 1.6201
+     - yes, 25.2, 7.58, 1.98001
+   * - +4
+     - yes, 27.5, 7.24, 1.80013
+     - yes, 26.8, 6.87, 1.62012
+     - yes, 25.2, 7.66, 1.98001
+   * - +5
+     - yes, 27.8, 7.31, 1.80015
+     - yes, 27.0, 6.89, 1.62014
+     - yes, 23.0, 8.18, 1.98439
+   * - +6
+     - yes, 24.6, 8.03, 1.81323
+     - yes, 26.9, 7.10, 1.64219
+     - yes, 19.3, 9.24, 1.99905
+
+Every corner locks at both band edges from -3 to +3 dBm with hrr_worst of
+24.0 dBc or more, and the 5 V devices reach 2.96 V at most (ff_hot, +3 dBm,
+CI run of commit ac2c181). The loop holds the drop on R1 within 1.6 % from
+-6 to +3 dBm at every corner (10.14 to 10.30 mV at ff_hot), and within 1 %
+up to +5 dBm at ss_cold. Above the window every corner still locks at both
+edges. At +4 dBm hrr_worst is 25.2 dBc or more, and the drop on R1 has begun
+to rise at ff_hot (11.00 mV). At +5 dBm the drop rises at tt too
+(13.46 mV), and at ff_hot vcm reaches ground, so the drop reaches 15.7 mV,
+the current 8.18 mA and hrr_worst falls to 23.0 dBc. At +6 dBm hrr1 at
+ff_hot is 19.3 dBc, under the 20 dBc limit, and the macro draws 9.24 mA.
+Below the window, ss_cold loses 2400 MHz and ff_hot 2484 MHz at -6 dBm.
 
 5. Results at the corners
 =========================
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and
 capacitors) and ff_hot (1.98 V, 70 C, low resistors and capacitors). Every
-figure below comes from the CI run of commit a103264 (`bash .ci/run` in a
-clean clone, which ends with `signoff run signoff/epilot.toml`, SIGNOFF PASS)
-unless the text names another run. "Macro" means the whole macro in ngspice
-with the extracted core and the bias block, buffer and prescaler as
-schematics. "Model" means the Python model on block runs of the same netlists
-at the same corner.
+figure below comes from the CI run of commit ac2c181 (`bash .ci/run` in a
+clean clone, which ends with `signoff run signoff/epilot.toml`, SIGNOFF PASS
+with 26 of 26 rows met) unless the text names another run. "Macro" means the
+whole macro in ngspice with the extracted core, its poly contacts added, and
+the bias block, buffer and prescaler as schematics. "Model" means the Python
+model on block runs of the same netlists at the same corner. The range bench
+bisects each edge to 8 MHz and reports the locked end, so its range reads up
+to 16 MHz short and never long, and its pull is good to 4 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -338,7 +467,7 @@ at the same corner.
      - ss_cold
      - ff_hot
    * - Locks at 2442 MHz in test mode, count f_LO/16 within one (test_ok)
-     - macro
+     - macro with the counter
      - 1
      - 1
      - 1
@@ -347,8 +476,14 @@ at the same corner.
      - macro with the counter
      - within one
      - 37
+     - 36
      - 37
-     - 37
+   * - Bank code chosen from divout, and its free-running LO (MHz)
+     - macro with the counter
+     - 
+     - 6, 2417.7
+     - 2, 2429.1
+     - 10, 2432.0
    * - Locks at 2400 MHz and at 2484 MHz
      - macro
      - 1
@@ -361,66 +496,72 @@ at the same corner.
      - 
      - 1, 1
      - 
+   * - Bank code chosen from lop and lon, and its free-running LO (MHz)
+     - macro
+     - 
+     - 6, 2423.9
+     - 2, 2435.3
+     - 11, 2409.8
    * - Locking range (MHz)
      - macro
      - 120 tt, 110
-     - 248
-     - 250
-     - 230
+     - 226
+     - 210
+     - 218
    * - Lower and upper lock edge (MHz)
      - macro
      - 
-     - 2319.5, 2567.5
-     - 2335.8, 2585.8
-     - 2309.6, 2539.6
-   * - Worst of 1st, 2nd, 4th harmonic rejection (dBc)
-     - macro
-     - 20
-     - 24.9
-     - 24.8
-     - 24.1
-   * - The same, reference at +3 dBm (dBc)
-     - macro
-     - 20 at ff_hot
-     - 
-     - 
-     - 24.8
-   * - LO amplitude, peak differential (mV)
-     - macro
-     - 500
-     - 826
-     - 846
-     - 748
-   * - Supply current, normal mode (mA)
-     - macro
-     - 8.5 at tt
-     - 7.32
-     - 6.96
-     - 7.65
-   * - The same, reference at +3 dBm (mA)
-     - macro
-     - 8.5 at tt
-     - 7.34
-     - 
-     - 
-   * - Lock time (ns)
-     - macro
-     - 
-     - 18.75
-     - 18.75
-     - 18.75
-   * - Bank code chosen, and its free-running LO (MHz)
-     - macro
-     - 
-     - 6, 2417.5
-     - 2, 2427.8
-     - 11, 2405.6
+     - 2329.9, 2555.9
+     - 2357.3, 2567.3
+     - 2315.8, 2533.8
    * - Pull, free run less range centre (MHz)
      - macro
      - 
-     - -26
-     - -33
      - -19
+     - -27
+     - -15
+   * - Worst of 1st, 2nd, 4th harmonic rejection (dBc)
+     - macro
+     - 20
+     - 25.8
+     - 25.9
+     - 24.7
+   * - The same, reference at +3 dBm (dBc)
+     - macro
+     - 20 at ff_hot, target 23
+     - 
+     - 
+     - 25.2
+   * - LO amplitude, peak differential (mV)
+     - macro
+     - 500
+     - 820
+     - 829
+     - 747
+   * - Supply current, normal mode (mA)
+     - macro
+     - 8.5 at tt
+     - 7.21
+     - 6.82
+     - 7.56
+   * - The same, reference at +3 dBm (mA)
+     - macro
+     - 8.5 at tt
+     - 7.23
+     - 
+     - 
+   * - Drop on R1 held by the pair current loop (mV)
+     - macro
+     - 
+     - 12.46
+     - 14.67
+     - 10.19
+   * - Lock time (ns)
+     - macro
+     - 
+     - 22.5
+     - 21.25
+     - 26.25
    * - Bias start-up from fast and slow ramps
      - bias schematic, pair stand-in
      - 1
@@ -442,45 +583,57 @@ at the same corner.
    * - Pair current loop phase margin (deg)
      - bias schematic, extracted core
      - 45
-     - 60.1
-     - 57.5
-     - 62.9
+     - 63.6
+     - 60.0
+     - 68.4
    * - Pair current loop gain margin (dB)
      - bias schematic, extracted core
      - 
-     - 13.3
-     - 12.4
      - 14.6
+     - 13.3
+     - 16.8
    * - Bank span of the core alone, code 0 to 15 (MHz)
      - extracted core
      - 250
-     - 524.9
-     - 518.4
-     - 528.0
+     - 523.6
+     - 517.4
+     - 526.6
    * - Phase noise at 1 MHz, worse band edge, estimate from .noise (dBc/Hz)
      - model
      - -128 at ss_cold
-     - -130.41
-     - -130.42
      - -130.40
+     - -130.41
+     - 
    * - Locking range (MHz)
      - model
      - 
-     - 231.3
-     - 246.4
-     - 212.9
+     - 212.2
+     - 217.9
+     - 
    * - Model's range against the transistors' at tt (%)
      - model and macro
      - 20
-     - -6.7
+     - -6.1
      - 
      - 
 
+The whole bench reads the free run from divout in test mode, as the tester
+does, and the lock and range benches from lop and lon with div_en low. The
+divout reads lie 2.4 to 8.0 MHz below those at lop and lon for the same
+code, which is why the whole bench picks code 10 at ff_hot. There codes 10
+and 11 read at lop and lon lie within 0.3 MHz of the same distance from the
+aim.
+
+Bisected to 2 MHz, the range at typical is 226 MHz (section 6.2). On commit
+85cb4ea, whose tester aimed with an earlier pull, it was 222 MHz at ss_cold
+and ff_hot with codes 3 and 11. The pair current loop's unity-gain
+frequency is 17.0, 19.0 and 13.8 MHz at tt, ss_cold and ff_hot.
+
 The bank span of the core alone comes from the core's own configuration
 (signoff/epilot_core.toml) in the same CI run, which also passed its DRC,
-LVS and planted layout fault. The model's figures at ff_hot come from
-`make power_png` on commit a103264 (its model run at 0 dBm), since no row
-runs the model there.
+LVS and planted layout fault. It simulates Magic's extraction without the
+poly contacts, with an ideal tail reference and a fixed bias on the pair's
+centre tap. No row runs the model at ff_hot.
 
 5.1 Port figures
 ----------------
@@ -488,12 +641,14 @@ runs the model there.
 The figures below describe the macro's pins for the blocks around it. They
 come from `make ports` on commit fdb1bd6, which runs benches/ports.sp
 (`signoff sim benches/ports.toml ports`) at each corner with the extracted
-core. The deck picks its bank code by interpolation in 1/f² between codes 0
-and 15, as the tester predicts it, and applies the loads of section 4. The LO
-figures are taken locked at 2442 MHz in normal mode, the supply current in
-test mode is the mean over 64 reference periods of a locked transient, and
-the resistances and capacitances are small-signal figures at 10 MHz about
-the operating point.
+core. That design predates the unit array. Its target was a resistor in the
+bias block and its core was simulated without the poly contacts. The deck
+picks its bank code by interpolation in 1/f² between codes 0 and 15, as the
+tester predicts it, and applies the loads of section 4. The LO figures are
+taken locked at 2442 MHz in normal mode, the supply current in test mode is
+the mean over 64 reference periods of a locked transient, and the
+resistances and capacitances are small-signal figures at 10 MHz about the
+operating point.
 
 .. list-table::
    :header-rows: 1
@@ -561,23 +716,31 @@ is mostly the transformer's primary. Every bit pin draws the same current
 within 0.01 uA through its gate divider, so the bits should be driven low
 whenever the LO is not needed. The bit pins carry the drawn gate lines of the
 bank, and a high bit turns its bank switches on, which adds their gate
-capacitance. div_en drives the prescaler's off-state
-hold devices, which are wide so that no 1.8 V device passes 1.98 V while the
-prescaler is off (Design failures, section 27). Test mode adds 0.48 to
-0.56 mA for the prescaler. The figures must be taken again with `make ports`
-after any change to the bias block, the buffer or the core.
+capacitance. div_en drives the prescaler's off-state hold devices, which are
+wide so that no 1.8 V device passes 1.98 V while the prescaler is off
+(Design failures, section 27). Test mode adds 0.48 to 0.56 mA for the
+prescaler. The unit array changed the core and the bias block, so these
+figures must be taken again with `make ports` on the present design.
 
-6. Results at the crossings
-===========================
+6. Records outside CI
+=====================
 
-`make crossings` runs the lock, startup and stability benches at five
-crossings of the corner ranges, and the lock bench at the three corners with
-the reference at -3, -2, +2 and +3 dBm. It is not part of CI. Every figure in
-this section is on the extracted core and comes from `make crossings` on
-commit 0f39055 unless another run is named. The results at the crossings are
-given below, with the phase margins of the bias reference's loop and of the
-pair current loop from the stability bench, and the start-up from both
-ramps.
+`make crossings` runs, once and outside CI, the lock, startup and stability
+benches at five crossings of the corner ranges, the lock bench at the three
+corners from -6 to +6 dBm (section 4.2), the lock and range benches with and
+without the poly contacts, the pair current loop's step response (section
+3.1), the lock bench's ten mismatch seeds at ss_cold at -3 dBm (section 7)
+and the held code. Every figure in this section is on the extracted core.
+
+6.1 Crossings
+-------------
+
+The results at the crossings come from `make crossings` on commit 0f39055,
+before the unit array. On that design the target was a resistor in the bias
+block, the core was simulated without its poly contacts and the tester aimed
+with a pull of -26 MHz. They give the phase margins of the bias reference's
+loop and of the pair current loop from the stability bench, and the start-up
+from both ramps.
 
 .. list-table::
    :header-rows: 1
@@ -638,166 +801,77 @@ ramps.
      - 79.7, 68.8
      - 1
 
-Every crossing locks at both band edges and starts from both ramps. With ss
-transistors and low resistors and capacitors every current of the bias block
-rises with 1/R, so the macro draws 9.31 mA and hrr_worst falls to 20.3 dBc,
-the least of any point. The pair current loop has its least phase margin
-there too, 50.6 degrees. The gain margins are 13.6 to 14.4 dB for the bias
-reference's loop and 10.6 to 16.6 dB for the pair current loop.
+Every crossing locked at both band edges and started from both ramps. With
+ss transistors and low resistors and capacitors every current of the bias
+block rises with 1/R, so the macro drew 9.31 mA and hrr_worst fell to
+20.3 dBc, the least of any point. The pair current loop had its least phase
+margin there too, 50.6 degrees. The gain margins were 13.6 to 14.4 dB for
+the bias reference's loop and 10.6 to 16.6 dB for the pair current loop.
+At the points with a 1.98 V supply vstress_v read 1.9805 to 1.9813 V, on a
+commit without the prescaler's hold devices of section 4.1.
 
-The lock bench's results with the reference from -3 to +3 dBm at the three
-corners are given below. The points at 0 dBm come from the lock bench on
-commit 9e50560 (`signoff sim signoff/epilot.toml lock --corner
-tt,ss_cold,ff_hot --samples 0 --at ref_dbm=-3,0,3`), which differs from
-commit 0f39055 only in the tester's pull (-28 MHz against -26 MHz). No lock
-time was recorded for them.
+6.2 Poly contacts
+-----------------
+
+The contacts case runs the lock and range benches on the core's netlist with
+the licons of every generic poly strip, as CI simulates it, and without
+them. The results below come from `make crossings` on commit f1783cb, whose
+netlists are those of the CI run of commit ac2c181, with the range bench's
+edges bisected to 2 MHz.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 12 8 14 12 14 12 14
+   :widths: 50 25 25
 
-   * - Corner
-     - Reference (dBm)
-     - Code
-     - Locked 2400, 2484
-     - vout (mV)
-     - hrr_worst (dBc)
-     - idd (mA)
-     - Lock time (ns)
-   * - tt
-     - -3
-     - 6
+   * - Run
+     - With contacts
+     - Without contacts
+   * - tt, 0 dBm: locked at 2400 and 2484 MHz
      - 1, 1
-     - 770
-     - 24.3
-     - 7.30
-     - 20
-   * - tt
-     - -2
-     - 6
      - 1, 1
-     - 791
-     - 24.5
-     - 7.31
-     - 18.75
-   * - tt
-     - 0
-     - 6
+   * - tt, 0 dBm: hrr_worst (dBc)
+     - 25.8
+     - 25.8
+   * - tt, 0 dBm: idd (mA)
+     - 7.21
+     - 7.21
+   * - tt, 0 dBm: drop on R1 (mV)
+     - 12.46
+     - 9.63
+   * - tt: range (MHz)
+     - 226
+     - 246
+   * - tt: lock edges (MHz)
+     - 2329.9, 2555.9
+     - 2319.9, 2565.9
+   * - tt: pull (MHz)
+     - -19
+     - -19
+   * - ss_cold, -3 dBm: locked at 2400 and 2484 MHz
      - 1, 1
-     - 826
+     - 1, 1
+   * - ss_cold, -3 dBm: hrr_worst (dBc)
      - 24.9
-     - 7.32
-     - 
-   * - tt
-     - +2
-     - 6
-     - 1, 1
-     - 853
-     - 25.6
-     - 7.33
-     - 18.75
-   * - tt
-     - +3
-     - 6
-     - 1, 1
-     - 865
-     - 26.1
-     - 7.34
-     - 20
-   * - ss_cold
-     - -3
-     - 2
-     - 1, 1
-     - 786
-     - 23.8
-     - 6.93
-     - 18.75
-   * - ss_cold
-     - -2
-     - 2
-     - 1, 1
-     - 809
-     - 24.0
-     - 6.94
-     - 18.75
-   * - ss_cold
-     - 0
-     - 2
-     - 1, 1
-     - 846
-     - 24.8
-     - 6.96
-     - 
-   * - ss_cold
-     - +2
-     - 2
-     - 1, 1
-     - 875
-     - 25.6
-     - 6.98
-     - 20
-   * - ss_cold
-     - +3
-     - 2
-     - 1, 1
-     - 886
-     - 25.9
-     - 7.00
-     - 21.25
-   * - ff_hot
-     - -3
-     - 11
-     - 1, 1
-     - 644
-     - 23.3
-     - 7.64
-     - 21.25
-   * - ff_hot
-     - -2
-     - 11
-     - 1, 1
-     - 686
-     - 23.7
-     - 7.64
-     - 20
-   * - ff_hot
-     - 0
-     - 11
-     - 1, 1
-     - 748
-     - 24.1
-     - 7.65
-     - 
-   * - ff_hot
-     - +2
-     - 11
-     - 1, 1
-     - 796
-     - 24.5
-     - 7.65
-     - 18.75
-   * - ff_hot
-     - +3
-     - 11
-     - 1, 1
-     - 817
-     - 24.8
-     - 7.66
-     - 18.75
+     - 24.9
+   * - ss_cold, -3 dBm: drop on R1 (mV)
+     - 14.66
+     - 10.68
 
-Every corner locks at both band edges over the whole window. hrr_worst stays
-at 23.3 dBc or more and vout at 644 mV or more, and the supply current moves
-by no more than 0.07 mA at any corner. At the points with a 1.98 V supply
-vstress_v read 1.9805 to 1.9813 V. Commit 0f39055 lacks the prescaler
-changes of section 4.1, which bring the figure to 1.98 V as printed at
-ff_hot and 0 dBm. vstress5_v reached 2.95 V at most (ff_hot, +3 dBm),
-against the 5.5 V rating.
+The drops of 12.46 and 9.63 mV at typical are on R1 of 12.34 and 9.38 ohm,
+so the pair carries 1.010 and 1.027 mA and its current holds within 2 %
+with and without the contacts. The range still narrows by 20 MHz with them,
+because R1's own value, 12.3 against 9.4 ohm, degenerates the third harmonic
+more.
 
-`make crossings` also records the held code. The lock bench's code at each
-process at 1.8 V and 27 C is held, and the lock bench is run with that code
-at 1.62 and 1.98 V and at 0 and 70 C. The table below comes from its run on
-commit fdb1bd6 (`python3 -m epilot.held_code`). Each cell gives lock at both
-band edges, the free-running frequency and hrr_worst.
+6.3 Held code
+-------------
+
+The held-code record takes the lock bench's code at each process at 1.8 V
+and 27 C, and runs the lock bench with that code at 1.62 and 1.98 V and at
+0 and 70 C. The table below comes from its run on commit fdb1bd6, before the
+unit array (`python3 -m epilot.held_code`), whose codes were 6 at tt, 3 at
+ss and 10 at ff. Each cell gives lock at both band edges, the free-running
+frequency and hrr_worst.
 
 .. list-table::
    :header-rows: 1
@@ -824,24 +898,64 @@ band edges, the free-running frequency and hrr_worst.
      - yes, 2429.9 MHz, 23.7 dBc
      - yes, 2432.5 MHz, 24.7 dBc
 
-The part keeps its code over supply and temperature. Its free run moves by
--9.8 to +11.3 MHz from the value at 1.8 V and 27 C, since the free run is
-read with the pair in class A at the loop's current.
+The part kept its code over supply and temperature. Its free run moved by
+-9.8 to +11.3 MHz from the value at 1.8 V and 27 C (2417.5, 2397.7 and
+2421.2 MHz), since the free run is read with the pair in class A at the
+loop's current. At ff, 0 C and 1.98 V the worst 1.8 V device read
+1.98011 V, on the bias block's divider-tail switch xp_switch, whose source
+div_src is pulled towards vdd while the prescaler is off.
 
 7. Mismatch
 ===========
 
-The lock bench ran ten fixed mismatch seeds at ss_cold with the extracted
-core in the CI run of commit a103264. Every seed chose code 2 or 3 and locked
-at both band edges. The 2nd-harmonic rejection lay between 64.6 and 79.7 dBc
-(limit 20 dBc), the worst rejection of any harmonic between 22.9 and
-25.4 dBc, and vout between 798 and 871 mV. Each seed also draws the pair
-current loop's offset, so its pair current differs from the nominal one.
+The lock bench ran ten fixed mismatch seeds at ss_cold at 0 dBm in the CI
+run of commit ac2c181, and the same seeds at -3 dBm in `make crossings` on
+commit 70059c9, each seed on the corner's code 2. Every seed locked at both
+band edges at both powers. The spread over the seeds is given below, with
+the figure of the same corner without mismatch.
 
-The model ran 200 fixed seeds at ss_cold in the same run (the stretch row
-lock_yield). Every seed chose code 2 or 3 and locked at both band edges, a
-yield of 200 of 200. The table below gives the spread of the model's figures
-over the seeds.
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - 0 dBm, ten seeds
+     - 0 dBm, no mismatch
+     - -3 dBm, ten seeds
+   * - 2nd-harmonic rejection, limit 20 (dBc)
+     - 59.7 to 81.6
+     - 88.2
+     - 58.7 to 81.5
+   * - hrr_worst (dBc)
+     - 24.4 to 27.2
+     - 25.9
+     - 23.4 to 26.2
+   * - Drop on R1, range and mean (mV)
+     - 11.92 to 16.94, 14.17
+     - 14.67
+     - 11.90 to 16.93, 14.15
+   * - LO amplitude (mV)
+     - 734 to 859
+     - 829
+     - 
+   * - Supply current (mA)
+     - 6.21 to 7.07
+     - 6.82
+     - 
+   * - Lock time (ns)
+     - 18.75 to 32.5
+     - 21.25
+     - 
+
+The drop on R1 spreads by 12.8 % per sigma at 0 dBm and 12.9 % at -3 dBm
+(the drop without mismatch at -3 dBm is 14.66 mV). R1's twenty strips vary
+far less than that, so the pair's current spreads by about the same, which
+is the pair current loop's input offset (Epilot architecture, section 11.4).
+
+The model's 200 fixed seeds at ss_cold (the stretch row lock_yield) print no
+figure in CI, and `make yield` runs them. The table below comes from the CI
+run of commit a103264, before the unit array, in which every seed chose code
+2 or 3 and locked at both band edges, a yield of 200 of 200.
 
 .. list-table::
    :header-rows: 1
@@ -872,7 +986,8 @@ over the seeds.
      - -25.6
      - -36.8
 
-The narrowest margin is 37.5 MHz below 2400 MHz and 45.0 MHz above 2484 MHz.
+The narrowest margin in that run was 37.5 MHz below 2400 MHz and 45.0 MHz
+above 2484 MHz.
 
 8. Model
 ========
@@ -888,6 +1003,7 @@ Because the pair current loop sets vcm, the bench first runs the core for
 the loop settles to and holds it for every run that follows. It picks its
 code from the tanks with the reference off, where the loop holds the pair in
 class A, and takes Q, H0 and the range from the tanks at the locked bias.
+The block runs are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -922,97 +1038,77 @@ the pull, which the imaginary part of the added admittance gives. The
 phase noise is (9), with the corner of (10) and (11) falling by cos(phi) at a
 band edge, where sin(phi) is the detuning over the half range, and a
 reference of -140 dBc/Hz. It is an estimate from .noise, because ngspice has
-no periodic noise analysis. The table below gives the model's figures at each
-corner (model bench on commit a103264: tt and ss_cold in its CI run, ff_hot
-from `make power_png`). The model first runs the core with the reference on
-for 60 ns and holds vcm where the pair current loop settles. It reads the
-free run and picks the code with the reference off, where the loop holds the
-pair in class A, and takes Q, H0 and the range from the tank at the locked
-gate bias.
+no periodic noise analysis. The model's figures at tt and ss_cold from the
+CI run of commit ac2c181 are given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 52 24 24
 
    * - Figure
      - tt
      - ss_cold
-     - ff_hot
    * - Code, free-running LO with the reference off (MHz)
-     - 6, 2425.4
-     - 3, 2400.2
-     - 11, 2411.9
+     - 6, 2430.0
+     - 3, 2406.2
    * - Q, H0 (ohm), reference off, locked gate bias
      - 8.57, 681
-     - 8.67, 684
-     - 8.26, 652
+     - 8.66, 683
    * - Q, H0 (ohm), locked
-     - 6.22, 495
-     - 6.31, 499
-     - 6.08, 480
+     - 6.30, 501
+     - 6.42, 507
    * - Tank swing free, locked (V peak differential)
-     - 0.598, 0.406
-     - 0.579, 0.395
-     - 0.589, 0.400
+     - 0.597, 0.413
+     - 0.577, 0.404
    * - Gate drive V_i (V peak differential)
      - 1.261
      - 1.257
-     - 1.266
    * - vcm locked, reference off (V)
-     - 0.471, 0.890
-     - 0.556, 0.977
-     - 0.373, 0.785
+     - 0.452, 0.878
+     - 0.536, 0.964
    * - I3 in circuit, isolated (uA)
-     - 411, 415
-     - 422, 422
-     - 388, 393
+     - 390, 399
+     - 393, 397
    * - rho
-     - 0.501
-     - 0.533
-     - 0.465
+     - 0.474
+     - 0.493
    * - Pull (MHz)
-     - -32.8
-     - -37.5
-     - -30.1
+     - -29.3
+     - -33.1
    * - Locking range (MHz)
-     - 231.3
-     - 246.4
-     - 212.9
+     - 212.2
+     - 217.9
    * - Corner of (10) (MHz)
-     - 66.7
-     - 68.0
-     - 64.4
+     - 63.4
+     - 63.4
    * - Free-running phase noise at 1 MHz (dBc/Hz)
-     - -115.2
+     - -115.3
      - -115.4
-     - -114.7
    * - Pre-generator's own phase noise (dBc/Hz)
-     - -156.8
-     - -157.1
-     - -156.0
+     - -156.5
+     - -156.7
    * - Close-in penalty over the reference (dB)
-     - 9.58
-     - 9.58
+     - 9.59
      - 9.59
    * - Phase noise at 1 MHz, 2400 and 2484 MHz (dBc/Hz)
+     - -130.40, -130.41
      - -130.41, -130.41
-     - -130.42, -130.41
-     - -130.40, -130.40
 
-The model picks the transistors' codes at tt and ff_hot (6 and 11), and
-code 3 at ss_cold against their 2, where the two codes' free runs lie about
-as far from the target. Its pull is 4.5 to 11.1 MHz more negative than
-theirs, and
-its range at 0 dBm is 1.4 to 7.4 % short of theirs (section 9 compares them
-from -3 to +3 dBm). At 1 MHz the phase noise is within 0.05 dB of the floor
-of -140 + 9.54 dB, because the corner of (10) lies more than 60 MHz out.
+The model picks code 6 at tt like the transistors, and code 3 at ss_cold
+against their 2, where its free run at code 3 lies 17 MHz below the aim of
+2423 MHz. Its pull is 10.3 and 6.1 MHz more negative than the range bench's
+-19 and -27 MHz. Its range is 6.1 % short of the transistors' at tt, and at
+ss_cold 3.8 % above the range bench's 210 MHz, which reads up to 16 MHz
+short. At 1 MHz the phase noise is within 0.07 dB of the floor of
+-140 + 9.54 dB, because the corner of (10) lies more than 60 MHz out.
 
 9. Curves
 =========
 
-Each curve below is made by its own make target from runs outside CI. The
-bank, spectrum and phase-noise curves come from runs on commit fdb1bd6, and
-the lock range against reference power from runs on commit a103264.
+Each curve below is made by its own make target from runs outside CI. None
+has been drawn again on the present design. The bank, spectrum and phase-noise
+curves come from runs on commit fdb1bd6 and the lock range against reference
+power from runs on commit a103264, both before the unit array.
 
 .. figure:: conduction_angle.png
 
@@ -1023,17 +1119,18 @@ the lock range against reference power from runs on commit a103264.
 .. figure:: bank_code.png
 
    Free-running LO against bank code at each corner, extracted core
-   (`make bank_png`).
+   (`make bank_png` on commit fdb1bd6).
 
 .. figure:: lock_range_power.png
 
    Lock edges against reference power at tt, ss_cold and ff_hot, extracted
    core, by bisection of static runs at -3, -1.5, 0, +1.5 and +3 dBm, with
-   the model's range at -3, 0 and +3 dBm (`make power_png`).
+   the model's range at -3, 0 and +3 dBm (`make power_png` on commit
+   a103264).
 
 The range bench's edges from -3 to +3 dBm, and the model's range at -3, 0
-and +3 dBm, are given below (`make power_png` on commit a103264, extracted
-core).
+and +3 dBm, are given below (`make power_png` on commit a103264, before the
+unit array, extracted core without its poly contacts).
 
 .. list-table::
    :header-rows: 1
@@ -1152,27 +1249,27 @@ core).
      - 266.1
      - -22
 
-From -3 to +3 dBm the range grows from 184 to 298 MHz at tt, from 192 to
-290 MHz at ss_cold and from 160 to 280 MHz at ff_hot, against 64 to 624 MHz
-at tt from -3 to +2 dBm with a fixed gate bias (`make power_png` on commit
-c9892a6). At -3 dBm every corner spans
-the band with at least 19 MHz to spare at each edge. The model's range is
-11.4 to 14.3 % short of the transistors' at -3 dBm, 1.4 to 7.4 % short at
-0 dBm, and between 5.0 % short and 5.2 % long at +3 dBm.
+From -3 to +3 dBm the range grew from 184 to 298 MHz at tt, from 192 to
+290 MHz at ss_cold and from 160 to 280 MHz at ff_hot. At -3 dBm every corner
+spanned the band with at least 19 MHz to spare at each edge. The model's
+range was 11.4 to 14.3 % short of the transistors' at -3 dBm, 1.4 to 7.4 %
+short at 0 dBm, and between 5.0 % short and 5.2 % long at +3 dBm.
 
 .. figure:: spectrum_2400.png
 
    Spectrum of lop - lon locked at 2400 MHz, tt, extracted core, over 100 ns
-   with a Hann window (`make spectrum_png`).
+   with a Hann window (`make spectrum_png` on commit fdb1bd6).
 
 .. figure:: phase_noise.png
 
    The model's phase noise against offset at both band edges, ss_cold,
-   estimate from .noise (`make phase_noise_png`).
+   estimate from .noise (`make phase_noise_png` on commit fdb1bd6).
 
 .. figure:: epilot_core_layout.png
 
-   The drawn core, 18,603 um² (`make layout_png`).
+   The drawn core of commit b6236ab, before the unit array (`make
+   layout_png`). The core of commit ac2c181 measures 20,531 um² by the
+   sign-off's figure in its CI run.
 
 10. Counter logic
 =================
@@ -1182,7 +1279,7 @@ model: windows at 130, 152.6 and 180 MHz, a zero window, divout dead low and
 dead high after a window that counted, saturation, back-to-back windows, a
 start while done is high and starts during a window. A reset test runs 6
 more checks and fails on any X or Z at count or done. In the CI run of
-commit 51d8f8e all 25 checks passed. The stock OpenROAD flow for sky130hd
+commit ac2c181 all 25 checks passed. The stock OpenROAD flow for sky130hd
 (flow/config.mk) placed and routed the counter in 314 cells, and its timing
 with a 5 % derate is given below (same run).
 
@@ -1217,69 +1314,91 @@ CI runs `make check` in a clean clone: the unit tests of the measurement code,
 then the GDS and extraction of the core, then `signoff run` on
 signoff/epilot_core.toml and on signoff/epilot.toml.
 
+The core's netlist that every macro bench simulates is Magic's extraction
+with the fingers of each device merged and the licons of every generic poly
+strip added by epilot/contacts.py, as the model's series parameter r. Magic's
+generator draws 5 licons at each end of the 2 um strip, so each strip gains
+2 rcp1/5, 58.1 ohm at typical. The same script adds the metal between the
+sense points and the strips, 0.06 ohm in R1's path and 11 ohm in the
+target's. After every extraction `python3 -m epilot.netlist` reads the ratio
+of the pair's current to the unit back as 140. The core's own configuration
+simulates Magic's extraction without the contacts.
+
+The lock, range and whole benches pick the bank code as the tester does.
+The range bench predicts each edge from the chosen code's free run, the pull
+and the half range of 113 MHz, checks the bracket and bisects each edge to
+8 MHz with static runs, reporting the locked end. The lock bench's mismatch
+seeds hold their corner's code (tt 6, ss_cold 2, ff_hot 11) in place of the
+search, and a nominal run at one of these corners fails if its own search
+picks another code.
+
 The stability bench takes the loop gain of both loops of the bias block by
 Tian's method with the DC loops closed. The bias reference's loop is broken
 at the gate stopper of xn_amp, and the pair current loop at the gate stopper
 of xp_sense, closed through the drawn core, the coil and the transformer
 with the reference off. Each loop's phase margin must be 45 degrees or more.
 The startup bench ramps the bias block slowly and quickly, each time with a
-DC stand-in of the pair and R1 on vcm and cs. After the slow ramp the
-reference must carry more than 1 uA and hold more than 5 mV on R1, and the
-fast ramp must come within 10 % of the slow one in both.
+DC stand-in of the pair, R1 and the target chain. After the slow ramp the
+bias block must draw more than 1 uA and hold more than 5 mV on R1, and the
+fast ramp must come within 10 % of the slow one in both. On the slow ramp
+the drop on R1 reached 12.33, 14.56 and 10.03 mV against target drops of
+12.27, 14.49 and 9.95 mV at tt, ss_cold and ff_hot (CI run of commit
+ac2c181).
 
 Four faults are planted, each a patch applied to a copy, and each must fail
 its row:
 
 - bias_startup ties the start-up device's gate to the wrong node (startup);
-- model_target_length writes the pair current loop's target resistor
-  xr_target with a length of 4.33 um for 43.3 um, which holds the pair at a
-  tenth of its current (the model's phase noise);
+- model_target_mirror writes xp_target, the mirror device that feeds the
+  core's target chain, with a length of 5 um for 0.5 um, which holds the
+  pair at about a tenth of its current (the model's phase noise);
 - counter_stale_count clears the count on a divout edge (counter bench);
 - layout_bank_gate wires the gates of the bit-1 bank switches to the bit-2
   gate line in the layout script (LVS, in the core's configuration).
 
-With model_target_length in place the model read -115.27 dBc/Hz at 1 MHz at
+With model_target_mirror in place the model read -115.29 dBc/Hz at 1 MHz at
 ss_cold against the -128 dBc/Hz limit, and the fault was caught (CI run of
-commit a103264). It replaces model_vcm_source, a slip in the vcm replica that the
-loop removed.
+commit ac2c181, faults 3 of 3 in the macro's configuration and 1 of 1 in the
+core's).
 
-In the CI run of commit a103264, in a clean clone on an otherwise idle
-machine, both configurations ended SIGNOFF PASS with every planted fault
-caught, and `make check` took 1172 s on 8 cores. The CPU time of each
-command bench, summed from the cpu_s figure of its runs in that CI run, is
-given below.
+The model's 200 mismatch seeds print no figure in CI (the entry model_seeds
+of signoff/epilot.toml), so the stretch row lock_yield is noted as not
+measured there, and `make yield` runs them. In the CI run of commit ac2c181,
+in a clean clone on an otherwise idle machine with 8 cores, both
+configurations ended SIGNOFF PASS with every planted fault caught. The CPU
+time of each command bench, summed from the cpu_s figure of its runs in that
+run, is given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 40 40 20
 
    * - Bench
      - Runs
      - CPU-minutes
    * - lock
-     - 3 corners, 10 seeds, -3 dBm at ss_cold, +3 dBm at tt and ff_hot
-     - 45.7
+     - 3 corners, 10 seeds on the corner's code, -3 dBm at ss_cold, +3 dBm
+       at tt and ff_hot
+     - 43.8
    * - range
-     - 3 corners
-     - 33.4
+     - 3 corners, edges bisected to 8 MHz
+     - 23.4
    * - whole
      - 3 corners
-     - 15.8
+     - 14.6
    * - model
-     - 2 corners and 200 seeds
-     - 31.6
+     - 2 corners, 200 seeds that print no figure
+     - 0.4
    * - flow
      - once
-     - 3.6
+     - 4.9
    * - counter
      - once
      - under 0.1
 
-That is 130.1 CPU-minutes of command benches. The whole run, with the
+That is 87.1 CPU-minutes of command benches. The whole run, with the
 builds, the plain decks, the core's configuration and the faults, took
-136.3 CPU-minutes of user and system time. Two later clean-clone runs of the
-same design took 148.7 and 156.2 CPU-minutes and 1303 and 1352 s, so the
-150 CPU-minutes set for this work are met only within the spread between
-runs, and the CPU budget stays an open item. A model seed took 6.8 to
-12.5 CPU-seconds, 9.4 on average. It runs a 60 ns settle run of the core
-and reads the tank with the reference both off and at the locked bias.
+94.1 CPU-minutes of user and system time (5,517 and 128 s) and 864 s of wall
+time, within the 25 minutes on 8 cores and 150 CPU-minutes set for CI. The
+cpu_s sums leave out the model's own process and the sign-off's own work,
+which the user and system time include.

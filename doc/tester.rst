@@ -14,13 +14,15 @@ free-running frequencies with the reference off, to choose the bank code, and
 to confirm lock at both band edges.
 
 Each number below says where it comes from. "Arithmetic" means it follows
-from the window and the frequencies. "Bank bench" means the free-running
-frequencies of the whole macro with the extracted core, read at lop and lon
-with div_en low at all 16 codes by `make bank_png` (benches/plots.toml, run
-on the circuits of commit fdb1bd6). "Counter
-bench" means the self-checking Icarus bench of the counter (`make counter`),
-and "whole bench" the test-mode run of the macro with the counter in the loop
-(`make whole`).
+from the window and the frequencies. "Whole bench" means the test-mode run of
+the macro with the extracted core and the counter in the loop (`make
+whole`), which reads the free run from divout as the tester does, and "lock
+bench" and "range bench" the runs that read it at lop and lon. Their figures
+come from the CI run of commit ac2c181. "Bank bench" means the free-running
+frequencies of the whole macro read at lop and lon with div_en low at all 16
+codes by `make bank_png` (benches/plots.toml), on commit fdb1bd6, before the
+unit array. "Counter bench" means the self-checking Icarus bench of the
+counter (`make counter`).
 
 1. Set-up
 =========
@@ -70,9 +72,9 @@ codes that an interpolation in 1/f² predicts next to the target. The
 whole bench's code search reads divout in the same order and needs four
 windows in all.
 
-The free-running counts expected at the end codes, for T = 50 us, are given
-below (bank bench, `make bank_png` on commit fdb1bd6, extracted core; counts
-by arithmetic, N = f·T/16).
+The free-running counts expected at the end codes and at the chosen code,
+for T = 50 us, are given below (whole bench; counts by arithmetic,
+N = f·T/16).
 
 .. list-table::
    :header-rows: 1
@@ -84,20 +86,23 @@ by arithmetic, N = f·T/16).
      - Span (MHz, counts)
      - Chosen code (MHz, count)
    * - tt
-     - 2652.3, 8288
-     - 2156.2, 6738
-     - 496.0, 1550
-     - 6: 2417.5, 7555
+     - 2652.4, 8289
+     - 2156.3, 6738
+     - 496.1, 1551
+     - 6: 2417.7, 7555
    * - ss_cold
-     - 2518.8, 7871
-     - 2030.5, 6345
-     - 488.3, 1526
-     - 2: 2427.8, 7587
+     - 2520.2, 7876
+     - 2031.0, 6347
+     - 489.2, 1529
+     - 2: 2429.1, 7591
    * - ff_hot
-     - 2799.4, 8748
-     - 2297.9, 7181
-     - 501.5, 1567
-     - 11: 2405.6, 7517
+     - 2799.1, 8747
+     - 2297.2, 7179
+     - 501.9, 1568
+     - 10: 2432.0, 7600
+
+These reads lie 2.4 to 8.0 MHz below the lock bench's reads of the same
+codes at lop and lon with div_en low.
 
 3. Bank-span check
 ==================
@@ -106,31 +111,42 @@ A part is accepted only if the free-running count falls by at least 782 from
 code 0 to code 15, which is 250 MHz at T = 50 us (arithmetic). The check
 catches a dead tank. With no LO the AC-coupled CML divider can self-oscillate
 near 3.3 GHz, and divout then shows a believable count that does not move
-with the code. A good part spans more than 1520 counts at every corner (table
-above), so the check leaves a margin of about 740 counts.
+with the code. A good part spans at least 1529 counts at every corner (table
+above), so the check leaves a margin of about 750 counts.
 
-The datasheet's bank span, 518.4 to 528.0 MHz over the corners from the
-core's own configuration (`signoff run` on the bank of commit b6236ab), is
-larger because it is read from the extracted core alone, with an ideal tail
-reference and centre-tap bias and no buffer or top-level route on the tank.
-In the macro the buffer's input and the 25 fF route add about 100 fF to each
-tank node, which narrows the span by about 30 MHz (30.1 MHz at ss_cold). The
-counts above are those of the macro, which is what the tester reads.
+The datasheet's bank span, 517.4 to 526.6 MHz over the corners from the
+core's own configuration in the same CI run, is larger because it is read
+from the extracted core alone, with an ideal tail reference and centre-tap
+bias and no buffer or top-level route on the tank. In the macro the buffer's
+input and the 25 fF route load each tank node and the bias block sets the
+tail, which narrows the span by 24.7 to 28.2 MHz. The counts above are those
+of the macro, which is what the tester reads.
 
 4. Code choice
 ==============
 
 The code is the one whose free-running count is nearest the count of
-2442 MHz plus the pull, 2416 MHz, which is 7550 counts (arithmetic). The pull
-of -26 MHz is the free-running frequency less the centre of the lock range,
-measured once at typical by the range bench on the extracted core (`signoff
-sim` on commit 9e50560). It is negative because with the reference off the
-bias block's pair current loop holds the pair in class A, which lowers the
-free-running frequency below the locked centre. On that commit the range
-bench read -26, -33 and -19 MHz at tt, ss_cold and ff_hot, so one fixed pull
-leaves each part within 7 MHz of its own. The code step is 22.5 to 50.2 MHz,
-70 to 157 counts (bank bench). A tie goes to the lower code. The chosen code stays on b3..b0
-for the lock checks and in the application.
+2442 MHz plus the pull, 2423 MHz, which is 7572 counts (arithmetic). The pull
+of -19 MHz is the free-running frequency less the centre of the lock range,
+measured once at typical by the range bench on the extracted core with its
+poly contacts, with both edges bisected to 2 MHz (`signoff sim` on commit
+85cb4ea), which read -19 MHz and a range of 226 MHz. It is negative because
+with the reference off the bias block's pair current loop holds the pair in
+class A, which lowers the free-running frequency below the locked centre.
+The range bench, bisecting to 8 MHz, read -19, -27 and -15 MHz at tt,
+ss_cold and ff_hot, each to within about 4 MHz, so one fixed pull lies within
+8 MHz of each corner's own. The code step is 22.5 to 50.2 MHz, 70 to 157
+counts (bank bench). A tie goes to the lower code. The chosen code stays on
+b3..b0 for the lock checks and in the application.
+
+The whole bench chose codes 6, 2 and 10 at tt, ss_cold and ff_hot, and each
+locked at 2442 MHz. The lock bench, which reads lop and lon, chose 11 at
+ff_hot and locked at both band edges on it. Read there, codes 10 and 11 lie
+within 0.3 MHz of the same distance from the aim, and the lower divout read
+tips the choice to 10. No bench of the present design runs the band edges
+on code 10 at ff_hot. On commit fdb1bd6, before the unit array, code 10
+locked at both edges at ff, 70 C and 1.98 V (held code, datasheet section
+6.3).
 
 5. Lock confirmation
 ====================
@@ -159,9 +175,10 @@ repeated at 828.0 MHz. The part passes only if both counts lie within one of
 A count that has merely moved away from the free run is never taken as lock.
 An unlocked LO beating 1 MHz away moves the count by 3.1, outside the
 accepted counts, while the count of a locked LO is exact to the counter's
-quantisation of one. The tank locks within 15 ns of the reference at either
-edge (lock bench), so the window can start as soon as the tester's reference
-has settled.
+quantisation of one. The lock bench's lock time at the slower band edge is
+21.25 to 26.25 ns at the three corners, and 17.5 to 35 ns over the crossings
+recorded on commit 0f39055 (datasheet, section 6.1), so the window can start
+as soon as the tester's reference has settled.
 
 6. Test time
 ============
