@@ -1267,9 +1267,9 @@ short at 0 dBm, and between 5.0 % short and 5.2 % long at +3 dBm.
 
 .. figure:: epilot_core_layout.png
 
-   The drawn core of commit b6236ab, before the unit array (`make
-   layout_png`). The core of commit ac2c181 measures 20,531 um² by the
-   sign-off's figure in its CI run.
+   The drawn core with the resistor array under the pair (`make
+   layout_png` on commit ac2c181's layout). It measures 20,531 um² by the
+   sign-off's figure in the CI run of that commit.
 
 10. Counter logic
 =================

@@ -10,7 +10,8 @@
 
 * xn_ref, a finger of the injection pair, sets ref to its Vgs and the loop
 * forces ref / R into the mirror. Every output current therefore follows the
-* strength of the pair over process and temperature. The unit u is 6.3 uA.
+* strength of the pair over process and temperature. The unit u is 7.1 uA at
+* typical (the target chain's drop in the startup bench).
 xp_diode  pgate   pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2      $ gm/ID 10: 2.29 uA/um at L 0.5, 2 u
 xp_ref    ref     pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2      $ as xp_diode, 2 u into the resistor
 xp_drain  drain   pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=4 m=4      $ as xp_diode, 4 u into xn_ref
@@ -45,7 +46,7 @@ xn_kick   pgate   start   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0
 
 * vcm is set by a loop that holds the pair's average current, read as the
 * drop on R1 at cs, to u times the core's target chain, 140 u or about
-* 1.07 mA at typical. The
+* 1.0 mA at typical. The
 * pair's third harmonic then follows the reference power far less than at a
 * fixed gate bias, and so do its fundamental and the supply current. The
 * target follows the reference core, like the oscillator tail, so the
@@ -55,7 +56,7 @@ xn_kick   pgate   start   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0
 xr_sense  cs      sense   vss       sky130_fd_pr__res_high_po w=1 l=3.9                                                    $ 1.5 kohm, with xc_sense and the pair gate a pole near 130 MHz
 xc_sense  sense   vss               sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                   $ 0.52 pF, strips the pulses at twice f_ref
 xr_stop   sense   sense_g vss       sky130_fd_pr__res_high_po w=1 l=2.6                                                    $ 1 kohm gate stopper, the loop-gain break point
-xp_target target  pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58               $ as xp_diode, 1 u into the core's chain, 13 mV at typical
+xp_target target  pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58               $ as xp_diode, 1 u into the core's chain, 12.3 mV at typical
 
 * The inputs sit 15 to 20 mV above ground, so the first stage has a PMOS
 * pair over an NMOS mirror. The second stage's driver is short for speed, so

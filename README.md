@@ -108,15 +108,15 @@ Bisected to 2 MHz on commit f1783cb, the typical range is 226 MHz (section
 5.1), and on commit 85cb4ea, before the tester's pull was set again, 222 MHz
 at ss_cold and ff_hot with codes 3 and 11.
 
-The gain margin of the pair current loop is 13.3, 12.4 and 14.6 dB at tt,
-ss_cold and ff_hot, its unity-gain frequency 17 to 21 MHz. The startup bench
-brings the drop on R1 to 15.2, 17.1 and 13.8 mV on the slow ramp. The lock
-bench's lock time, from the reference's start until the phase stays within
-5 degrees of its final value, is 17.5 to 35 ns over the corners, crossings and
-reference powers (`make crossings`, section 5). The highest 1.8 V device
-voltage at ff_hot is 1.98 V as the bench prints it, the worst device 4.6 uV
-over on the prescaler's convert_out (lock bench at ff_hot on the design of
-fdb1bd6, doc/failures.rst, note 27).
+The gain margin of the pair current loop is 14.6, 13.3 and 16.8 dB at tt,
+ss_cold and ff_hot, its unity-gain frequency 17.0, 19.0 and 13.8 MHz. The
+startup bench brings the drop on R1 to 12.33, 14.56 and 10.03 mV on the slow
+ramp, against targets of 12.27, 14.49 and 9.95 mV. The lock bench's lock
+time, from the reference's start until the phase stays within 5 degrees of
+its final value, is 21.3 to 26.3 ns at the three corners and 15 to 33 ns
+over the reference powers of section 5.3. The highest 1.8 V device voltage
+at ff_hot is 1.98 V as the bench prints it, the few microvolts over it
+coming from nodes held at a rail (doc/failures.rst, notes 27 and 35).
 
 The bank span row is the core's own configuration (signoff/epilot_core.toml):
 the extracted core alone with the coil and transformer, an ideal tail
@@ -127,9 +127,9 @@ route load each tank node and the bias block sets the tail, which narrows
 the span by about 30 MHz.
 
 The model picks code 6 at tt like the transistors and code 3 at ss_cold
-against their 2, where its free run at code 3 lies 16 MHz from the target.
-Its pull with the reference off is -32.8 and -37.5 MHz against the range
-bench's -26 and -33 MHz, and its range is 6.7 % short of the transistors' at
+against their 2, where its free run at code 3 lies 17 MHz from the target.
+Its pull with the reference off is -29.3 and -33.1 MHz against the range
+bench's -19 and -27 MHz, and its range is 6.1 % short of the transistors' at
 tt. The pre-generator's normalised third harmonic peaks at Id3/Idmax = 0.136
 at a conduction angle of 98 degrees (`make conduction`, pair of commit
 9a6773b), near the 100 degrees that Chen and Wu find (Section III). The pair
@@ -195,37 +195,35 @@ about 0.7 ohm, and the whole return between the two bit 3 switches about 2
 ohm with the ground lines and their vias, against the 8.3 ohm of the two
 switches in series. Magic extracts no resistance here.
 
-The layout measures 18,603 um2 and passes Magic's and KLayout's DRC with no
+The layout measures 20,531 um2 and passes Magic's and KLayout's DRC with no
 error and netgen's LVS. `make coupling` prints the extracted capacitance of
 each tank and gate node to each neighbouring net and the worst p/n mismatch,
 and fails above 5 %. Couplings under 1 fF on both sides are printed but not
-judged. The largest couplings before the redraw (the layout of commit
-79c7285 with the cs pin added) and after it are given below, from `signoff
-extract` and `make coupling` (after: the layout of commit b6236ab, which
-this commit still draws).
+judged. The largest couplings of the mirrored layout without the resistor
+array (commit b6236ab) and with it (commit 85cb4ea, which this commit still
+draws) are given below, from `signoff extract` and `make coupling`.
 
-| Coupling | Before, p (fF) | Before, n (fF) | After, p (fF) | After, n (fF) |
+| Coupling | Without the array, p (fF) | n (fF) | With the array, p (fF) | n (fF) |
 |---|---|---|---|---|
-| tank to its own gate | 10.15 | 6.67 | 10.15 | 10.14 |
-| tank to the other gate | 1.26 | 1.49 | 1.32 | 1.33 |
-| tank to cs | 15.32 | 17.90 | 18.18 | 18.25 |
-| tank to tail | 7.07 | 7.38 | 7.54 | 7.72 |
-| tank to vss | 28.67 | 28.65 | 28.75 | 29.00 |
-| gate to cs | 11.08 | 14.59 | 11.74 | 11.63 |
-| gate to vss | 22.49 | 21.28 | 24.81 | 24.92 |
-| tank to nb_osc | 0.47 | 0.27 | 0.43 | 0.38 |
-| gate to nb_osc | 0.32 | 0.30 | 0.56 | 0.48 |
+| tank to its own gate | 10.15 | 10.14 | 10.28 | 10.27 |
+| tank to the other gate | 1.32 | 1.33 | 1.33 | 1.33 |
+| tank to cs | 18.18 | 18.25 | 18.21 | 18.30 |
+| tank to tail | 7.54 | 7.72 | 7.55 | 7.72 |
+| tank to vss | 28.75 | 29.00 | 30.25 | 30.46 |
+| gate to cs | 11.74 | 11.63 | 12.03 | 12.08 |
+| gate to vss | 24.81 | 24.92 | 25.32 | 25.25 |
+| tank to nb_osc | 0.43 | 0.38 | 0.43 | 0.38 |
+| gate to nb_osc | 0.56 | 0.48 | 0.56 | 0.48 |
 
-The worst judged mismatch fell from 34.3 % to 2.3 % (tank to tail). The two
-nb_osc couplings stay 12 and 15 % apart, under 0.1 fF in each case. The after
-figures are those of the present bank, whose capacitors and switches are a
-fifth larger than at the redraw. The extraction adds the following
-capacitance to each tank node, summed over every other net.
+The worst judged mismatch is 2.3 % (tank to tail) in both, against 34.3 %
+before the layout was mirrored (commit 79c7285). The two nb_osc couplings
+stay 12 and 15 % apart, under 0.1 fF in each case. The extraction adds the
+following capacitance to each tank node, summed over every other net.
 
-| Node | Before (fF) | After (fF) | Without the MIM excess (fF) | Plan (fF) |
-|---|---|---|---|---|
-| tankp | 124.0 | 129.7 | 73.9 | 40 |
-| tankn | 123.4 | 130.2 | 74.4 | 40 |
+| Node | Without the array (fF) | With the array (fF) | Plan (fF) |
+|---|---|---|---|
+| tankp | 129.7 | 131.4 | 40 |
+| tankn | 130.2 | 131.9 | 40 |
 
 Magic's sky130A technology file applies its overlap rule for metal 4 over
 metal 3 under each MIM top plate as well, where the capacitor's own plate
@@ -248,25 +246,26 @@ its two plate nets and every other capacitor kept. That removes 55.8 fF from
 each tank node. The sign-off still simulates Magic's netlist, so the bank is
 centred for both (doc/failures.rst, note 25). `make headroom` runs the
 tester's code search at the three corners and five crossings, once on
-Magic's netlist and once without the excess. Its results on commit 0f39055
-are listed below, with the code as a fraction found from the search's end
-readings by 1/f^2.
+Magic's netlist and once without the excess. Its results on commit edbacaa
+(the netlists of the CI run) are listed below, with the room that the
+search leaves: how far the whole bank may move down before code 0, and up
+before code 15, misses the tester's target.
 
-| Point | Magic: code (fraction) | Without the excess: code (fraction) |
+| Point | Magic: code, room down, room up (MHz) | Without the excess: code, room down, room up (MHz) |
 |---|---|---|
-| tt | 6 (6.00) | 7 (7.35) |
-| ss_cold | 2 (2.42) | 3 (3.38) |
-| ff_hot | 11 (10.61) | 12 (12.54) |
-| ss, 1.62 V, 70 C | 6 (5.95) | 7 (7.33) |
-| ff, 1.98 V, 0 C | 6 (6.15) | 7 (7.47) |
-| ff, 1.62 V, 70 C | 7 (6.45) | 8 (7.82) |
-| ss, low R and C, 1.62 V, 0 C | 9 (9.32) | 11 (11.18) |
-| ff, high R and C, 1.98 V, 70 C | 3 (3.35) | 4 (4.35) |
+| tt | 6, 233, 260 | 7, 276, 215 |
+| ss_cold | 2, 102, 384 | 3, 138, 347 |
+| ff_hot | 11, 379, 121 | 12, 432, 67 |
+| ss, 1.62 V, 70 C | 6, 226, 257 | 7, 271, 213 |
+| ff, 1.98 V, 0 C | 6, 245, 260 | 7, 287, 215 |
+| ff, 1.62 V, 70 C | 6, 247, 249 | 8, 291, 204 |
+| ss, low R and C, 1.62 V, 0 C | 9, 341, 149 | 11, 394, 95 |
+| ff, high R and C, 1.98 V, 70 C | 3, 138, 361 | 4, 175, 324 |
 
 The code stays between 2 and 12, at least two steps from either end, in
-both cases. The least margin is at ss_cold on Magic's netlist, 0.92 of a
-step before the code would round down to 1, and at ff_hot without the
-excess, 0.96 of a step before it would round up to 14. Magic extracts a
+both cases. The least room is 67 MHz up at ff_hot without the excess, two to
+three steps of the bank near code 12, and 95 MHz up at ss with low R and C
+without it. Magic extracts a
 device per finger, so layout/merge_fingers.py merges the fingers of each
 device before the macro's benches simulate it, keeping every extracted
 capacitor (note 9). The sign-off checks that this netlist matches the
