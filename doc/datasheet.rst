@@ -735,12 +735,10 @@ and the held code. Every figure in this section is on the extracted core.
 6.1 Crossings
 -------------
 
-The results at the crossings come from `make crossings` on commit 0f39055,
-before the unit array. On that design the target was a resistor in the bias
-block, the core was simulated without its poly contacts and the tester aimed
-with a pull of -26 MHz. They give the phase margins of the bias reference's
-loop and of the pair current loop from the stability bench, and the start-up
-from both ramps.
+The results at the crossings come from `make crossings` on commit ac2c181,
+the commit of the CI run of section 5. They give the phase margins of the
+bias reference's loop and of the pair current loop from the stability
+bench, and the start-up from both ramps.
 
 .. list-table::
    :header-rows: 1
@@ -758,57 +756,58 @@ from both ramps.
    * - ss, 1.62 V, 70 C
      - 6
      - 1, 1
-     - 773
-     - 23.3
-     - 7.19
-     - 21.25
-     - 77.3, 62.5
+     - 766
+     - 24.3
+     - 7.05
+     - 26.25
+     - 77.3, 65.9
      - 1
    * - ff, 1.98 V, 0 C
      - 6
      - 1, 1
-     - 862
-     - 25.5
-     - 7.17
-     - 17.5
-     - 101.1, 58.8
+     - 858
+     - 26.2
+     - 7.09
+     - 20
+     - 101.2, 62.3
      - 1
    * - ff, 1.62 V, 70 C
-     - 7
+     - 6
      - 1, 1
-     - 638
-     - 23.9
-     - 6.19
-     - 22.5
-     - 73.9, 66.5
+     - 645
+     - 25.8
+     - 6.12
+     - 37.5
+     - 73.9, 69.4
      - 1
    * - ss, low R and C, 1.62 V, 0 C
      - 9
      - 1, 1
-     - 870
-     - 20.3
-     - 9.31
-     - 27.5
-     - 92.7, 50.6
+     - 848
+     - 21.2
+     - 9.13
+     - 17.5
+     - 92.7, 57.8
      - 1
    * - ff, high R and C, 1.98 V, 70 C
      - 3
      - 1, 1
-     - 668
-     - 25.8
-     - 5.56
-     - 35
-     - 79.7, 68.8
+     - 663
+     - 26.3
+     - 5.49
+     - 40
+     - 79.7, 70.5
      - 1
 
 Every crossing locked at both band edges and started from both ramps. With
 ss transistors and low resistors and capacitors every current of the bias
-block rises with 1/R, so the macro drew 9.31 mA and hrr_worst fell to
-20.3 dBc, the least of any point. The pair current loop had its least phase
-margin there too, 50.6 degrees. The gain margins were 13.6 to 14.4 dB for
-the bias reference's loop and 10.6 to 16.6 dB for the pair current loop.
-At the points with a 1.98 V supply vstress_v read 1.9805 to 1.9813 V, on a
-commit without the prescaler's hold devices of section 4.1.
+block rises with 1/R, so the macro drew 9.13 mA and hrr_worst fell to
+21.2 dBc, the least of any point. The pair current loop had its least phase
+margin there too, 57.8 degrees. The gain margins were 13.6 to 14.4 dB for
+the bias reference's loop and 12.7 to 17.5 dB for the pair current loop. At
+ff, 1.98 V and 0 C the worst 1.8 V device read 1.9801 V, 0.1 mV over its
+rating, on the divider tail's switch xp_switch (section 4.1), and 1.98 V at
+ff with high R and C.
 
 6.2 Poly contacts
 -----------------
@@ -868,10 +867,10 @@ more.
 
 The held-code record takes the lock bench's code at each process at 1.8 V
 and 27 C, and runs the lock bench with that code at 1.62 and 1.98 V and at
-0 and 70 C. The table below comes from its run on commit fdb1bd6, before the
-unit array (`python3 -m epilot.held_code`), whose codes were 6 at tt, 3 at
-ss and 10 at ff. Each cell gives lock at both band edges, the free-running
-frequency and hrr_worst.
+0 and 70 C. The table below comes from its run on commit ac2c181
+(`python3 -m epilot.held_code`), whose codes were 6 at tt, 3 at ss and 10
+at ff. Each cell gives lock at both band edges, the free-running frequency,
+hrr_worst and the highest voltage on a 1.8 V device.
 
 .. list-table::
    :header-rows: 1
@@ -883,27 +882,28 @@ frequency and hrr_worst.
      - 70 C, 1.62 V
      - 70 C, 1.98 V
    * - tt, 6
-     - yes, 2408.5 MHz, 23.9 dBc
-     - yes, 2412.1 MHz, 25.1 dBc
-     - yes, 2424.3 MHz, 24.4 dBc
-     - yes, 2427.6 MHz, 25.4 dBc
+     - yes, 2416.4 MHz, 24.8 dBc, 1.62009 V
+     - yes, 2419.9 MHz, 25.9 dBc, 1.98008 V
+     - yes, 2429.2 MHz, 25.2 dBc, 1.62005 V
+     - yes, 2432.4 MHz, 26.3 dBc, 1.98003 V
    * - ss, 3
-     - yes, 2389.2 MHz, 23.9 dBc
-     - yes, 2393.1 MHz, 25.3 dBc
-     - yes, 2403.8 MHz, 23.7 dBc
-     - yes, 2407.4 MHz, 24.9 dBc
+     - yes, 2397.4 MHz, 24.7 dBc, 1.62007 V
+     - yes, 2401.2 MHz, 26.2 dBc, 1.98007 V
+     - yes, 2409.1 MHz, 24.5 dBc, 1.62006 V
+     - yes, 2412.7 MHz, 25.7 dBc, 1.98006 V
    * - ff, 10
-     - yes, 2411.4 MHz, 22.6 dBc
-     - yes, 2414.4 MHz, 23.4 dBc
-     - yes, 2429.9 MHz, 23.7 dBc
-     - yes, 2432.5 MHz, 24.7 dBc
+     - yes, 2419.2 MHz, 23.2 dBc, 1.62013 V
+     - yes, 2422.1 MHz, 24.0 dBc, 1.98012 V
+     - yes, 2434.1 MHz, 24.4 dBc, 1.62001 V
+     - yes, 2436.5 MHz, 25.4 dBc, 1.98 V
 
 The part kept its code over supply and temperature. Its free run moved by
--9.8 to +11.3 MHz from the value at 1.8 V and 27 C (2417.5, 2397.7 and
-2421.2 MHz), since the free run is read with the pair in class A at the
-loop's current. At ff, 0 C and 1.98 V the worst 1.8 V device read
-1.98011 V, on the bias block's divider-tail switch xp_switch, whose source
-div_src is pulled towards vdd while the prescaler is off.
+-8.1 to +9.2 MHz from the value at 1.8 V and 27 C (2423.9, 2404.6 and
+2427.3 MHz), since the free run is read with the pair in class A at the
+loop's current. The ff part's code 10 is the one that the tester's read of
+divout picks at ff_hot, so this record also covers that code at the band
+edges. At 1.98 V the worst 1.8 V device read 30 to 120 uV over 1.98 V at
+all but one extreme, the microvolt excess of section 4.2.
 
 7. Mismatch
 ===========
@@ -953,9 +953,9 @@ far less than that, so the pair's current spreads by about the same, which
 is the pair current loop's input offset (Epilot architecture, section 11.4).
 
 The model's 200 fixed seeds at ss_cold (the stretch row lock_yield) print no
-figure in CI, and `make yield` runs them. The table below comes from the CI
-run of commit a103264, before the unit array, in which every seed chose code
-2 or 3 and locked at both band edges, a yield of 200 of 200.
+figure in CI, and `make yield` runs them. The table below comes from its run
+on commit ac2c181, in which every seed chose code 2 or 3 and locked at both
+band edges, a yield of 200 of 200.
 
 .. list-table::
    :header-rows: 1
@@ -966,27 +966,27 @@ run of commit a103264, before the unit array, in which every seed chose code
      - Greatest
      - Mean
    * - Locking range (MHz)
-     - 166.5
-     - 352.1
-     - 248.0
+     - 155.6
+     - 294.4
+     - 218.1
    * - Lower lock edge (MHz)
-     - 2277.6
-     - 2362.5
-     - 2325.1
+     - 2309.0
+     - 2379.3
+     - 2341.4
    * - Upper lock edge (MHz)
-     - 2529.0
-     - 2644.5
-     - 2573.1
+     - 2523.6
+     - 2615.6
+     - 2559.6
    * - Injection ratio rho
-     - 0.411
-     - 0.656
-     - 0.533
+     - 0.391
+     - 0.590
+     - 0.492
    * - Pull (MHz)
      - -44.1
-     - -25.6
-     - -36.8
+     - -23.6
+     - -32.6
 
-The narrowest margin in that run was 37.5 MHz below 2400 MHz and 45.0 MHz
+The narrowest margin in that run was 20.7 MHz below 2400 MHz and 39.6 MHz
 above 2484 MHz.
 
 8. Model

@@ -20,7 +20,7 @@ LO in test mode.
  refn ──┘      └── gn ──┤ (pre-generator)  ┌──┴──┐
            centre tap   │                tankp  tankn ── b3..b0 (MIM bank)
            vcm ◄─ bias ◄── cs ─ R1 ─ vss   │ M3/M4 │
-                │                          │ xcp   │── buffer ── lop/lon (200 fF each)
+                │  └─u─► target ─ 7 units  │ xcp   │── buffer ── lop/lon (200 fF each)
                 ├─ nb_osc ──────── tail ───┘       │      └─(AC)─ CML ÷2 ─ TSPC ÷2 ×3 ── divout
                 ├─ nb_buf
                 └─ nb_div (div_en)
@@ -34,7 +34,7 @@ simulated from its schematic with estimated wire loads.
 | Cell | Contents |
 |---|---|
 | epilot_bias | thick-oxide Vgs/R reference with start-up, pair current loop setting vcm, tail references |
-| epilot_core | M1/M2 pre-generator, R1 with its sense port cs, M3/M4 cross-coupled pair, tail, 4-bit bank |
+| epilot_core | M1/M2 pre-generator, R1 (20 unit strips) with its sense port cs, the loop's target (7 unit strips) with its port target, M3/M4 cross-coupled pair, tail, 4-bit bank |
 | epilot_buffer | AC-coupled resistor-loaded NMOS pair |
 | epilot_cmldiv | AC-coupled CML divide-by-2 with CMOS output |
 | epilot_tspc | TSPC divide-by-2 |
@@ -96,7 +96,7 @@ the mismatch spread and the curves.
 | Phase noise at 1 MHz, worse edge, estimate from .noise (dBc/Hz) | model | -128 at ss_cold | -130.40 | -130.41 | | -130.41, -130.42 |
 | Locking range (MHz) | model | | 212.2 | 217.9 | | 231.3, 246.4 |
 | Model's range against the transistors' at tt (%) | model, macro | 20 | -6.1 | | | -6.7 |
-| Lock yield, 200 seeds (stretch) | model | 1 | | not measured in CI, `make yield` in section 5 | | 1.00 |
+| Lock yield, 200 seeds (stretch) | model | 1 | | not measured in CI; 1.00 by `make yield` (section 5.7) | | 1.00 |
 | Counter bench and reset test, failed checks | Icarus | 0 | 0 | | | 0 |
 | Counter setup, hold slack, 5 % derate (ns) | OpenROAD, sky130hd slow and fast | 0 | 0.731, 0.210 | | | 0.731, 0.210 |
 | Counter routing, antenna and unrouted violations | OpenROAD | 0 | 0 | | | 0 |
@@ -371,58 +371,66 @@ loop's input offset (Epilot architecture, section 11.4).
 
 ### 5.5 Crossings and held code
 
-The results with the reference from -3 to +3 dBm follow.
+The lock, startup and stability benches ran at the five crossings on commit
+ac2c181, the commit of the CI run. The results are listed
+below.
 
-| Corner | -3 dBm | -2 dBm | 0 dBm | +2 dBm | +3 dBm |
-|---|---|---|---|---|---|
-| tt: both edges locked, hrr_worst (dBc), idd (mA) | yes, 24.3, 7.30 | yes, 24.5, 7.31 | yes, 24.9, 7.32 | yes, 25.6, 7.33 | yes, 26.1, 7.34 |
-| ss_cold | yes, 23.8, 6.93 | yes, 24.0, 6.94 | yes, 24.8, 6.96 | yes, 25.6, 6.98 | yes, 25.9, 7.00 |
-| ff_hot | yes, 23.3, 7.64 | yes, 23.7, 7.64 | yes, 24.1, 7.65 | yes, 24.5, 7.65 | yes, 24.8, 7.66 |
+| Point | code | locked 2400, 2484 | vout (mV) | hrr_worst (dBc) | idd (mA) | drop on R1 (mV) | lock time (ns) | bias, pair loop phase margin (deg) | started | 1.8 V device (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 70 C | 6 | 1, 1 | 766 | 24.3 | 7.05 | 13.27 | 26.3 | 77.3, 65.9 | 1 | 1.6201 |
+| ff, 1.98 V, 0 C | 6 | 1, 1 | 858 | 26.2 | 7.09 | 11.62 | 20.0 | 101.2, 62.3 | 1 | 1.9801 |
+| ff, 1.62 V, 70 C | 6 | 1, 1 | 645 | 25.8 | 6.12 | 11.14 | 37.5 | 73.9, 69.4 | 1 | 1.62 |
+| ss, low R and C, 1.62 V, 0 C | 9 | 1, 1 | 848 | 21.2 | 9.13 | 12.74 | 17.5 | 92.7, 57.8 | 1 | 1.6201 |
+| ff, high R and C, 1.98 V, 70 C | 3 | 1, 1 | 663 | 26.3 | 5.49 | 11.76 | 40.0 | 79.7, 70.5 | 1 | 1.98 |
 
-Before the pair current loop no corner locked at -3 dBm, hrr_worst fell to
-16.6 dBc at +3 dBm and the typical current rose from 6.56 to 9.53 mA over
-the window (Epilot architecture, section 11.1). `make power_png` on commit
-c9892a6 gave 64 MHz of range at tt at -3 dBm. Now every corner
-locks at both band edges from -3 to +3 dBm, hrr_worst stays at 23.3 dBc or
-more, and the current moves by 0.07 mA at most. vout is 644 mV or more over the
-window. With ss transistors and low resistors and capacitors, every current
-of the bias block rises with 1/R, so the macro draws 9.31 mA and hrr_worst
-falls to 20.3 dBc, against 21.9 dBc before the loop (commit 59420d2). The gain margin of the
-pair current loop is printed beside its phase margin by `make stability`.
-vstress_v reads 1.9805 to 1.9813 V at the crossings and power points at
-1.98 V on this commit, which lacks the repairs of doc/failures.rst, note 27.
-With them (held-code run on commit fdb1bd6) it read 1.98011 V at ff, 0 C and
-1.98 V, on the bias block's divider-tail switch xp_switch, whose source
-div_src is pulled towards vdd while the prescaler is off.
+Every crossing locks at both band edges. With ss transistors and low
+resistors and capacitors, every current of the bias block rises with 1/R,
+so the macro draws 9.13 mA and hrr_worst falls to 21.2 dBc, the least of any
+point. At ff, 1.98 V and 0 C the worst 1.8 V device reads 1.9801 V, 0.1 mV
+over its rating, on the bias block's divider-tail switch xp_switch, whose
+source div_src the mirror pulls towards vdd while the prescaler is off
+(doc/failures.rst, note 27).
 
-`make power_png` on commit a103264 bisects both lock edges at -3, -1.5, 0,
-+1.5 and +3 dBm at the three corners and runs the model at -3, 0 and +3 dBm.
-The range grows from 184 to 298 MHz at tt, from 192 to 290 MHz at ss_cold and
-from 160 to 280 MHz at ff_hot over the window, and at -3 dBm every corner
-spans the band with 19 MHz or more to spare at each edge. The model's range
-lies 11.4 to 14.3 % below the transistors' at -3 dBm, 1.4 to 7.4 % below at
-0 dBm, and from 5.0 % below to 5.2 % above at +3 dBm. Why the gap narrows
-with the drive was not studied.
-
-![Lock edges against reference power](doc/lock_range_power.png)
-
-The held code comes from the same target on commit fdb1bd6 (its third step,
-`python3 -m epilot.held_code`, run once more after its first run stopped on
-a missed row, with a procedure that now records misses instead). The lock
-bench's code at 1.8 V and 27 C was 6 at tt, 3 at ss and 10 at ff, and each
-part was then run with its code at the four extremes, listed below.
+The held code ran on commit ac2c181 too. The lock bench's code at 1.8 V and
+27 C was 6 at tt, 3 at ss and 10 at ff (free runs of 2423.9, 2404.6 and
+2427.3 MHz), and each part was then run with its code at the four extremes,
+listed below.
 
 | Process, code | 0 C, 1.62 V | 0 C, 1.98 V | 70 C, 1.62 V | 70 C, 1.98 V |
 |---|---|---|---|---|
-| tt, 6: locked, free run (MHz), hrr_worst (dBc) | yes, 2408.5, 23.9 | yes, 2412.1, 25.1 | yes, 2424.3, 24.4 | yes, 2427.6, 25.4 |
-| ss, 3 | yes, 2389.2, 23.9 | yes, 2393.1, 25.3 | yes, 2403.8, 23.7 | yes, 2407.4, 24.9 |
-| ff, 10 | yes, 2411.4, 22.6 | yes, 2414.4, 23.4 | yes, 2429.9, 23.7 | yes, 2432.5, 24.7 |
+| tt, 6: locked, free run (MHz), hrr_worst (dBc), 1.8 V device (V) | yes, 2416.4, 24.8, 1.62009 | yes, 2419.9, 25.9, 1.98008 | yes, 2429.2, 25.2, 1.62005 | yes, 2432.4, 26.3, 1.98003 |
+| ss, 3 | yes, 2397.4, 24.7, 1.62007 | yes, 2401.2, 26.2, 1.98007 | yes, 2409.1, 24.5, 1.62006 | yes, 2412.7, 25.7, 1.98006 |
+| ff, 10 | yes, 2419.2, 23.2, 1.62013 | yes, 2422.1, 24.0, 1.98012 | yes, 2434.1, 24.4, 1.62001 | yes, 2436.5, 25.4, 1.98 |
 
 Every part locks at both band edges at every extreme with the code chosen at
-1.8 V and 27 C. Its free run moves by -9.8 to +11.3 MHz from the value at
-1.8 V and 27 C (2417.5, 2397.7 and 2421.2 MHz), more than the -3.9 to
-+3.1 MHz of the fixed gate bias (Epilot architecture, section 11.2), because the free run is now read with the
-pair in class A at the loop's current.
+1.8 V and 27 C, and its free run moves by -8.1 to +9.2 MHz from the value at
+1.8 V and 27 C. The ff part's code 10 is the one that the tester's read of
+divout picks at ff_hot (section 3), so these runs also cover that code at
+the band edges. At 1.98 V the worst 1.8 V device reads 30 to 120 uV over
+1.98 V at all but one extreme, the microvolt class of doc/failures.rst,
+note 35, which the row vstress at the corners does not see.
+
+### 5.6 Lock range against reference power
+
+`make power_png` bisects both lock edges at -3, -1.5, 0, +1.5 and +3 dBm at
+the three corners and runs the model at -3, 0 and +3 dBm. It was last run
+on commit a103264, before the unit array, and was not run again for this
+design. There the range grew from 184 to 298 MHz at tt, from 192 to 290 MHz
+at ss_cold and from 160 to 280 MHz at ff_hot over the window, and the
+model's range lay 11.4 to 14.3 % below the transistors' at -3 dBm, 1.4 to
+7.4 % below at 0 dBm, and from 5.0 % below to 5.2 % above at +3 dBm. On
+this design the lock bench of section 5.3 locks both band edges over the
+same window at every corner.
+
+![Lock edges against reference power](doc/lock_range_power.png)
+
+### 5.7 Model yield
+
+`make yield` ran the model's 200 fixed mismatch seeds at ss_cold on commit
+ac2c181. Every seed locks at both band edges (lock_yield 1), and the
+narrowest margins are 20.7 MHz below 2400 MHz and 39.6 MHz above 2484 MHz.
+The model's range spreads from 155.6 to 294.4 MHz (27.4 MHz per sigma), and
+its code is 2 or 3.
 
 ## 6. Tools
 
