@@ -360,8 +360,13 @@ therefore kept off the rails or held hard while the prescaler is off:
 With these, `signoff sim` of the lock bench at ff_hot and 0 dBm found the
 worst device on convert_out, 4.6 uV over, on the design of commit fdb1bd6
 before the unit array (Design failures, section 27). That is below the
-printed resolution, and a larger reference shows it (section 4.2). The on bank switches are kept below the limit by gate
-dividers at 0.968 of their bit pins.
+printed resolution at the corners, and a larger reference shows it
+(section 4.2). At 0 C and 1.98 V, a crossing of the corner ranges, it reads
+30 to 120 uV over on the design of commit ac2c181, on xp_switch, the divider
+tail's switch in the bias block, whose source div_src the mirror pulls
+towards vdd while the prescaler is off (sections 6.1 and 6.3, Design
+failures, section 35). The on bank switches are kept below the limit by
+gate dividers at 0.968 of their bit pins.
 
 4.2 Reference power
 -------------------
@@ -373,7 +378,7 @@ Nodes held at a rail (nb_div under xn_clamp, and the prescaler's
 convert_out) carry 5 to 10 uV of LO ripple past the rail while the supply is
 itself 1.98 V. The CI run of commit ac2c181 printed the same 1.98001 V at
 ff_hot and +3 dBm. This excess is recorded rather than mended (Design
-failures, section 27), so above 0 dBm the window holds the 1.98 V rating
+failures, sections 27 and 35), so above 0 dBm the window holds the 1.98 V rating
 only to within 10 uV at ff_hot. At +5 dBm the pair current loop runs out of range at
 ff_hot and xp_load, whose drain is vcm, passes 1.98 V by 4.4 mV
 (1.98439 V). At +6 dBm it reads 1.99905 V.
