@@ -1404,6 +1404,8 @@ run, is given below.
 That is 87.1 CPU-minutes of command benches. The whole run, with the
 builds, the plain decks, the core's configuration and the faults, took
 94.1 CPU-minutes of user and system time (5,517 and 128 s) and 864 s of wall
-time, within the 25 minutes on 8 cores and 150 CPU-minutes set for CI. The
+time, within the 25 minutes on 8 cores and 150 CPU-minutes set for CI. A
+second clean-clone run, of commit ec74dea, gave the same figures in 990 s
+and 109.3 CPU-minutes, the benches 15 to 20 % slower in CPU time. The
 cpu_s sums leave out the model's own process and the sign-off's own work,
 which the user and system time include.

@@ -448,8 +448,8 @@ bisection step, because a probe that read a drift of 4.94 degrees at 5 ps
 read 5.23 and 5.56 degrees. A reltol of 2e-3 changed the Newton iterations
 of a locked run by 0.04 %, since the step and not the tolerance sets the
 timepoints, and was not adopted. KLU had been measured before and was no
-faster. The CPU time of the CI run that followed is in the README, section
-8.1.
+faster. The two clean-clone CI runs that followed took 94.1 and 109.3
+CPU-minutes (README, section 8.1).
 
 34. The core's configuration named a netlist before it was built
 ================================================================

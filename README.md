@@ -567,9 +567,13 @@ The whole of `bash .ci/run`, builds, plain decks and faults included, took
 14.4 minutes of wall time and 94.1 CPU-minutes (user and system time of the
 run, 5,517 and 128 s) on 8 cores on an otherwise idle machine, against 19.5
 to 22.6 minutes and 136.3 to 156.2 CPU-minutes for the design of commit
-a103264. On a 2-core machine with both cores busy that is about 47 minutes,
-under CI's 120 minutes. The cpu_s sums leave out the model's own process and
-signoff's work, which the user and system time include.
+a103264. A second clean-clone run, of commit ec74dea, which changed only
+documents, comments and a fault patch's context, gave the same figures and
+verdicts in 16.5 minutes and 109.3 CPU-minutes (6,414 and 141 s), with the
+lock, range and whole benches 15 to 20 % slower in CPU time (51.3, 27.6 and
+17.5 CPU-minutes). On a 2-core machine with both cores busy that is 47 to
+55 minutes, under CI's 120 minutes. The cpu_s sums leave out the model's own
+process and signoff's work, which the user and system time include.
 
 Each lever below was measured with `signoff sim` on the design of commit
 627a012, one bench and one corner at a time, with at most three runs side by
