@@ -21,7 +21,7 @@ PERIOD = 1 / F_REF
 STEP_DB = 1.0
 SHARE = 10 ** (STEP_DB / 20) - 1
 
-# The loop settles to 1 % of the step within about 35 ns at typical, and vcm
+# The loop settles to 1 % of the step within about 40 ns at typical, and vcm
 # settles from its class-A value at the operating point within 60 ns of the
 # reference's start. The steps fall on whole reference periods, so each added
 # sine starts at a zero crossing in phase with the reference. Each stretch
