@@ -11,18 +11,15 @@ import pytest
 from epilot.measure import (LockResult, MeasureError, average, count_rising, frequency, harmonics,
                             load_wrdata, lock_time, lock_verdict, period_phases, rejection_dbc, tone, uniform)
 
+import waveforms
+
 CASES = Path(__file__).resolve().parent / "cases"
 F_REF = 814e6                       # 3 * F_REF = 2442 MHz, mid band
 W = 2 * math.pi * F_REF
 
 
 def grid(stop, step=2e-12, seed=1):
-    """An uneven time grid from 0 to stop, steps between 0.5 and 1.5 times step, like a simulator's."""
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.5, 1.5, int(1.2 * stop / step) + 10)
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    t = t[t < stop]
-    return np.append(t, stop)
+    return waveforms.grid(stop, step, seed)
 
 
 def locked_tone(t, phase=0.4, h1=0.06, h2=0.6 * 10 ** -1.5, amplitude=0.6, offset=0.0):

@@ -12,6 +12,8 @@ from epilot import benches, step_bench
 from epilot.measure import MeasureError
 from epilot.step_bench import period_means, step_response
 
+import waveforms
+
 F_REF = 814e6
 T = 1 / F_REF
 W = 2 * math.pi * F_REF
@@ -21,12 +23,7 @@ HOLD = 50e-9
 
 
 def grid(stop, step=5e-12, seed=1):
-    """An uneven time grid from 0 to stop, steps between 0.5 and 1.5 times step, like a simulator's."""
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.5, 1.5, int(1.2 * stop / step) + 10)
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    t = t[t < stop]
-    return np.append(t, stop)
+    return waveforms.grid(stop, step, seed)
 
 
 def ripple(t, size=0.02):
