@@ -39,7 +39,7 @@ vb3       b3        0       {code_high * vdd}
 * Core, coil and transformer
 * ----------------------------------------------------------------------------
 
-xcore     vdd 0 gp gn tankp tankn nb_osc b0 b1 b2 b3 cs target  epilot_core
+xcore     vdd 0 gp gn tankp tankn nb_osc b0 b1 b2 b3 cs target 0  epilot_core
 xcoil     tankp     tankn   coil_ct epilot_coil
 vtank     vdd       coil_ct 0
 xxfmr     refp      refn    gp gn ct  epilot_xfmr

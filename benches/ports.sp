@@ -25,6 +25,7 @@ vb1       b1      0       dc {bit1 * vdd} ac 0
 vb2       b2      0       dc {bit2 * vdd} ac 0
 vb3       b3      0       dc {bit3 * vdd} ac 0
 vdiv      div_en  0       dc {den * vdd}  ac 0
+vpd       pd      0       dc 0            ac 0
 
 * Reference, 0 dBm from 100 ohm differential. With the reference off, a
 * 0.3 ns kick in series starts the balanced tank, as in the lock bench.
@@ -44,7 +45,7 @@ cdiv      divout  0       50f
 iacp      0       lop     dc 0 ac 0
 iacn      0       lon     dc 0 ac 0
 
-xdut      vdd vss refp refn lop lon b0 b1 b2 b3 div_en divout  epilot
+xdut      vdd vss refp refn lop lon b0 b1 b2 b3 div_en pd divout  epilot
 
 * ----------------------------------------------------------------------------
 * Analyses and figures
@@ -54,7 +55,7 @@ xdut      vdd vss refp refn lop lon b0 b1 b2 b3 div_en divout  epilot
 * analysis makes a new current plot. A measure that fails voids the run.
 .control
 set num_threads=1
-save v(lop) v(lon) v(refp) v(refn) v(srcp) v(divout) v(vdd) i(vdd) i(vb0) i(vb1) i(vb2) i(vb3) i(vdiv)
+save v(lop) v(lon) v(refp) v(refn) v(srcp) v(divout) v(vdd) i(vdd) i(vb0) i(vb1) i(vb2) i(vb3) i(vdiv) i(vpd)
 
 * As .param fref
 let fref = 814e6
@@ -228,6 +229,11 @@ ac lin 1 10meg 10meg
 let cdiv_en_low_ff = imag(-i(vdiv)) / (2 * pi * fprobe) * 1e15
 print cdiv_en_low_ff
 alter vdiv acmag = 0
+alter vpd acmag = 1
+ac lin 1 10meg 10meg
+let cpd_low_ff = imag(-i(vpd)) / (2 * pi * fprobe) * 1e15
+print cpd_low_ff
+alter vpd acmag = 0
 
 * LO output resistance at 10 MHz, normal mode with the chosen code. The
 * differential figure is z11 + z22 - z12 - z21.

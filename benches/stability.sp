@@ -11,7 +11,7 @@ Epilot bias reference and pair current loop gains
 
 vdd        vdd    0  {vdd}
 vdiv       div_en 0  0
-xdut       vdd 0 div_en vcm nb_osc nb_buf nb_div cs target  epilot_bias
+xdut       vdd 0 div_en 0 en vcm nb_osc nb_buf nb_div cs target  epilot_bias
 
 * ----------------------------------------------------------------------------
 * Loads as in the macro
@@ -26,9 +26,9 @@ vb3        b3     0  0
 rrefp      refp   0  50
 rrefn      refn   0  50
 xxfmr      refp refn gp gn vcm                          epilot_xfmr
-xcore      vdd 0 gp gn tankp tankn nb_osc b0 b1 b2 b3 cs target  epilot_core
+xcore      vdd 0 gp gn tankp tankn nb_osc b0 b1 b2 b3 cs target 0  epilot_core
 xcoil      tankp tankn vdd                               epilot_coil
-xbuf       vdd 0 tankp tankn lop lon nb_buf              epilot_buffer
+xbuf       vdd 0 tankp tankn lop lon nb_buf 0            epilot_buffer
 clop       lop    0  215f
 clon       lon    0  215f
 

@@ -138,7 +138,7 @@ def setup():
     except ValueError:
         raise BenchError(f"ref_dbm reads {os.environ['SIGNOFF_REF_DBM']!r}, not a number") from None
     subcircuits = netlist.read_files([cells, *(ROOT / "spice" / f"{level}.spice" for level in LEVELS)])
-    ports = "vdd vss refp refn lop lon b0 b1 b2 b3 div_en divout".split()
+    ports = "vdd vss refp refn lop lon b0 b1 b2 b3 div_en pd divout".split()
     devices = netlist.devices(subcircuits, "epilot", "xdut", ports)
     if not devices:
         raise BenchError("the macro holds no kit transistor")
@@ -175,10 +175,11 @@ def bits(code):
 
 
 def deck(setup, code, f_ref, amplitude, div_en, stop, start, stress=False, counter=None, folder=None, steps=(),
-         probes=()):
+         probes=(), pd="0"):
     """One transient of the whole macro. amplitude 0 turns the reference off but for a start-up kick.
     Each (delay, share) of steps adds a sine of share times the reference in series with it from
-    delay on, and probes are more vectors to record."""
+    delay on, and probes are more vectors to record. pd is the value of the power-down pin's source,
+    low unless given."""
     vdd = setup.vdd
     if amplitude > 0:
         ends = {side: [f"step{side}{index}" for index in range(1, len(steps) + 1)] + ["0"] for side in "pn"}
@@ -202,13 +203,14 @@ def deck(setup, code, f_ref, amplitude, div_en, stop, start, stress=False, count
         "vss vss 0 0",
         *[f"vb{bit} b{bit} 0 {level * vdd}" for bit, level in enumerate(bits(code))],
         f"vdiv div_en 0 {div_en * vdd}",
+        f"vpd pd 0 {pd}",
         *sources,
         f"rrefp srcp refp {SOURCE_OHM}",
         f"rrefn srcn refn {SOURCE_OHM}",
         f"clop lop 0 {LOAD_FARAD}",
         f"clon lon 0 {LOAD_FARAD}",
         f"cdiv divout 0 {DIVOUT_FARAD}",
-        "xdut vdd vss refp refn lop lon b0 b1 b2 b3 div_en divout epilot",
+        "xdut vdd vss refp refn lop lon b0 b1 b2 b3 div_en pd divout epilot",
     ]
     if counter:
         lines += cosim.lines(vdd, "divout", counter, folder)

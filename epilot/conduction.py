@@ -40,7 +40,7 @@ vrefn srcn 0 sin(0 {-EMF_PEAK / 2} {F_REF})
 rrefp srcp refp 50
 rrefn srcn refn 50
 xxfmr refp refn gp gn vcm epilot_xfmr
-xcore vdd 0 gp gn tankp tankn nb_osc bits bits bits bits cs epilot_core
+xcore vdd 0 gp gn tankp tankn nb_osc bits bits bits bits cs target 0 epilot_core
 .save i(vtankp) v(gp) v(xcore.cs) {DEVICE}[vth]
 .control
 set wr_singlescale

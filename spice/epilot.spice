@@ -6,18 +6,18 @@
 .include epilot_xfmr.spice
 .include epilot_prescaler.spice
 
-.subckt epilot vdd vss refp refn lop lon b0 b1 b2 b3 div_en divout
+.subckt epilot vdd vss refp refn lop lon b0 b1 b2 b3 div_en pd divout
 
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
 
-xbias  vdd vss div_en vcm nb_osc nb_buf nb_div cs target       epilot_bias
+xbias  vdd vss div_en pd en vcm nb_osc nb_buf nb_div cs target epilot_bias
 xxfmr  refp refn gp gn vcm                                     epilot_xfmr
-xcore  vdd vss gp gn tankp tankn nb_osc b0 b1 b2 b3 cs target  epilot_core
+xcore  vdd vss gp gn tankp tankn nb_osc b0 b1 b2 b3 cs target pd epilot_core
 xcoil  tankp tankn vdd                                         epilot_coil
-xbuf   vdd vss tankp tankn lop lon nb_buf                      epilot_buffer
-xpre   vdd vss lop lon nb_div div_en divout                    epilot_prescaler
+xbuf   vdd vss tankp tankn lop lon nb_buf pd                   epilot_buffer
+xpre   vdd vss lop lon nb_div en pd divout                     epilot_prescaler
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
@@ -37,6 +37,8 @@ cw_vcm     vcm     vss  10f
 cw_nb_osc  nb_osc  vss  10f
 cw_nb_buf  nb_buf  vss  10f
 cw_nb_div  nb_div  vss  20f
+cw_en      en      vss  10f
+cw_pd      pd      vss  20f    $ to the core, buffer and prescaler
 
 * Buffer outputs to the mixer edge and prescaler
 cw_lop     lop     vss  15f

@@ -2,7 +2,7 @@
 * epilot_bias.spice    Replica reference, pair current loop and tails
 * ----------------------------------------------------------------------------
 
-.subckt epilot_bias vdd vss div_en vcm nb_osc nb_buf nb_div cs target
+.subckt epilot_bias vdd vss div_en pd en vcm nb_osc nb_buf nb_div cs target
 
 * ----------------------------------------------------------------------------
 * Reference core
@@ -35,8 +35,9 @@ xr_comp   comp    ref     vss       sky130_fd_pr__res_high_po w=1 l=45          
 * Start-up
 * ----------------------------------------------------------------------------
 
-* After release only the pull-up current is left in this branch.
-xp_pullup start   vss     vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ weak pull-up, 0.4 to 1.2 uA
+* After release only the pull-up current is left in this branch. Power-down
+* holds start low, so the branch fires again when pd falls.
+xp_pullup start   pd      vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ weak pull-up, 0.4 to 1.2 uA, off in power-down
 xn_sense  start   ref     vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ releases as ref nears the thin-oxide threshold
 xn_kick   pgate   start   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ long, limits the kick to about 20 uA
 
@@ -96,12 +97,42 @@ xn_buf    nb_buf  nb_buf  vss  vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.
 * Divider tail
 * ----------------------------------------------------------------------------
 
-xp_inv    div_off div_en  vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58               $ enable inverter, holds div_off at vdd
-xn_inv    div_off div_en  vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ enable inverter
+* div_off is div_en and not pd, inverted. en, its inverse, is the one enable
+* of the prescaler: it drives every TSPC hold, the converter's hold and,
+* through div_off, the divider's clamp, so power-down with div_en high leaves
+* no dynamic node held by nothing.
+xp_nand_en  div_off div_en  vdd   vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ holds div_off at vdd
+xp_nand_pd  div_off pdb     vdd   vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ as xp_nand_en
+xn_nand_en  div_off div_en  nand  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ two in series, as one of w 1
+xn_nand_pd  nand    pdb     vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ as xn_nand_en
+xp_en       en      div_off vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ drives the three TSPC holds and the converter's hold
+xn_en       en      div_off vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ as xp_en
 xp_div    div_src pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=8 m=8      $ as xp_diode, 8 u
 xp_switch nb_div  div_off div_src vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16           $ drops 0.14 to 0.26 V, xp_div stays saturated
 xn_div    nb_div  nb_div  vss  vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ gm/ID 10: 9.22 uA/um at L 0.5, one divider tail unit
 xn_clamp  nb_div  div_off vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ holds nb_div at vss while off
 xc_div    nb_div  vss               sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                   $ 0.5 pF, holds nb_div still while off
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+
+* pd high turns every mirror off through pgate and holds each node that the
+* mirrors leave open at a rail: the reference's drain and the start node
+* low, so the loop and its Miller capacitor restart from 0 V; vcm low, so
+* the pair's gates sit at 0 V; the loop's first stage and the tails' gate
+* lines low. Each pull-down is minimum size, as it only holds a level with
+* no current behind it.
+xp_pdb      pdb     pd      vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ inverter, drives the NAND and xp_off
+xn_pdb      pdb     pd      vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ inverter
+xp_gate_pd  pgate   pdb     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ every PMOS mirror off
+xp_src_pd   div_src pdb     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ holds the node between the divider's two off PMOS
+xn_drain_pd drain   pd      vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ xn_amp off, xc_comp at 0 V
+xn_start_pd start   pd      vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ xn_kick off until pd falls
+xn_tail1_pd tail1   pd      vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ the loop's first stage at 0 V
+xn_out1_pd  out1    pd      vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ xn_drive off, xc_miller at 0 V
+xn_vcm_pd   vcm     pd      vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ pair gates at 0 V, 0.6 pF in 2 ns
+xn_osc_pd   nb_osc  pd      vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ oscillator tail off, xc_osc at 0 V
+xn_buf_pd   nb_buf  pd      vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ buffer tail off
 
 .ends epilot_bias

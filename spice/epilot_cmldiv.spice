@@ -2,7 +2,7 @@
 * epilot_cmldiv.spice    CML divide-by-2 with CMOS output
 * ----------------------------------------------------------------------------
 
-.subckt epilot_cmldiv vdd vss inp inn nb_div div_en out
+.subckt epilot_cmldiv vdd vss inp inn nb_div en pd out
 
 * ----------------------------------------------------------------------------
 * Input coupling and clock bias
@@ -14,7 +14,8 @@ xcouple_n     inn         clkn        sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2    
 
 * Clock gates 0.4 V below vdd. With the divider off, clock_bias would rest at
 * vdd with the mirror's gate at vss, and the LO's ripple on it would take the
-* mirror past 1.98 V. xbias_rest holds it 31 to 35 mV below vdd, and the tails'
+* mirror past 1.98 V. xbias_rest holds it 31 to 35 mV below vdd, but not in
+* power-down, where no LO runs, and the tails'
 * gate line sits behind xtail_stop, which keeps their coupling off nb_div.
 xbias_mirror  clock_bias  gate_tail   vss   vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ one unit, 50 uA
 xbias_drop    vdd         clock_bias  vss        sky130_fd_pr__res_high_po w=0.35 l=7.07                                  $ 8 kohm
@@ -23,7 +24,8 @@ xbias_n       clock_bias  clkn        vss        sky130_fd_pr__res_high_po w=0.3
 xbias_filter  clock_bias  vss                    sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                     $ 1 pF, 66 ohm at the LO
 xtail_stop    nb_div      gate_tail   vss        sky130_fd_pr__res_high_po w=1 l=26                                       $ 10 kohm, keeps the tails' coupling off nb_div
 xtail_filter  gate_tail   vss                    sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                     $ 0.5 pF
-xbias_rest    clock_bias  div_en      vss   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ about 4 uA through xbias_drop while off
+xbias_rest    clock_bias  en          rest  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ about 4 uA through xbias_drop while off
+xbias_rest_pd rest        pd          vss   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ opens in power-down, where the LO is still
 
 * ----------------------------------------------------------------------------
 * Master latch, tracks while clkp is high
@@ -63,9 +65,9 @@ xconvert_n       convert_out     slave_n         convert_tail  vss  sky130_fd_pr
 xconvert_diode   convert_mirror  convert_mirror  vdd           vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ gm/ID 5: 24.5 uA/um at L 0.15, mirror pole well above 1.25 GHz
 xconvert_source  convert_out     convert_mirror  vdd           vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ gm/ID 5: 24.5 uA/um at L 0.15, mirror pole well above 1.25 GHz
 
-* Pull convert_out high while div_en is low, so out rests low and the TSPC
+* Pull convert_out high while en is low, so out rests low and the TSPC
 * chain behind it sees its clock held low.
-xconvert_hold    convert_out     div_en          vdd           vdd  sky130_fd_pr__pfet_01v8 w=24  l=0.15 nf=4 ad=3.48  as=5.22  pd=25.16 ps=37.74   $ wide, keeps the LO ripple on convert_out under 5 uV
+xconvert_hold    convert_out     en              vdd           vdd  sky130_fd_pr__pfet_01v8 w=24  l=0.15 nf=4 ad=3.48  as=5.22  pd=25.16 ps=37.74   $ wide, keeps the LO ripple on convert_out under 5 uV
 
 * output inverter
 xout_down  out  convert_out  vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives one TSPC clock input

@@ -2,7 +2,7 @@
 * epilot_core.spice    Pre-generator, LC oscillator and 4-bit bank
 * ----------------------------------------------------------------------------
 
-.subckt epilot_core vdd vss gp gn tankp tankn nb_osc b0 b1 b2 b3 cs target
+.subckt epilot_core vdd vss gp gn tankp tankn nb_osc b0 b1 b2 b3 cs target pd
 
 * ----------------------------------------------------------------------------
 * Pre-generator
@@ -12,8 +12,17 @@
 * drains ride at vdd plus the tank swing while the gates swing below ground,
 * so the pair is thick oxide. At 0.50 V of gate bias and 0.6 V of gate swing
 * it conducts a little past the 98 degree peak of Id3/Idmax.
-xm1   tankp  gp      cs    vss  sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2      $ gm/ID 5 at the pulse peak: 19.7 uA/um, 0.36 mA of Id3
-xm2   tankn  gn      cs    vss  sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2      $ as xm1
+xm1   tankp  gp      src   vss  sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2      $ gm/ID 5 at the pulse peak: 19.7 uA/um, 0.36 mA of Id3
+xm2   tankn  gn      src   vss  sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2      $ as xm1
+
+* The pair's sources reach R1 through a wide switch, opened in power-down,
+* so the pair draws nothing on the reference's peaks whatever vcm does. cs is
+* taken below the switch, so its on-resistance stays out of the drop that
+* the pair current loop senses and only adds to R1's degeneration.
+xsw   src    pdb     cs    vss  sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=60.9 pd=423.2 ps=444.4       $ 1.7 ohm on at typical, 2.0 at the slow corner
+xkeep src    pd      cs    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ 19 squares, holds src within 0.25 V of cs in power-down
+xpdbp pdb    pd      vdd   vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32            $ inverter, 0.6 pF of switch gate in about 1 ns
+xpdbn pdb    pd      vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ inverter
 
 * R1 carries only the even harmonics. Each pulse also flows through it alone,
 * so it is kept near 12 ohm to spare the third harmonic.
@@ -52,8 +61,10 @@ xcfixa tankp  tankn        sky130_fd_pr__cap_mim_m3_1 w=15.4 l=7.35             
 xcfixb tankn  tankp        sky130_fd_pr__cap_mim_m3_1 w=15.4 l=7.35                                                  $ as xcfixa
 
 * Off switches are biased at vdd/2. Biased at vdd, their drains would reach
-* vdd plus the coupled swing, over the 1.8 V rating.
-xrm1  vdd    vmid    vss   sky130_fd_pr__res_high_po w=0.35 l=100                                                    $ 2 x 100 kohm, 9 uA
+* vdd plus the coupled swing, over the 1.8 V rating. In power-down the tank
+* rests at vdd with no swing, and vmid falls to vss.
+xpvm  vtop   pd      vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ opens the divider in power-down, about 2 kohm
+xrm1  vtop   vmid    vss   sky130_fd_pr__res_high_po w=0.35 l=100                                                    $ 2 x 100 kohm, 9 uA
 xrm2  vmid   vss     vss   sky130_fd_pr__res_high_po w=0.35 l=100                                                    $ as xrm1
 
 * An on switch carries its bit's tank current and its drain dips about

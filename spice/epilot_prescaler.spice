@@ -2,12 +2,12 @@
 * epilot_prescaler.spice    Divide-by-16 test prescaler
 * ----------------------------------------------------------------------------
 
-.subckt epilot_prescaler vdd vss inp inn nb_div div_en divout
+.subckt epilot_prescaler vdd vss inp inn nb_div en pd divout
 
-xcml     vdd  vss  inp  inn  nb_div  div_en  div2    epilot_cmldiv
-xtspc4   vdd  vss  div2              div_en  div4    epilot_tspc
-xtspc8   vdd  vss  div4              div_en  div8    epilot_tspc
-xtspc16  vdd  vss  div8              div_en  divout  epilot_tspc
+xcml     vdd  vss  inp  inn  nb_div  en  pd  div2    epilot_cmldiv
+xtspc4   vdd  vss  div2              en      div4    epilot_tspc
+xtspc8   vdd  vss  div4              en      div8    epilot_tspc
+xtspc16  vdd  vss  div8              en      divout  epilot_tspc
 
 * estimated wire loads
 cwire2   div2  vss  5f

@@ -2,7 +2,7 @@
 * epilot_tspc.spice    TSPC divide-by-2 stage
 * ----------------------------------------------------------------------------
 
-.subckt epilot_tspc vdd vss clk div_en out
+.subckt epilot_tspc vdd vss clk en out
 
 * p latch, transparent while clk is low
 xfirst_up     first_mid   state   vdd         vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58   $ two pfets in series, speed
@@ -19,11 +19,11 @@ xstate_up     state       second  vdd         vdd  sky130_fd_pr__pfet_01v8 w=2  
 xstate_clk    state       clk     state_mid   vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ two nfets in series, speed
 xstate_down   state_mid   second  vss         vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ two nfets in series, speed
 
-* Pull state high while div_en is low. With clk held low the stage then rests
+* Pull state high while en (div_en and not pd) is low. With clk held low the stage then rests
 * with first low and second and state high, and no node is left floating.
-xhold         state       div_en  vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, only holds a level
+xhold         state       en      vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, only holds a level
 
-* output inverter, low while div_en is low
+* output inverter, low while en is low
 xout_down     out         state   vss         vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ next clk input, or 50 fF on divout in 0.2 ns
 xout_up       out         state   vdd         vdd  sky130_fd_pr__pfet_01v8 w=3   l=0.15 nf=1 ad=0.87  as=0.87  pd=6.58 ps=6.58   $ next clk input, or 50 fF on divout in 0.2 ns
 
