@@ -58,9 +58,12 @@ The macro's pins are listed below. The counter is a separate logic block
    * - div_en
      - input
      - test mode: prescaler on
+   * - pd
+     - input
+     - power-down, active high (section 3.4)
    * - divout
      - output
-     - f_LO/16 in test mode, low otherwise
+     - f_LO/16 in test mode, low otherwise and in power-down
 
 The counter's ports follow.
 

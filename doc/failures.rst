@@ -476,3 +476,13 @@ row vstress is judged, and this excess was recorded rather than mended. At
 +5 dBm the pair current loop runs out of range at ff_hot and xp_load passes
 1.98 V by 4.4 mV, which bounds the reference at +4 dBm for any part run at
 ff_hot.
+
+36. The power-down keeper had no model at the slow corner
+=========================================================
+
+The first keeper of the pair's source node, an nfet_01v8 of 0.42 by 20 um,
+stopped the power-down run at ss_cold before its first time step: the kit's
+bin for that size gives a negative pclm at the ss corner, which BSIM4
+rejects. It ran at tt and ff_hot. The keeper is now 0.42 by 8 um, whose bin
+is valid at every corner, and at +3 dBm it still holds the node within
+0.25 V of cs.

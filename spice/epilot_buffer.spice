@@ -17,7 +17,7 @@ xr_gate_p common  gate_p  vss       sky130_fd_pr__res_high_po w=0.5 l=40        
 xr_gate_n common  gate_n  vss       sky130_fd_pr__res_high_po w=0.5 l=40                                                   $ as xr_gate_p
 
 * Gate common mode, opened in power-down. The gates then rest at vss.
-xp_top    top     pd      vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ about 1 kohm, 0.3 % of the divider
+xp_top    top     pd      vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32             $ drops 7 mV, so common sits 5 mV low
 xr_top    top     common  vss       sky130_fd_pr__res_high_po w=1 l=100                                                    $ divider, 15 uA
 xr_bottom common  vss     vss       sky130_fd_pr__res_high_po w=1 l=260                                                    $ divider
 xc_common common  vss               sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                   $ 0.52 pF

@@ -23,7 +23,7 @@ LO in test mode.
                 │  └─u─► target ─ 7 units  │ xcp   │── buffer ── lop/lon (200 fF each)
                 ├─ nb_osc ──────── tail ───┘       │      └─(AC)─ CML ÷2 ─ TSPC ÷2 ×3 ── divout
                 ├─ nb_buf
-                └─ nb_div (div_en)
+                └─ nb_div (en = div_en and not pd)
 ```
 
 Each block is one hand-written subcircuit under spice/. The coil and the
@@ -33,8 +33,8 @@ simulated from its schematic with estimated wire loads.
 
 | Cell | Contents |
 |---|---|
-| epilot_bias | thick-oxide Vgs/R reference with start-up, pair current loop setting vcm, tail references |
-| epilot_core | M1/M2 pre-generator, R1 (20 unit strips) with its sense port cs, the loop's target (7 unit strips) with its port target, M3/M4 cross-coupled pair, tail, 4-bit bank |
+| epilot_bias | thick-oxide Vgs/R reference with start-up, pair current loop setting vcm, tail references, power-down and the prescaler's enable |
+| epilot_core | M1/M2 pre-generator with its power-down switch, R1 (20 unit strips) with its sense port cs, the loop's target (7 unit strips) with its port target, M3/M4 cross-coupled pair, tail, 4-bit bank |
 | epilot_buffer | AC-coupled resistor-loaded NMOS pair |
 | epilot_cmldiv | AC-coupled CML divide-by-2 with CMOS output |
 | epilot_tspc | TSPC divide-by-2 |
@@ -52,7 +52,8 @@ The macro's ports are listed below.
 | lop, lon | output | LO, 2400 to 2484 MHz, into 200 fF per side |
 | b3..b0 | input | bank code, 0 is the highest frequency |
 | div_en | input | test mode: prescaler on |
-| divout | output | f_LO/16 in test mode, low otherwise |
+| pd | input | power-down, active high: every current off, lop and lon at vdd |
+| divout | output | f_LO/16 in test mode, low otherwise and in power-down |
 
 ## 3. Results
 
