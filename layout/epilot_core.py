@@ -22,6 +22,11 @@ DEVICES = ROOT / "build" / "gds" / "epilot_core_devices"
 SIZES = {
     "xm1":   dict(w=200,   l=0.5,   nf=40),
     "xm2":   dict(w=200,   l=0.5,   nf=40),
+    "xsw":   dict(w=400,   l=0.15,  nf=80),
+    "xkeep": dict(w=0.42,  l=8,     nf=1),
+    "xpdbp": dict(w=8,     l=0.15,  nf=2),
+    "xpdbn": dict(w=4,     l=0.15,  nf=1),
+    "xpvm":  dict(w=1,     l=0.15,  nf=1),
     "xr1":   dict(w=2,     l=8,     m=20),
     "xt":    dict(w=2,     l=8,     series=7),
     "xm3":   dict(w=24,    l=0.15,  nf=8),
@@ -69,11 +74,20 @@ ARRAY_Y = 9.2
 ARRAY_SLOTS = 14
 TARGET_CHAIN = [0, 4, 8, 12, -4, -8, -12]
 
+# The power-down switch lies on the axis between the array's cs plate and the
+# pair's ring, with the keeper to its left and the inverter to its right.
+SWITCH_Y = ARRAY_Y + 9.2
+PAIR_Y = ARRAY_Y + 19.6
+
+# nb_osc comes down on both sides of the axis at this offset
+NB_OSC_X = 4.0
+
 # ----------------------------------------------------------------------------
 # Layers (GDS layer, datatype)
 # ----------------------------------------------------------------------------
 
-DIFF, TAP, POLY, LICON = (65, 20), (65, 44), (66, 20), (66, 44)
+NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
+POLY, LICON = (66, 20), (66, 44)
 LI, MCON, M1, VIA1 = (67, 20), (67, 44), (68, 20), (68, 44)
 M2, VIA2, M3, VIA3 = (69, 20), (69, 44), (70, 20), (70, 44)
 M4, VIA4, M5 = (71, 20), (71, 44), (72, 20)
@@ -143,11 +157,14 @@ class Fingers:
     """Gate fingers on one diffusion strip, with an m2 bus for each listed net.
 
     Each gate is (net, side): side "t" or "b" is the end whose contact bar it
-    joins, and "dummy" ties the finger to its outer diffusion.
+    joins, and "dummy" ties the finger to its outer diffusion. A row with no
+    buses leaves its contact columns to the caller.
     """
 
-    def __init__(self, canvas, x, y, width, length, diffs, gates, buses, thick=False, short=(), bus_height=0.6):
+    def __init__(self, canvas, x, y, width, length, diffs, gates, buses, thick=False, short=(), bus_height=0.6,
+                 pmos=False):
         self.c = canvas
+        self.pmos = pmos
         self.bus_height = bus_height
         self.short = set(short)
         self.w, self.l = width, length
@@ -172,7 +189,7 @@ class Fingers:
     def draw(self, buses):
         c, w, y0, y1 = self.c, self.w, self.y0, self.y1
         c.rect(DIFF, self.x0, y0, self.x1, y1)
-        c.rect(NSDM, self.x0 - 0.125, y0 - 0.125, self.x1 + 0.125, y1 + 0.125)
+        c.rect(PSDM if self.pmos else NSDM, self.x0 - 0.125, y0 - 0.125, self.x1 + 0.125, y1 + 0.125)
         if self.thick:
             c.rect(HVI, self.x0 - 0.185, y0 - 0.185, self.x1 + 0.185, y1 + 0.185)
             c.rect(HVNTM, self.x0 - 0.185, y0 - 0.185, self.x1 + 0.185, y1 + 0.185)
@@ -182,7 +199,7 @@ class Fingers:
         start = y0 + (w - (count * 0.34 - 0.17)) / 2
         mcount = int((w - 0.12 + 0.19) / 0.36)
         mstart = y0 + (w - (mcount * 0.36 - 0.19)) / 2
-        spacing = w / len(buses)
+        spacing = w / max(len(buses), 1)
         for x, net in zip(self.dx, self.diffs):
             for j in range(count):
                 c.rect(LICON, x - 0.085, start + j * 0.34, x + 0.085, start + j * 0.34 + 0.17)
@@ -207,12 +224,14 @@ class Fingers:
                     c.cuts(VIA1, x - 0.075, yc - height / 2, x + 0.075, yc + height / 2, 0.15, 0.17, 0.085)
 
         # Both bars span every active finger, so that the two devices of an
-        # interdigitated row get gate bars of the same length.
+        # interdigitated row get gate bars of the same length. A lone short
+        # finger gets a bar wide enough for its contacts.
         self.bars = {}
         active = [x for x, (net, side) in zip(self.gx, self.gates) if side != "dummy"]
+        grow = max(0.0, 0.25 - (max(active) - min(active) + self.l) / 2)
         for side in ("t", "b"):
             if any(s == side for _, s in self.gates):
-                self.bars[side] = self.bar(side, min(active) - self.l / 2, max(active) + self.l / 2)
+                self.bars[side] = self.bar(side, min(active) - self.l / 2 - grow, max(active) + self.l / 2 + grow)
         for i, (x, (net, side)) in enumerate(zip(self.gx, self.gates)):
             top = side in ("t", "dummy")
             bottom = side == "b"
@@ -228,7 +247,8 @@ class Fingers:
         for side in ("t", "b"):
             if side in self.bars or (side == "t" and any(s == "dummy" for _, s in self.gates)):
                 ya, yb = (y1 + 0.33, y1 + 0.70) if side == "t" else (y0 - 0.70, y0 - 0.33)
-                c.rect(NPC, self.gx[0] - 0.3, ya, self.gx[-1] + 0.3, yb)
+                reach = max(0.3, self.l / 2)
+                c.rect(NPC, self.gx[0] - reach, ya, self.gx[-1] + reach, yb)
 
     def bar(self, side, xa, xb, metal=True):
         c = self.c
@@ -255,20 +275,28 @@ class Fingers:
         return (ma, mb)
 
 
+def tap(canvas, x0, y0, x1, y1, implant=PSDM):
+    """One strip of tap on li and m1, p+ to the substrate or n+ to a well."""
+    c = canvas
+    c.rect(TAP, x0, y0, x1, y1)
+    c.rect(LI, x0, y0, x1, y1)
+    c.rect(M1, x0, y0, x1, y1)
+    c.cuts(LICON, x0, y0, x1, y1, 0.17, 0.17, 0.13)
+    c.cuts(MCON, x0, y0, x1, y1, 0.17, 0.19, 0.13)
+    c.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+
+
 def tap_ring(canvas, x0, y0, x1, y1, width=0.6):
     """p+ substrate ring on li and m1, inner edge on the given box."""
-    c = canvas
-    for (a, b, d, e) in ((x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
-                         (x0 - width, y0, x0, y1), (x1, y0, x1 + width, y1)):
-        c.rect(TAP, a, b, d, e)
-        c.rect(LI, a, b, d, e)
-        c.rect(M1, a, b, d, e)
-        c.cuts(LICON, a, b, d, e, 0.17, 0.17, 0.13)
-        c.cuts(MCON, a, b, d, e, 0.17, 0.19, 0.13)
-    c.rect(PSDM, x0 - width - 0.125, y0 - width - 0.125, x1 + width + 0.125, y0 + 0.125)
-    c.rect(PSDM, x0 - width - 0.125, y1 - 0.125, x1 + width + 0.125, y1 + width + 0.125)
-    c.rect(PSDM, x0 - width - 0.125, y0 - width - 0.125, x0 + 0.125, y1 + width + 0.125)
-    c.rect(PSDM, x1 - 0.125, y0 - width - 0.125, x1 + width + 0.125, y1 + width + 0.125)
+    for box in ((x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
+                (x0 - width, y0, x0, y1), (x1, y0, x1 + width, y1)):
+        tap(canvas, *box)
+
+
+def well(canvas, boxes):
+    """n-well over the given diffusion and tap boxes, at the kit's 0.18 um enclosure."""
+    canvas.rect(NWELL, min(b[0] for b in boxes) - 0.18, min(b[1] for b in boxes) - 0.18,
+                max(b[2] for b in boxes) + 0.18, max(b[3] for b in boxes) + 0.18)
 
 
 # ----------------------------------------------------------------------------
@@ -353,19 +381,19 @@ def build():
     size = SIZES["xm1"]
     order = ["A" if (k % 2 == 0) else "B" for k in range(size["nf"] // 2)]
     order = order + order[::-1]
-    diffs, gates = ["cs", "cs"], [("cs", "dummy")]
+    diffs, gates = ["src", "src"], [("src", "dummy")]
     for unit in order:
         drain, gate = ("tankp", ("gp", "t")) if unit == "A" else ("tankn", ("gn", "b"))
-        diffs += [drain, "cs"]
+        diffs += [drain, "src"]
         gates += [gate, gate]
-    diffs.append("cs")
-    gates.append(("cs", "dummy"))
+    diffs.append("src")
+    gates.append(("src", "dummy"))
 
     # Drain straps stop at their own bus, which keeps the source and gate
     # wiring off the tank. The pair drains are current sources, so the longer
     # path through local interconnect costs little.
-    pair = Fingers(c, -row_width(diffs, size["l"], True) / 2, ARRAY_Y + 13.3, size["w"] / size["nf"], size["l"], diffs, gates,
-                   ["tankn", "cs", "tankp"], thick=True, short=("tankp", "tankn"))
+    pair = Fingers(c, -row_width(diffs, size["l"], True) / 2, PAIR_Y, size["w"] / size["nf"], size["l"], diffs, gates,
+                   ["tankn", "src", "tankp"], thick=True, short=("tankp", "tankn"))
     ring_pair = (pair.x0 - 1.6, pair.y0 - 1.6, pair.x1 + 1.6, pair.y1 + 1.6)
     tap_ring(c, *ring_pair)
 
@@ -404,10 +432,10 @@ def build():
 
     trunk = (38.5, 41.5)
     bus_pitch, bus_height = 1.6, 0.8
-    bus_nets = ["vss", "vmid", "gate3", "gate2", "gate1", "gate0", "vdd"]
+    bus_nets = ["vss", "vmid", "gate3", "gate2", "gate1", "gate0", "vdd", "pd"]
     bus_top = 1.5
     bus = {net: (bus_top - k * bus_pitch - bus_height, bus_top - k * bus_pitch) for k, net in enumerate(bus_nets)}
-    divider_y = bus["vdd"][0] - 4.9
+    divider_y = bus["pd"][0] - 4.9
     edge = divider_y - 3.2
     half = bank_half(library, devices, bits, trunk, bus_top, bus["vdd"][0])
     top.add(gdstk.Reference(half["cell"]))
@@ -434,12 +462,7 @@ def build():
     # R1 and the target under the pair, on the axis
     plates = resistor_array(c, top, devices["res_unit"], bus, edge)
 
-    # The cs riser runs on to the top of the ring, so that it crosses both
-    # tank buses and both gate bars alike.
-    ya, yb = pair.bus["cs"]
-    c.stack(-1.5, ya, 1.5, yb, 2, 3)
-    c.stack(-1.5, plates["cs"][1] - 0.8, 1.5, plates["cs"][1], 2, 3)
-    c.rect(M3, -1.5, plates["cs"][1] - 0.8, 1.5, ring_pair[3] + 0.6)
+    pd_line = power_down(c, pair, ring_pair, plates, bus, edge)
 
     # Ground bands of equal height above and below the pair ring, the lower
     # one strapped down to the vss bus beside the resistor array. Each gate
@@ -488,8 +511,8 @@ def build():
     # nb_osc comes down on both sides of the axis, to load the pair alike
     ya, yb = tail.bars["b"]
     for sign in (-1, 1):
-        c.stack(sign * 3.7, ya, sign * 4.3, yb, 2, 3)
-        c.rect(M3, sign * 3.7, yb, sign * 4.3, edge)
+        c.stack(sign * (NB_OSC_X - 0.3), ya, sign * (NB_OSC_X + 0.3), yb, 2, 3)
+        c.rect(M3, sign * (NB_OSC_X - 0.3), yb, sign * (NB_OSC_X + 0.3), edge)
 
     # ------------------------------------------------------------------------
     # Fixed capacitor, tank trunks and straps
@@ -529,13 +552,15 @@ def build():
     reach = half["lines"]["divider"] + 1.0
     for net, (ya, yb) in bus.items():
         c.rect(M2, -reach, ya, reach, yb)
-        if not net.startswith("gate"):
+        if net in ("vss", "vmid", "vdd"):
             c.label(M2, net, 1.0 - reach, (ya + yb) / 2, 0.2)
     for sign in (-1, 1):
         for net, x in half["lines"].items():
-            target = net if net != "divider" else ("vdd" if sign < 0 else "vss")
-            ya, yb = bus[target]
             width = half["widths"][net]
+            if net == "divider" and sign < 0:
+                divider_switch(c, -x, width, bus, reach)
+                continue
+            ya, yb = bus[net if net != "divider" else "vss"]
             c.stack(sign * x - width / 2, ya, sign * x + width / 2, yb, 2, 3)
 
     # Ground return of the bank on metal 4 over the buses, from one half's
@@ -548,8 +573,8 @@ def build():
         c.cuts(VIA3, sign * x - width / 2, ya, sign * x + width / 2, yb, 0.2, 0.2, 0.09)
         for tie in (10.0, 16.0, 22.0, 28.0):
             c.stack(sign * tie - 1.0, bus["vss"][0], sign * tie + 1.0, bus["vss"][1], 2, 4)
-    for net, x in (("gp", -gate_line), ("nb_osc", 4.0), ("gn", gate_line), ("cs", plates["cs_line"]),
-                   ("target", plates["target_line"])):
+    for net, x in (("gp", -gate_line), ("nb_osc", NB_OSC_X), ("gn", gate_line), ("cs", plates["cs_line"]),
+                   ("target", plates["target_line"]), ("pd", pd_line)):
         c.label(M3, net, x, edge + 0.3, 0.2)
 
     # ------------------------------------------------------------------------
@@ -688,8 +713,138 @@ def resistor_array(c, top, unit, bus, edge):
     cs_line = (first - 1.1, first - 0.5)
     c.stack(cs_line[0], y + 6.5, cs_line[1], cs_plate[3] - 1.0, 2, 3)
     c.rect(M3, cs_line[0], edge, cs_line[1], cs_plate[3])
-    return dict(cs=(cs_plate[1], cs_plate[3]), vss=vss_plate, cs_line=sum(cs_line) / 2,
+    return dict(cs=(cs_plate[1], cs_plate[3]), cs_x=inner, vss=vss_plate, cs_line=sum(cs_line) / 2,
                 target_line=sum(target_line) / 2)
+
+
+def power_down(c, pair, ring_pair, plates, bus, edge):
+    """The pair's source switch, its keeper and the inverter that drives its gate.
+
+    The switch's cs bus joins R1's plate along the plate's top edge and its
+    src bus rises to the pair's source bus, so the cs sense line, which
+    leaves the plate, never carries the switch's drop. pd and vdd come up
+    beside the array on both sides, so that gp and gn see the same lines.
+    Returns the x of the pd pin.
+    """
+    # switch, its cs bus joined to R1's plate
+    size = SIZES["xsw"]
+    nf = size["nf"]
+    diffs = ["cs"] + ["src", "cs"] * (nf // 2)
+    switch = Fingers(c, -row_width(diffs, size["l"]) / 2, SWITCH_Y, size["w"] / nf, size["l"], diffs,
+                     [("pdb", "t")] * nf, ["cs", "src"], bus_height=1.6)
+    assert switch.bars["t"][1] + 0.3 <= ring_pair[1] - 2.6, "the switch runs into the pair's ground band"
+    end = switch.x1 + 0.1
+    cs_bus, src_bus = switch.bus["cs"], switch.bus["src"]
+    c.rect(M2, -end, plates["cs"][1] - 0.2, end, cs_bus[0])
+
+    # gate inverter and keeper rows
+    device_y = SWITCH_Y + 1.2
+    pd_x = plates["cs_x"] + 0.625
+    vdd_x = plates["vss"][2] + 0.45
+    assert pd_x + 0.225 + 0.14 <= plates["vss"][2] - 1.0, "the pd line's via lands on the ground strap"
+    size = SIZES["xpdbp"]
+    pfet = Fingers(c, end + 1.5, device_y, size["w"] / size["nf"], size["l"], ["vdd", "pdb", "vdd"],
+                   [("pd", "b")] * size["nf"], ["pdb", "vdd"], pmos=True)
+    strip = (pfet.x1 + 0.4, pfet.y0, pfet.x1 + 1.0, pfet.y1)
+    tap(c, *strip, implant=NSDM)
+    well(c, [(pfet.x0, pfet.y0, pfet.x1, pfet.y1), strip])
+    size = SIZES["xpdbn"]
+    nfet = Fingers(c, strip[2] + 0.7, device_y, size["w"], size["l"], ["pdb", "vss"], [("pd", "b")], ["pdb", "vss"])
+    gate_bar = pfet.bars["b"]
+
+    size = SIZES["xkeep"]
+    left = -end - 1.5 - row_width(["src", "cs"], size["l"])
+    keeper = Fingers(c, left, device_y, size["w"], size["l"], ["src", "cs"], [("pd", "b")], [])
+    assert keeper.bars["b"] == gate_bar and nfet.bars["b"] == gate_bar
+
+    # pd and vdd lines
+    for sign in (-1, 1):
+        c.rect(M3, sign * pd_x - 0.225, edge, sign * pd_x + 0.225, gate_bar[1])
+        c.stack(sign * pd_x - 0.225, bus["pd"][0], sign * pd_x + 0.225, bus["pd"][1], 2, 3)
+        c.stack(sign * pd_x - 0.225, gate_bar[0], sign * pd_x + 0.225, gate_bar[1], 2, 3)
+        c.rect(M3, sign * vdd_x - 0.3, bus["vdd"][0], sign * vdd_x + 0.3, pfet.bus["vdd"][1])
+        c.stack(sign * vdd_x - 0.3, bus["vdd"][0], sign * vdd_x + 0.3, bus["vdd"][1], 2, 3)
+
+    # keeper, src on its left and cs on its right
+    x = keeper.dx[1]
+    c.rect(M1, x - 0.145, keeper.y0, x + 0.145, cs_bus[1])
+    c.cuts(VIA1, x - 0.075, keeper.y0, x + 0.075, cs_bus[1], 0.15, 0.17, 0.085)
+    c.rect(M2, x - 0.145, gate_bar[1] + 0.18, -end, cs_bus[1])
+    x = keeper.dx[0]
+    c.rect(M1, x - 0.145, keeper.y0, x + 0.145, src_bus[1])
+    c.cuts(VIA1, x - 0.075, src_bus[0], x + 0.075, src_bus[1], 0.15, 0.17, 0.085)
+    c.rect(M2, x - 0.145, src_bus[0], -end, src_bus[1])
+    c.rect(M2, -pd_x, gate_bar[0], keeper.gx[0], gate_bar[1])
+
+    # inverter wiring, vdd over the nfet on metal 3
+    c.rect(M2, pfet.gx[0], gate_bar[0], pd_x, gate_bar[1])
+    ya, yb = pfet.bus["pdb"]
+    c.rect(M2, end + 0.35, ya, nfet.x0, yb)
+    c.rect(M2, end + 0.35, ya, end + 1.05, switch.bars["t"][1])
+    c.rect(M2, end - 1.0, switch.bars["t"][0], end + 1.05, switch.bars["t"][1])
+    ya, yb = nfet.bus["vss"]
+    c.rect(M2, nfet.x1, ya, plates["vss"][2] - 0.8, yb)
+    ya, yb = pfet.bus["vdd"]
+    c.rect(M2, pfet.x1, ya, strip[2], yb)
+    c.cuts(VIA1, strip[0], ya, strip[2], yb, 0.15, 0.17, 0.085)
+    c.rect(M3, pfet.x0 - 0.1, ya, vdd_x + 0.3, yb)
+    c.cuts(VIA2, pfet.x0 - 0.1, ya, pfet.x1 + 0.1, yb, 0.2, 0.2, 0.085)
+
+    # The pair's source bus is strapped on metal 3 and joined to a metal 3
+    # sheet over the switch by risers every 7.5 um. Straps, sheet and risers
+    # stay clear of the nb_osc lines, and the risers cross both tank buses
+    # and both gate bars. Each riser adds about 0.25 fF to each tank node.
+    # From the pair's source bus to the switch's the metal and vias come to
+    # about 0.07 ohm. Magic flags a riser within 0.4 um of a corner of wide
+    # metal 3, so the wide part of the sheet ends clear of them.
+    def spans(limit):
+        gap = (NB_OSC_X - 0.7, NB_OSC_X + 0.7)
+        return [(-limit, -gap[1]), (-gap[0], gap[0]), (gap[1], limit)]
+
+    risers = [0.0] + [sign * 7.5 * k for k in range(1, 5) for sign in (-1, 1)]
+    over = end + 0.3
+    assert all(abs(abs(x) - over) >= 0.75 + 0.4 for x in risers)
+    sheet = (pfet.bus["vdd"][1] + 0.4, ring_pair[1] - 1.5)
+    for xa, xb in spans(end):
+        c.stack(xa, src_bus[0], xb, src_bus[1], 2, 3)
+    for xa, xb in spans(over):
+        c.rect(M3, xa, src_bus[0], xb, sheet[0])
+    for xa, xb in spans(plates["cs_x"]):
+        c.rect(M3, xa, sheet[0], xb, sheet[1])
+    ya, yb = pair.bus["src"]
+    for x in risers:
+        c.rect(M3, x - 0.75, sheet[0], x + 0.75, ring_pair[3] + 0.6)
+    for xa, xb in spans(pair.x1):
+        c.stack(xa, ya, xb, yb, 2, 3)
+    return pd_x
+
+
+def divider_switch(c, x, width, bus, reach):
+    """xpvm at the foot of the divider's top line, left of the bus ends, in its own n-well.
+
+    Its source and tap take the vdd bus, its gate the pd bus, and its drain
+    the line (vtop) through a jog between the vdd and gate0 buses.
+    """
+    size = SIZES["xpvm"]
+    vdd, pd = bus["vdd"], bus["pd"]
+    device = Fingers(c, -reach - 3.0, vdd[0], size["w"], size["l"], ["vdd", "vtop"], [("pd", "b")], [], pmos=True)
+    strip = (device.x0 - 1.0, device.y0, device.x0 - 0.4, device.y1)
+    tap(c, *strip, implant=NSDM)
+    well(c, [(device.x0, device.y0, device.x1, device.y1), strip])
+
+    c.rect(M2, strip[0], vdd[0], -reach, vdd[1])
+    for xa, xb in ((strip[0], strip[2]), (device.dx[0] - 0.075, device.dx[0] + 0.075)):
+        c.cuts(VIA1, xa, vdd[0], xb, vdd[1], 0.15, 0.17, 0.085)
+    gate = device.bars["b"]
+    c.rect(M2, device.gx[0] - 0.25, pd[0], -reach, pd[1])
+    c.rect(M2, device.gx[0] - 0.25, pd[1] - 0.1, device.gx[0] + 0.25, gate[1])
+
+    jog = (vdd[1] + 0.17, vdd[1] + 0.63)
+    xd = device.dx[1]
+    c.rect(M1, xd - 0.145, device.y0, xd + 0.145, jog[1])
+    c.cuts(VIA1, xd - 0.075, jog[0], xd + 0.075, jog[1], 0.15, 0.17, 0.085)
+    c.rect(M2, xd - 0.145, jog[0], x + width / 2, jog[1])
+    c.stack(x - width / 2, jog[0], x + width / 2, jog[1], 2, 3)
 
 
 def top_plate(cap):
