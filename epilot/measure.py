@@ -261,6 +261,11 @@ def period_phases(t, y, f_ref, harmonic, t_start, t_stop):
     return np.degrees(np.unwrap(np.angle(phasors)))
 
 
+def period_amplitudes(t, y, f_ref, harmonic, t_start, t_stop):
+    """Peak amplitude of harmonic*f_ref, one DFT per whole reference period of the window."""
+    return np.abs(_period_phasors(t, y, f_ref, harmonic, t_start, t_stop))
+
+
 # ----------------------------------------------------------------------------
 # Lock
 # ----------------------------------------------------------------------------
