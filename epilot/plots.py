@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from epilot import measure
+from epilot import benches, measure, powerdown_bench
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -166,9 +166,54 @@ def phase_noise(table, out):
     figure.savefig(out)
 
 
+def wake(folder, out):
+    """pd, the LO's envelope and its phase error against time for one wake-up, from the last wake-up
+    run in a power-down bench's folder."""
+    runs = sorted(Path(folder).glob("*_wake"))
+    if not runs:
+        raise PlotError(f"no wake-up run in {folder}")
+    data = powerdown_bench.read_run(runs[-1])
+    time, lo = data["time"], data["v(lop)"] - data["v(lon)"]
+    f_ref, fall = powerdown_bench.F_REF, powerdown_bench.PD_FALL
+    wake_up = powerdown_bench.wake_time(time, lo, f_ref, fall)
+
+    # One point a reference period, the phase taken from the fall as the lock rule takes it
+    envelope = measure.period_amplitudes(time, lo, f_ref, 3, 0.0, time[-1])
+    starts = np.arange(len(envelope)) / f_ref
+    phases = measure.period_phases(time, lo, f_ref, 3, fall, time[-1])
+    held = int(np.ceil(powerdown_bench.LOCK_HOLD * f_ref - 1e-9))
+    error = np.mod(phases - phases[-held:].mean() + 180, 360) - 180
+    awake = measure.period_amplitudes(time, lo, f_ref, 3, fall, time[-1]) >= measure.MIN_AMPLITUDE
+    error = np.where(awake, error, np.nan)
+    after = np.arange(len(phases)) / f_ref
+
+    plt = pyplot()
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(4.2, 4.2), sharex=True,
+                                                 gridspec_kw={"height_ratios": [1, 2, 2]})
+    top.plot((time - fall) * 1e9, data["v(pd)"], lw=0.8)
+    top.set_ylabel("pd (V)")
+    middle.plot((starts - fall) * 1e9, envelope * 1e3, lw=0.8)
+    middle.set_ylabel("LO envelope (mV)")
+    bottom.plot(after * 1e9, error, lw=0.8)
+    tolerance = powerdown_bench.TOLERANCE_DEG
+    bottom.axhspan(-tolerance, tolerance, color="0.9")
+    bottom.set_ylim(-90, 90)
+    bottom.set_ylabel("phase error (deg)")
+    bottom.set_xlabel("time from pd falling (ns)")
+    for axes in (top, middle, bottom):
+        axes.grid(alpha=0.3)
+        if wake_up.settled:
+            axes.axvline(wake_up.time * 1e9, color="0.5", lw=0.6, ls="--")
+    if wake_up.settled:
+        bottom.annotate(f"locked at {wake_up.time * 1e9:.0f} ns", (wake_up.time * 1e9, 45), xytext=(4, 0),
+                        textcoords="offset points", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw a datasheet curve from recorded runs.")
-    parser.add_argument("curve", choices=["bank", "power", "spectrum", "phase_noise"])
+    parser.add_argument("curve", choices=["bank", "power", "spectrum", "phase_noise", "wake"])
     parser.add_argument("source")
     parser.add_argument("out")
     parser.add_argument("--f-lo-mhz", type=float, default=2400.0)
@@ -180,8 +225,8 @@ def main(argv=None):
         elif args.curve == "power":
             power(args.source, args.out, args.model)
         else:
-            {"bank": bank, "power": power, "phase_noise": phase_noise}[args.curve](args.source, args.out)
-    except (PlotError, measure.MeasureError, OSError, ValueError) as error:
+            {"bank": bank, "power": power, "phase_noise": phase_noise, "wake": wake}[args.curve](args.source, args.out)
+    except (PlotError, measure.MeasureError, benches.BenchError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

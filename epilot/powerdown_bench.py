@@ -29,32 +29,33 @@ WINDOW = (10e-9, 10e-9 + 24 * PERIOD)      # 39.5 ns
 PD_FALL = 40e-9
 PD_EDGE = 0.1e-9
 
-# The wake-up limit is 1000 ns. Most wake-ups settle well inside the first
-# run, so only a part that has not locked by its end is run again to the
-# limit plus the lock rule's hold.
+# The wake-up limit is 1000 ns. The schematic macro locks 110 to 160 ns
+# after pd falls, so the first run stops 400 ns after the fall, and only a
+# part that has not locked by then is run again, to the limit plus the lock
+# rule's hold.
 WAKE_LIMIT = 1000e-9
 FIRST_STOP = PD_FALL + 400e-9
 LONG_STOP = PD_FALL + WAKE_LIMIT + LOCK_HOLD
 
 # Levels that the power-down switches leave, each a mean over the window
 LEVELS = [
-    # figure             vector                     scale
-    ("pd_src_mv",        "v(xdut.xcore.src)",       1e3),
-    ("pd_cs_mv",         "v(xdut.cs)",              1e3),
-    ("pd_vcm_mv",        "v(xdut.vcm)",             1e3),
-    ("pd_gp_mv",         "v(xdut.gp)",              1e3),
-    ("pd_gn_mv",         "v(xdut.gn)",              1e3),
-    ("pd_tankp_v",       "v(xdut.tankp)",           1.0),
-    ("pd_tankn_v",       "v(xdut.tankn)",           1.0),
-    ("pd_lop_v",         "v(lop)",                  1.0),
-    ("pd_lon_v",         "v(lon)",                  1.0),
-    ("pd_divout_mv",     "v(divout)",               1e3),
-    ("pd_nb_osc_mv",     "v(xdut.nb_osc)",          1e3),
-    ("pd_nb_buf_mv",     "v(xdut.nb_buf)",          1e3),
-    ("pd_nb_div_mv",     "v(xdut.nb_div)",          1e3),
-    ("pd_pgate_v",       "v(xdut.xbias.pgate)",     1.0),
-    ("pd_buf_common_mv", "v(xdut.xbuf.common)",     1e3),
-    ("pd_clock_bias_v",  "v(xdut.xpre.xcml.clock_bias)", 1.0),
+    # figure              vector                          scale
+    ("pd_src_mv",         "v(xdut.xcore.src)",            1e3),
+    ("pd_cs_mv",          "v(xdut.cs)",                   1e3),
+    ("pd_vcm_mv",         "v(xdut.vcm)",                  1e3),
+    ("pd_gp_mv",          "v(xdut.gp)",                   1e3),
+    ("pd_gn_mv",          "v(xdut.gn)",                   1e3),
+    ("pd_tankp_v",        "v(xdut.tankp)",                1.0),
+    ("pd_tankn_v",        "v(xdut.tankn)",                1.0),
+    ("pd_lop_v",          "v(lop)",                       1.0),
+    ("pd_lon_v",          "v(lon)",                       1.0),
+    ("pd_divout_mv",      "v(divout)",                    1e3),
+    ("pd_nb_osc_mv",      "v(xdut.nb_osc)",               1e3),
+    ("pd_nb_buf_mv",      "v(xdut.nb_buf)",               1e3),
+    ("pd_nb_div_mv",      "v(xdut.nb_div)",               1e3),
+    ("pd_pgate_v",        "v(xdut.xbias.pgate)",          1.0),
+    ("pd_buf_common_mv",  "v(xdut.xbuf.common)",          1e3),
+    ("pd_clock_bias_v",   "v(xdut.xpre.xcml.clock_bias)", 1.0),
 ]
 BANK_PINS = ["i(vb0)", "i(vb1)", "i(vb2)", "i(vb3)"]
 PROBES = [vector for _, vector, _ in LEVELS if vector not in ("v(lop)", "v(lon)")] + ["v(pd)"] + BANK_PINS

@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from epilot.measure import (LockResult, MeasureError, average, count_rising, frequency, harmonics,
-                            load_wrdata, lock_time, lock_verdict, period_phases, rejection_dbc, tone, uniform)
+                            load_wrdata, lock_time, lock_verdict, period_amplitudes, period_phases, rejection_dbc,
+                            tone, uniform)
 
 import waveforms
 
@@ -121,6 +122,20 @@ def test_period_phases_flat_with_low_harmonics():
     assert len(phases) == 81                          # whole reference periods in 100 ns
     assert np.ptp(phases) < 0.1
     assert np.mean(phases) == pytest.approx(math.degrees(0.4), abs=0.05)
+
+
+def test_period_amplitudes_follow_a_step_of_the_tone():
+    t = grid(60e-9)
+    edge = 10e-9 + 20 / F_REF
+    y = np.where(t < edge, 0.6, 0.15) * np.cos(3 * W * t + 0.4) + 0.06 * np.cos(W * t + 1.1)
+    amplitudes = period_amplitudes(t, y, F_REF, 3, 10e-9, 50e-9)
+    assert len(amplitudes) == 32
+    assert np.allclose(amplitudes[:20], 0.6, rtol=2e-4)
+    assert np.allclose(amplitudes[21:], 0.15, rtol=2e-4)
+    assert amplitudes[20] == pytest.approx(0.15, abs=0.002)        # the edge's sample straddles it
+    assert period_amplitudes(t, y, F_REF, 1, 10e-9, 50e-9) == pytest.approx(np.full(32, 0.06), rel=1e-2)
+    with pytest.raises(MeasureError):
+        period_amplitudes(t, y, F_REF, 3, 10e-9, 70e-9)
 
 
 def test_period_phases_and_harmonics_bad_arguments_fail():

@@ -2,9 +2,10 @@
 # test_plots.py    Reading recorded runs for the datasheet's curves
 # ----------------------------------------------------------------------------
 
+import numpy as np
 import pytest
 
-from epilot import plots
+from epilot import measure, plots, powerdown_bench
 
 
 def test_figures_of_a_log(tmp_path):
@@ -74,3 +75,33 @@ def test_power_with_a_missing_model_corner_fails(tmp_path):
     edge_runs(tmp_path / "model", "model", "tt", [(0, 2350, 2534)])
     with pytest.raises(plots.PlotError):
         plots.power(tmp_path / "range", tmp_path / "power.png", tmp_path / "model")
+
+
+def wake_run(folder, lon="{:.6e}"):
+    """A wake-up run that locks 30 ns after pd falls, written as the bench's wave.txt."""
+    f_ref, fall = powerdown_bench.F_REF, powerdown_bench.PD_FALL
+    time = np.arange(0, fall + 160e-9, 5e-12)
+    running = np.clip(time - fall - 20e-9, 0, None)
+    lo = 0.8 * (running > 0) * np.cos(6 * np.pi * f_ref * time + 0.4 + np.radians(60) * np.exp(-running / 5e-9))
+    rows = np.column_stack([time, 1.4 + lo / 2, 1.4 - lo / 2, np.full(len(time), -6e-3), 1.8 * (time < fall)])
+    folder.mkdir(parents=True)
+    lines = [" time v(lop) v(lon) i(vdd) v(pd)"]
+    lines += [" ".join(["{:.6e}", "{:.6e}", lon, "{:.6e}", "{:.6e}"]).format(*row) for row in rows]
+    (folder / "wave.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_wake_draws_the_last_wake_up_run(tmp_path):
+    wake_run(tmp_path / "03_wake", lon="x{:.3e}")
+    wake_run(tmp_path / "04_wake")
+    plots.wake(tmp_path, tmp_path / "wake.png")
+    assert (tmp_path / "wake.png").stat().st_size > 10000
+
+
+def test_wake_without_a_run_or_with_a_garbled_one_fails(tmp_path):
+    with pytest.raises(plots.PlotError):
+        plots.wake(tmp_path, tmp_path / "wake.png")
+    wake_run(tmp_path / "03_wake", lon="x{:.3e}")
+    with pytest.raises(measure.MeasureError):
+        plots.wake(tmp_path, tmp_path / "wake.png")
+    assert plots.main(["wake", str(tmp_path), str(tmp_path / "wake.png")]) == 1
+    assert not (tmp_path / "wake.png").exists()
