@@ -129,13 +129,19 @@ def wake_time(t, lo, f_ref, fall, tolerance_deg=TOLERANCE_DEG, hold=LOCK_HOLD):
     return Wake(first / f_ref, "settled")
 
 
+def judge_rest(data, fall=PD_FALL):
+    """[(figure, value)] of the power-down window of a record with the reference on: the supply
+    current and the levels."""
+    if WINDOW[1] > fall:
+        raise benches.BenchError(f"the power-down window ends at {WINDOW[1] * 1e9:.1f} ns, after pd falls")
+    return [("idd_pd_ref_ua", supply_ua(data))] + levels(data)
+
+
 def judge_wake(data, free_running_ok, fall=PD_FALL):
     """([(figure, value)], wake, verdict) of one wake-up record: the current and levels in
     power-down, the wake-up time, and the lock rule over the record's last hold."""
     require(data, ["v(lop)", "v(lon)", "i(vdd)", *(vector for _, vector, _ in LEVELS)])
-    if WINDOW[1] > fall:
-        raise benches.BenchError(f"the power-down window ends at {WINDOW[1] * 1e9:.1f} ns, after pd falls")
-    figures = [("idd_pd_ref_ua", supply_ua(data))] + levels(data)
+    figures = judge_rest(data, fall)
     time, lo = data["time"], data["v(lop)"] - data["v(lon)"]
     wake = wake_time(time, lo, F_REF, fall)
     verdict = measure.lock_verdict(time, lo, F_REF, time[-1] - LOCK_HOLD, time[-1], free_running_ok=free_running_ok)
@@ -153,16 +159,19 @@ def read_run(folder):
 # Bench
 # ----------------------------------------------------------------------------
 
-def part_code(setup):
+def part_code(setup, free_run=True):
     """(code, f_free) of the part. A held code or the corner's tabled code is kept, as a part keeps
-    the code chosen at test, and only its free run is read. Elsewhere the tester's search runs."""
+    the code chosen at test, and only its free run is read, if free_run. Elsewhere the tester's
+    search runs."""
     code = setup.held if setup.held is not None else benches.corner_code(setup.corner, setup.vdd, setup.temp)
     if code is None:
         choice = benches.pick_code(setup)
         benches.print_choice(choice)
         return choice.code, choice.f_free
-    f_free = benches.free_running(setup, code)
     benches.figure("code", code)
+    if not free_run:
+        return code, None
+    f_free = benches.free_running(setup, code)
     if f_free is not None:
         benches.figure("f_free_mhz", f_free)
     return code, f_free
@@ -173,8 +182,17 @@ def cpu_seconds():
     return used.ru_utime + used.ru_stime
 
 
-def bench_powerdown(setup):
-    code, f_free = part_code(setup)
+def wakes_at(corner, corners):
+    """Whether the wake-up is run at this corner, given the --wake list."""
+    names = [name.strip() for name in corners.split(",") if name.strip()]
+    if not names:
+        raise benches.BenchError("--wake names no corner")
+    return "all" in names or corner in names
+
+
+def bench_powerdown(setup, corners="all"):
+    wakes = wakes_at(setup.corner, corners)
+    code, f_free = part_code(setup, free_run=wakes)
     vdd = setup.vdd
 
     # Reference off, pd high throughout
@@ -182,6 +200,18 @@ def bench_powerdown(setup):
     quiet, _ = benches.simulate(setup, "pd_quiet", code, F_REF, 0.0, 0, WINDOW[1], 0.0, pd=f"{vdd:.6g}")
     benches.say(f"reference off to {WINDOW[1] * 1e9:.1f} ns: {cpu_seconds() - spent:.1f} CPU-s")
     benches.figure("idd_pd_ua", supply_ua(quiet))
+
+    # Reference on, pd held high where no wake-up is run
+    if not wakes:
+        spent = cpu_seconds()
+        data, _ = benches.simulate(setup, "pd_ref", code, F_REF, setup.emf, 0, WINDOW[1], 0.0, probes=PROBES,
+                                   pd=f"{vdd:.6g}")
+        benches.say(f"reference on to {WINDOW[1] * 1e9:.1f} ns: {cpu_seconds() - spent:.1f} CPU-s; "
+                    f"no wake-up at {setup.corner}, which --wake {corners} leaves out")
+        for name, value in judge_rest(data):
+            benches.figure(name, value)
+        benches.figure("ibank_pd_ua", bank_pins_ua(data))
+        return
 
     # Reference on, pd falling after the window
     for stop in (FIRST_STOP, LONG_STOP):
@@ -209,9 +239,11 @@ def bench_powerdown(setup):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Power-down current and levels, and the wake-up time to lock.")
-    parser.parse_args(argv)
+    parser.add_argument("--wake", default="all", help="corners whose wake-up is run, with commas between them, "
+                                                      "or all")
+    args = parser.parse_args(argv)
     try:
-        bench_powerdown(benches.setup())
+        bench_powerdown(benches.setup(), args.wake)
         benches.figure("cpu_s", cpu_seconds())
     except (benches.BenchError, measure.MeasureError, search.SearchError, ngspice.SimulationError,
             netlist.NetlistError, cosim.CosimError) as error:

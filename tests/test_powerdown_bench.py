@@ -198,21 +198,28 @@ def test_deck_holds_pd_high_until_the_fall():
     assert {"v(xdut.xcore.src)", "v(pd)", "i(vb3)", "v(divout)"} <= set(saved)
 
 
-def fake_bench(monkeypatch, wakes):
-    """Runs the bench on synthetic records, one LO option set a wake-up run, and returns the stops."""
-    stops = []
+def fake_bench(monkeypatch, wakes, corners="all"):
+    """Runs the bench at tt on synthetic records, one LO option set a wake-up run, and returns the
+    runs' names and stops."""
+    runs = []
 
     def simulate(setup, name, code, f_ref, amplitude, div_en, stop, start, **options):
+        runs.append((name, stop))
         if name == "pd_quiet":
             assert amplitude == 0 and options["pd"] == "1.8"
             return record(stop, idd_ua=0.02), {}
-        stops.append(stop)
-        return record(stop, **wakes[len(stops) - 1]), {}
+        if name == "pd_ref":
+            assert amplitude > 0 and options["pd"] == "1.8"
+            return record(stop), {}
+        return record(stop, **wakes[len(runs) - 2]), {}
+
+    def part_code(setup, free_run=True):
+        return 9, 2413.0 if free_run else None
 
     monkeypatch.setattr(benches, "simulate", simulate)
-    monkeypatch.setattr(powerdown_bench, "part_code", lambda setup: (9, 2413.0))
-    powerdown_bench.bench_powerdown(benches.Setup(Path("run"), Path("h"), Path("c"), VDD, "tt"))
-    return stops
+    monkeypatch.setattr(powerdown_bench, "part_code", part_code)
+    powerdown_bench.bench_powerdown(benches.Setup(Path("run"), Path("h"), Path("c"), VDD, "tt"), corners)
+    return runs
 
 
 def printed(text):
@@ -220,7 +227,7 @@ def printed(text):
 
 
 def test_an_early_wake_up_runs_once(monkeypatch, capsys):
-    assert fake_bench(monkeypatch, [{}]) == [FIRST_STOP]
+    assert fake_bench(monkeypatch, [{}]) == [("pd_quiet", WINDOW[1]), ("wake", FIRST_STOP)]
     figures = printed(capsys.readouterr().out)
     assert figures["idd_pd_ua"] == pytest.approx(0.02, abs=0.01)
     assert figures["idd_pd_ref_ua"] == pytest.approx(0.5, abs=0.01)
@@ -230,16 +237,38 @@ def test_an_early_wake_up_runs_once(monkeypatch, capsys):
 
 def test_a_late_wake_up_runs_again_to_the_limit(monkeypatch, capsys):
     late = {"start": 350e-9}                             # settles at 378.9 ns, held only in the long run
-    assert fake_bench(monkeypatch, [late, late]) == [FIRST_STOP, LONG_STOP]
+    runs = fake_bench(monkeypatch, [late, late], "ss_cold,tt")
+    assert runs == [("pd_quiet", WINDOW[1]), ("wake", FIRST_STOP), ("wake", LONG_STOP)]
     figures = printed(capsys.readouterr().out)
     assert figures["wake_ns"] == pytest.approx(378.9, abs=1.5e9 / F_REF)
 
 
 def test_a_wake_up_that_never_locks_prints_no_time(monkeypatch, capsys):
     never = {"offset": 1e6}
-    assert fake_bench(monkeypatch, [never, never]) == [FIRST_STOP, LONG_STOP]
+    assert [stop for name, stop in fake_bench(monkeypatch, [never, never]) if name == "wake"] == [FIRST_STOP, LONG_STOP]
     output = capsys.readouterr()
     figures = printed(output.out)
     assert "wake_ns" not in figures
     assert figures["locked"] == 0
     assert "phase moves" in output.err and "never passed the lock rule" in output.err
+
+
+def test_a_corner_left_out_of_the_wake_list_stops_in_power_down(monkeypatch, capsys):
+    assert fake_bench(monkeypatch, [], "ss_cold") == [("pd_quiet", WINDOW[1]), ("pd_ref", WINDOW[1])]
+    output = capsys.readouterr()
+    figures = printed(output.out)
+    assert figures["idd_pd_ref_ua"] == pytest.approx(0.5, abs=0.01)
+    assert figures["pd_src_mv"] == pytest.approx(26.0, abs=0.01)
+    assert "wake_ns" not in figures and "locked" not in figures
+    assert "leaves out" in output.err
+
+
+@pytest.mark.parametrize("corners, wakes", [("all", True), ("ss_cold", False), ("ss_cold, tt", True),
+                                            ("tt_hot", False)])
+def test_wake_list(corners, wakes):
+    assert powerdown_bench.wakes_at("tt", corners) is wakes
+
+
+def test_empty_wake_list_fails():
+    with pytest.raises(benches.BenchError):
+        powerdown_bench.wakes_at("tt", " , ")
