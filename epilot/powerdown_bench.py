@@ -29,7 +29,7 @@ WINDOW = (10e-9, 10e-9 + 24 * PERIOD)      # 39.5 ns
 PD_FALL = 40e-9
 PD_EDGE = 0.1e-9
 
-# The wake-up limit is 1000 ns. The schematic macro locks 110 to 160 ns
+# The wake-up limit is 1000 ns. The schematic macro locks 80 to 160 ns
 # after pd falls, so the first run stops 400 ns after the fall, and only a
 # part that has not locked by then is run again, to the limit plus the lock
 # rule's hold.
