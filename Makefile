@@ -9,7 +9,7 @@ CONFIG         := signoff/epilot.toml
 CORE           := signoff/epilot_core.toml
 
 .PHONY: all lock test check signoff gds extracted coupling mim_overlap headroom layout_png gmid conduction range whole startup stability crossings ports setup clean \
-        model yield counter flow cosim plots bank_png power_png spectrum_png phase_noise_png
+        model yield counter flow cosim plots bank_png power_png spectrum_png phase_noise_png powerdown wake_png
 
 # Typical lock result
 all: lock
@@ -22,6 +22,10 @@ range: extracted
 
 whole: extracted
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
+
+# Power-down currents at every corner, and the wake-up at the slow one
+powerdown: extracted
+	$(SIGNOFF) sim $(CONFIG) powerdown --corner tt,ss_cold,ff_hot --samples 0
 
 # The bias block alone, so no extraction
 startup:
@@ -57,8 +61,8 @@ ports: extracted
 	$(SIGNOFF) sim benches/ports.toml ports --out build/ports
 
 # Crossings of the corner ranges, the reference from -6 to +6 dBm, the
-# poly contacts, the pair current loop's step, the mismatch seeds at -3 dBm
-# and the held code, once
+# poly contacts, the pair current loop's step, the mismatch seeds at -3 dBm,
+# the held code and the wake-up beyond its row, once
 crossings: extracted
 	-$(SIGNOFF) sim benches/crossings.toml lock startup stability --samples 0 --out build/crossings/corners
 	-$(SIGNOFF) sim $(CONFIG) lock --corner tt,ss_cold,ff_hot --samples 0 --at ref_dbm=-6,-3,-2,2,3,4,5,6 --out build/crossings/power
@@ -68,6 +72,8 @@ crossings: extracted
 	-$(SIGNOFF) sim benches/contacts.toml lock --corner ss_cold --at ref_dbm=-3 -D extraction=fingers --out build/crossings/contacts/ss_cold_bare
 	-$(SIGNOFF) sim benches/step.toml step --out build/crossings/step
 	-$(SIGNOFF) sim $(CONFIG) lock --corner ss_cold --samples 10 --at ref_dbm=-3 --out build/crossings/seeds
+	-$(SIGNOFF) sim $(CONFIG) powerdown --corner tt,ff_hot --samples 0 -D wake_corners=all --out build/crossings/wake/corners
+	-$(SIGNOFF) sim $(CONFIG) powerdown --corner tt,ss_cold,ff_hot --samples 0 --at ref_dbm=-3,3 -D wake_corners=all --out build/crossings/wake/power
 	$(PYTHON) -m epilot.ref_rating build/crossings/power
 	$(PYTHON) -m epilot.held_code --out build/crossings/held
 
@@ -127,7 +133,7 @@ conduction:
 	$(PYTHON) -m epilot.conduction --out build/conduction --plot doc/conduction_angle.png
 
 # Datasheet curves, each from its own runs outside CI
-plots: conduction bank_png power_png spectrum_png phase_noise_png layout_png
+plots: conduction bank_png power_png spectrum_png phase_noise_png layout_png wake_png
 
 bank_png: extracted
 	$(SIGNOFF) sim benches/plots.toml bank --out build/plots/bank
@@ -145,6 +151,10 @@ spectrum_png: extracted
 phase_noise_png: extracted
 	$(SIGNOFF) sim $(CONFIG) model --corner ss_cold --samples 0 --out build/plots/model
 	$(PYTHON) -m epilot.plots phase_noise build/plots/model/spec/model/ss_cold/phase_noise.txt doc/phase_noise.png
+
+wake_png: extracted
+	$(SIGNOFF) sim $(CONFIG) powerdown --corner ss_cold --samples 0 --out build/plots/wake
+	$(PYTHON) -m epilot.plots wake build/plots/wake/spec/powerdown/ss_cold doc/wake_up.png
 
 clean:
 	rm -rf build

@@ -69,7 +69,7 @@ HALF_RANGE_MHZ = 113.0
 # ----------------------------------------------------------------------------
 
 # The code that the nominal lock bench's own search picks at each corner of
-# the specification (signoff sim on commit 627a012). A mismatch seed holds its
+# the specification (signoff sim on commit a8f57ec). A mismatch seed holds its
 # corner's code, as a part keeps the code found at test, and the nominal run
 # fails when its search picks another. After any change to the core or the
 # bank, copy the nominal lock bench's code figures here.
@@ -79,7 +79,7 @@ CORNER_CODES = {
     # corner      vdd    temp   code
     "tt":        (1.80,  27.0,   6),
     "ss_cold":   (1.62,   0.0,   2),
-    "ff_hot":    (1.98,  70.0,  11),
+    "ff_hot":    (1.98,  70.0,  10),
 }
 
 

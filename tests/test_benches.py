@@ -194,7 +194,7 @@ def test_held_code_refuses_a_bad_parameter(text):
 def test_corner_code_reads_the_table():
     assert benches.corner_code("tt", 1.8, 27.0) == 6
     assert benches.corner_code("ss_cold", 1.62, 0.0) == 2
-    assert benches.corner_code("ff_hot", 1.98, 70.0) == 11
+    assert benches.corner_code("ff_hot", 1.98, 70.0) == 10
 
 
 @pytest.mark.parametrize("corner, vdd, temp", [
@@ -230,7 +230,7 @@ def bank_reads(monkeypatch):
     return reads, searched
 
 
-@pytest.mark.parametrize("corner, vdd, temp, code", [("ss_cold", 1.62, 0.0, 2), ("ff_hot", 1.98, 70.0, 11)])
+@pytest.mark.parametrize("corner, vdd, temp, code", [("ss_cold", 1.62, 0.0, 2), ("ff_hot", 1.98, 70.0, 10)])
 def test_a_seed_holds_its_corners_code_without_a_search(bank_reads, capsys, corner, vdd, temp, code):
     reads, searched = bank_reads
     assert benches.lock_code(lock_setup(corner, vdd, temp, seed="4")) == (code, 2410.0 + code)
