@@ -62,7 +62,7 @@ ports: extracted
 
 # Crossings of the corner ranges, the reference from -6 to +6 dBm, the
 # poly contacts, the pair current loop's step, the mismatch seeds at -3 dBm,
-# the held code and the wake-up beyond its row, once
+# the held code, the wake-up beyond its row and power-down in test mode, once
 crossings: extracted
 	-$(SIGNOFF) sim benches/crossings.toml lock startup stability --samples 0 --out build/crossings/corners
 	-$(SIGNOFF) sim $(CONFIG) lock --corner tt,ss_cold,ff_hot --samples 0 --at ref_dbm=-6,-3,-2,2,3,4,5,6 --out build/crossings/power
@@ -74,6 +74,7 @@ crossings: extracted
 	-$(SIGNOFF) sim $(CONFIG) lock --corner ss_cold --samples 10 --at ref_dbm=-3 --out build/crossings/seeds
 	-$(SIGNOFF) sim $(CONFIG) powerdown --corner tt,ff_hot --samples 0 -D wake_corners=all --out build/crossings/wake/corners
 	-$(SIGNOFF) sim $(CONFIG) powerdown --corner tt,ss_cold,ff_hot --samples 0 --at ref_dbm=-3,3 -D wake_corners=all --out build/crossings/wake/power
+	-$(SIGNOFF) sim benches/pdtest.toml pdtest --out build/crossings/pdtest
 	$(PYTHON) -m epilot.ref_rating build/crossings/power
 	$(PYTHON) -m epilot.held_code --out build/crossings/held
 
