@@ -24,8 +24,8 @@ SIZES = {
     "xm2":   dict(w=200,   l=0.5,   nf=40),
     "xsw":   dict(w=400,   l=0.15,  nf=80),
     "xkeep": dict(w=0.42,  l=8,     nf=1),
-    "xpdbp": dict(w=8,     l=0.15,  nf=2),
-    "xpdbn": dict(w=4,     l=0.15,  nf=1),
+    "xpdbp": dict(w=8,     l=0.5,   nf=2),
+    "xpdbn": dict(w=4,     l=0.5,   nf=1),
     "xpvm":  dict(w=1,     l=0.15,  nf=1),
     "xr1":   dict(w=2,     l=8,     m=20),
     "xt":    dict(w=2,     l=8,     series=7),
@@ -192,6 +192,7 @@ class Fingers:
         c.rect(PSDM if self.pmos else NSDM, self.x0 - 0.125, y0 - 0.125, self.x1 + 0.125, y1 + 0.125)
         if self.thick:
             c.rect(HVI, self.x0 - 0.185, y0 - 0.185, self.x1 + 0.185, y1 + 0.185)
+        if self.thick and not self.pmos:
             c.rect(HVNTM, self.x0 - 0.185, y0 - 0.185, self.x1 + 0.185, y1 + 0.185)
 
         # source and drain columns
@@ -293,10 +294,18 @@ def tap_ring(canvas, x0, y0, x1, y1, width=0.6):
         tap(canvas, *box)
 
 
-def well(canvas, boxes):
-    """n-well over the given diffusion and tap boxes, at the kit's 0.18 um enclosure."""
-    canvas.rect(NWELL, min(b[0] for b in boxes) - 0.18, min(b[1] for b in boxes) - 0.18,
-                max(b[2] for b in boxes) + 0.18, max(b[3] for b in boxes) + 0.18)
+def well(canvas, boxes, thick=False):
+    """n-well over the given diffusion and tap boxes, at the kit's enclosure for their oxide.
+
+    A thick-oxide well is also covered whole by the thick-oxide layer. Returns the well's box.
+    """
+    margin = 0.33 if thick else 0.18
+    box = (min(b[0] for b in boxes) - margin, min(b[1] for b in boxes) - margin,
+           max(b[2] for b in boxes) + margin, max(b[3] for b in boxes) + margin)
+    canvas.rect(NWELL, *box)
+    if thick:
+        canvas.rect(HVI, *box)
+    return box
 
 
 # ----------------------------------------------------------------------------
@@ -718,7 +727,7 @@ def resistor_array(c, top, unit, bus, edge):
 
 
 def power_down(c, pair, ring_pair, plates, bus, edge):
-    """The pair's source switch, its keeper and the inverter that drives its gate.
+    """The pair's source switch, its keeper and the thick-oxide inverter that drives its gate.
 
     The switch's cs bus joins R1's plate along the plate's top edge and its
     src bus rises to the pair's source bus, so the cs sense line, which
@@ -744,13 +753,19 @@ def power_down(c, pair, ring_pair, plates, bus, edge):
     assert pd_x + 0.225 + 0.14 <= plates["vss"][2] - 1.0, "the pd line's via lands on the ground strap"
     size = SIZES["xpdbp"]
     pfet = Fingers(c, end + 1.5, device_y, size["w"] / size["nf"], size["l"], ["vdd", "pdb", "vdd"],
-                   [("pd", "b")] * size["nf"], ["pdb", "vdd"], pmos=True)
+                   [("pd", "b")] * size["nf"], ["pdb", "vdd"], thick=True, pmos=True)
     strip = (pfet.x1 + 0.4, pfet.y0, pfet.x1 + 1.0, pfet.y1)
     tap(c, *strip, implant=NSDM)
-    well(c, [(pfet.x0, pfet.y0, pfet.x1, pfet.y1), strip])
+    nwell = well(c, [(pfet.x0, pfet.y0, pfet.x1, pfet.y1), strip], thick=True)
     size = SIZES["xpdbn"]
-    nfet = Fingers(c, strip[2] + 0.7, device_y, size["w"], size["l"], ["pdb", "vss"], [("pd", "b")], ["pdb", "vss"])
+    nfet = Fingers(c, nwell[2] + 0.45, device_y, size["w"], size["l"], ["pdb", "vss"], [("pd", "b")], ["pdb", "vss"],
+                   thick=True)
     gate_bar = pfet.bars["b"]
+
+    # The nfet keeps the thick-oxide well's 0.43 um spacing to n+ diffusion.
+    # One thick-oxide shape spans the well and the nfet, as two would sit
+    # closer than their 0.7 um spacing.
+    c.rect(HVI, nwell[2], nfet.y0 - 0.185, nfet.x1 + 0.185, nfet.y1 + 0.185)
 
     size = SIZES["xkeep"]
     left = -end - 1.5 - row_width(["src", "cs"], size["l"])
