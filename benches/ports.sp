@@ -1,4 +1,4 @@
-Epilot port figures: LO common mode and output resistance, reference input impedance, pin loads, test-mode current
+Epilot port figures: LO common mode and output resistance, reference input impedance, pin loads, test-mode current, pd thresholds
 * ----------------------------------------------------------------------------
 * ports.sp    Port figures of the macro for integration
 * ----------------------------------------------------------------------------
@@ -260,6 +260,15 @@ let rout_p_ohm = lop_ohm
 let rout_n_ohm = lon_ohm
 let rout_diff_ohm = lop_ohm + lon_ohm - across_p - across_n
 print rout_p_ohm rout_n_ohm rout_diff_ohm
+
+* pd's switching points, the input at which the bias block's and the core's
+* inverters cross half the supply
+op
+let vsup = v(vdd)
+let vhalf = vsup / 2
+dc vpd 0 $&vsup 0.005
+meas dc pd_bias_th_v find v(pd) when v(xdut.xbias.pdb)=$&vhalf
+meas dc pd_core_th_v find v(pd) when v(xdut.xcore.pdb)=$&vhalf
 .endc
 
 .end

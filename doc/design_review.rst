@@ -299,12 +299,16 @@ Figures named in it come from the runs given in the README.
        reference core, like the oscillator tail.
      - lock_2400_weak and lock_2484_weak.
    * - 28
-     - Grounding vcm in power-down makes the wake-up about 4 us, and the
-       pair still conducts on the reference's peaks.
+     - Grounding vcm in power-down makes the wake-up about 4 us (review
+       finding 26), and the pair still conducts on the reference's peaks
+       (review finding 27).
      - serious
-     - Belongs to the power-down mode, which is not built yet. vcm is now
-       driven by the loop's second stage rather than the replica's 0.19 uA.
-     - Not covered yet, since the power-down mode is not built.
+     - vcm is driven by the loop's second stage, so it is pulled to vss in
+       power-down and recharges in tens of ns. A wide switch in the pair's
+       source path, with cs taken below it, opens in power-down.
+     - The rows wake at ss_cold and idd_pd_ref at every corner (powerdown
+       bench, CI run of commit CICOMMIT), and the wake-up at tt, ff_hot and
+       at -3 and +3 dBm in ``make crossings`` (README, section 5.8).
    * - 29
      - The rows above cost about 173 CPU-minutes against 150 if run at
        every corner.
@@ -446,12 +450,12 @@ fix and cover, or the work that will cover it.
      - The contacts case of ``make crossings``.
    * - 44
      - With pd and div_en both high, the TSPC stages' state nodes would be
-       held by nothing in power-down.
+       held by nothing in power-down (review finding 36).
      - serious
-     - One enable, div_en and not pd, for every hold and clamp of the
-       prescaler.
-     - The power-down work, with the powerdown bench at both phases of
-       divout.
+     - One enable, div_en and not pd, formed in the bias block, for every
+       TSPC hold, the converter's hold and the divider's clamp.
+     - The pdtest bench at both phases of divout in ``make crossings``
+       (README, section 5.9).
    * - 45
      - The planned top level had two pin lists, one with the coil and
        transformer inside and one without.

@@ -154,8 +154,19 @@ cross-coupled pair, and the tank nodes leave at the top on 3 um straps of
 metal 4 and metal 5. The fixed tank capacitor is two antiparallel halves, so
 each tank node carries one top plate and one bottom plate. The gate dividers
 of the bank switches sit in a row under the bit buses, the p side mirrored to
-the n side, and each bit pin is a labelled stub on the bottom edge. The
-pair's common source comes down on the axis onto R1.
+the n side, and each bit pin is a labelled stub on the bottom edge.
+
+The pair's common source (src) reaches R1 through the power-down switch
+xsw, 80 fingers of 5 um on the axis between the resistor array and the
+pair's ring. Its cs bus joins R1's top plate across the plate's width on
+metal 2, and a metal 3 sheet over its src bus feeds nine risers up to the
+pair's source bus, each crossing both tank buses and both gate bars alike.
+The cs sense line leaves R1's plate on the axis and touches nothing above
+it, so the switch's drop stays out of the drop that the pair current loop
+senses. The thick-oxide inverter that drives the switch's gate (pd to pdb)
+sits at the right end of its gate bar, the keeper xkeep at the left end, and
+the vmid divider's pfet xpvm beside the left ends of the vdd bus and a new
+pd bus under it. pd is a pin on metal 3 beside gn.
 
 R1 and the pair current loop's target are drawn from one unit strip of
 generic poly (w 2 um, l 8 um) in one array of 29 strips under the pair, on
@@ -196,35 +207,50 @@ about 0.7 ohm, and the whole return between the two bit 3 switches about 2
 ohm with the ground lines and their vias, against the 8.3 ohm of the two
 switches in series. Magic extracts no resistance here.
 
-The layout measures 20,531 um2 and passes Magic's and KLayout's DRC with no
-error and netgen's LVS. `make coupling` prints the extracted capacitance of
+The layout measures 22,323 um2 and passes Magic's and KLayout's DRC with no
+error and netgen's LVS (`signoff run signoff/epilot_core.toml` on commit
+6a62149, which also read bank spans of 520.0, 514.2 and 523.2 MHz at tt,
+ss_cold and ff_hot). `make coupling` prints the extracted capacitance of
 each tank and gate node to each neighbouring net and the worst p/n mismatch,
 and fails above 5 %. Couplings under 1 fF on both sides are printed but not
-judged. The largest couplings of the mirrored layout without the resistor
-array (commit b6236ab) and with it (commit 85cb4ea, which this commit still
-draws) are given below, from `signoff extract` and `make coupling`.
+judged. The largest couplings with the resistor array (commit 85cb4ea) and
+with the power-down switch (commit 6a62149), where the pair's source bus is
+src rather than cs, are given below, from `signoff extract` and `make
+coupling`.
 
-| Coupling | Without the array, p (fF) | n (fF) | With the array, p (fF) | n (fF) |
+| Coupling | With the array, p (fF) | n (fF) | With the switch, p (fF) | n (fF) |
 |---|---|---|---|---|
-| tank to its own gate | 10.15 | 10.14 | 10.28 | 10.27 |
-| tank to the other gate | 1.32 | 1.33 | 1.33 | 1.33 |
-| tank to cs | 18.18 | 18.25 | 18.21 | 18.30 |
-| tank to tail | 7.54 | 7.72 | 7.55 | 7.72 |
-| tank to vss | 28.75 | 29.00 | 30.25 | 30.46 |
-| gate to cs | 11.74 | 11.63 | 12.03 | 12.08 |
-| gate to vss | 24.81 | 24.92 | 25.32 | 25.25 |
-| tank to nb_osc | 0.43 | 0.38 | 0.43 | 0.38 |
-| gate to nb_osc | 0.56 | 0.48 | 0.56 | 0.48 |
+| tank to its own gate | 10.28 | 10.27 | 10.37 | 10.37 |
+| tank to the other gate | 1.33 | 1.33 | 1.32 | 1.33 |
+| tank to the pair's source (cs, then src) | 18.21 | 18.30 | 20.82 | 20.86 |
+| tank to tail | 7.55 | 7.72 | 7.55 | 7.72 |
+| tank to vss | 30.25 | 30.46 | 31.31 | 31.58 |
+| gate to the pair's source | 12.03 | 12.08 | 15.82 | 15.59 |
+| gate to vss | 25.32 | 25.25 | 24.97 | 24.85 |
+| tank to nb_osc | 0.43 | 0.38 | 0.42 | 0.37 |
+| gate to nb_osc | 0.56 | 0.48 | 0.50 | 0.44 |
+| gate to pd | | | 0.34 | 0.37 |
 
 The worst judged mismatch is 2.3 % (tank to tail) in both, against 34.3 %
-before the layout was mirrored (commit 79c7285). The two nb_osc couplings
-stay 12 and 15 % apart, under 0.1 fF in each case. The extraction adds the
-following capacitance to each tank node, summed over every other net.
+before the layout was mirrored (commit 79c7285), and 1.5 % between the
+gates' couplings to src. gn alone sees 0.16 fF from pdb, under the 1 fF
+floor. The extraction adds the following capacitance to each tank node,
+summed over every other net.
 
-| Node | Without the array (fF) | With the array (fF) | Plan (fF) |
+| Node | With the array (fF) | With the switch (fF) | Plan (fF) |
 |---|---|---|---|
-| tankp | 129.7 | 131.4 | 40 |
-| tankn | 130.2 | 131.9 | 40 |
+| tankp | 131.4 | 135.2 | 40 |
+| tankn | 131.9 | 135.6 | 40 |
+
+The switch measures 1.92, 2.15 and 2.03 ohm on at tt, ss_cold and ff_hot
+between src and cs in the extraction, as in the schematic, with 1 mA forced
+from src to cs (a DC deck on the core's merged netlist, run once by hand).
+It adds to R1's degeneration of the third harmonic: the range bench at tt
+on the schematic core, with code 9 held, read 234 MHz without the switch
+(commit 953705f) and 226 MHz with it (commit d7f8839), one 8 MHz step.
+By the drawn squares, the metal from the pair's source bus to the switch is
+about 0.07 ohm, where the single riser on the axis before it was about 1.6
+to 2 ohm, which Magic's extraction never carried.
 
 Magic's sky130A technology file applies its overlap rule for metal 4 over
 metal 3 under each MIM top plate as well, where the capacitor's own plate
