@@ -266,9 +266,11 @@ print rout_p_ohm rout_n_ohm rout_diff_ohm
 op
 let vsup = v(vdd)
 let vhalf = vsup / 2
-dc vpd 0 $&vsup 0.005
-meas dc pd_bias_th_v find v(pd) when v(xdut.xbias.pdb)=$&vhalf
-meas dc pd_core_th_v find v(pd) when v(xdut.xcore.pdb)=$&vhalf
+set vsup_text = "$&vsup"
+set vhalf_text = "$&vhalf"
+dc vpd 0 $vsup_text 0.005
+meas dc pd_bias_th_v find v(pd) when v(xdut.xbias.pdb)=$vhalf_text
+meas dc pd_core_th_v find v(pd) when v(xdut.xcore.pdb)=$vhalf_text
 .endc
 
 .end
