@@ -331,6 +331,15 @@ range from 248 to 110 MHz and lost 2484 MHz at 0 dBm (doc/failures.rst,
 note 30). The range runs were bisected to 2 MHz, on the design before the
 range bench's resolution was set to 8 MHz.
 
+The lock runs were repeated with the power-down switch in the pair's source
+path (commit e67bd7c, with the inverter's two devices set to thick oxide in
+its extraction as commit 6a62149 then drew them). The drops on R1 read
+12.459 and 9.637 mV at tt at 0 dBm, with and without the contacts, and
+14.655 and 10.686 mV at ss_cold at -3 dBm, against 12.46, 9.63, 14.66 and
+10.68 mV before it. The pair's current moved by under 0.1 %, because cs is
+taken below the switch. Every run locked at both edges, with hrr_worst
+of 25.7 dBc at tt and 24.9 dBc at ss_cold with and without the contacts.
+
 ### 5.2 Pair current loop in use
 
 The step bench locks the macro at 2442 MHz, steps the reference up by 1 dB
@@ -458,6 +467,37 @@ ac2c181. Every seed locks at both band edges (lock_yield 1), and the
 narrowest margins are 20.7 MHz below 2400 MHz and 39.6 MHz above 2484 MHz.
 The model's range spreads from 155.6 to 294.4 MHz (27.4 MHz per sigma), and
 its code is 2 or 3.
+
+### 5.8 Power-down and wake-up
+
+The powerdown bench holds pd high from the start of a transient, reads the
+mean supply current over 39.5 ns with the reference off and then with it on,
+lets pd fall at 40 ns and times the LO's return to the lock rule at 2442 MHz
+with the corner's code. CI runs its wake-up at ss_cold only (the row wake).
+`make crossings` runs it at tt and ff_hot and at -3 and +3 dBm at every
+corner, on commit 6a62149, with the results below.
+
+| Corner | Reference (dBm) | Code | idd_pd, reference off (uA) | idd_pd_ref (uA) | src in power-down (mV) | wake_ns |
+|---|---|---|---|---|---|---|
+| tt | 0 | 6 | 0.0067 | 0.85 | 30.5 | 94.6 |
+| tt | -3 | 6 | 0.0067 | 0.089 | 4.7 | 108.1 |
+| tt | +3 | 6 | 0.0067 | 2.78 | 163.4 | 84.8 |
+| ss_cold | -3 | 2 | 0.0002 | 0.0086 | 1.7 | 146.2 |
+| ss_cold | +3 | 2 | 0.0002 | 1.97 | 96.6 | 136.4 |
+| ff_hot | 0 | 10 | 0.853 | 3.00 | 97.6 | 67.6 |
+| ff_hot | -3 | 10 | 0.853 | 1.57 | 25.7 | 77.4 |
+| ff_hot | +3 | 10 | 0.853 | 4.58 | 254.5 | 41.8 |
+
+Every run locked again, the slowest in 146 ns at ss_cold at -3 dBm against
+the 1000 ns of the row. With the reference on, the only current left is
+the pair's, which charges its open source node (src) on the reference's
+peaks until the keeper xkeep balances it, so it grows with the reference.
+With the reference off the current is leakage, 0.85 uA at ff_hot. tankp,
+tankn, lop and lon rest at vdd, vcm, the tail lines and divout within 0.2 mV
+of vss, and the bias's mirror gate at vdd. The bank bit pins are not in
+these figures: each high bit draws about 11 uA through its gate divider
+(22.5 uA at tt with code 6), so the bits should be driven low in
+power-down.
 
 ## 6. Tools
 
