@@ -6,6 +6,7 @@ import argparse
 import math
 import resource
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -62,6 +63,13 @@ NODES.update({
 })
 PROBES = tuple(name for name in NODES.values() if name != "v(divout)")
 
+# Devices whose terminal voltages are read over the wake-up: every 1.8 V
+# device of the prescaler, and these of the bias block, which form pdb,
+# div_off and en or are driven by div_off
+ENABLE_LOGIC = ("xp_pdb", "xn_pdb", "xp_nand_en", "xp_nand_pd", "xn_nand_en", "xn_nand_pd", "xp_en", "xn_en",
+                "xp_switch", "xn_clamp")
+PAIRS = (("gate-drain", "gate", "drain"), ("gate-source", "gate", "source"), ("drain-source", "drain", "source"))
+
 
 # ----------------------------------------------------------------------------
 # Measurements
@@ -116,6 +124,74 @@ def pd_source(vdd, rise, fall):
 
 def at_rail(value, vdd, share=RAIL_SHARE):
     return min(abs(value), abs(vdd - value)) <= share * vdd
+
+
+# ----------------------------------------------------------------------------
+# Device voltages
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Stress:
+    volts: float
+    device: str
+    pair: str
+    time: float
+
+
+def watched(devices):
+    """The 1.8 V devices of the prescaler and of the bias block's enable logic, in the macro's order."""
+    logic = {f"xdut.xbias.{name}" for name in ENABLE_LOGIC}
+    chosen = [device for device in devices if not netlist.THICK.match(device.model)
+              and (device.path.startswith("xdut.xpre.") or device.path in logic)]
+    missing = sorted(logic - {device.path for device in chosen})
+    if missing:
+        raise benches.BenchError(f"the macro lacks {', '.join(missing)}")
+    if len(chosen) == len(logic):
+        raise benches.BenchError("the macro holds no prescaler device")
+    return chosen
+
+
+def device_probes(devices):
+    """PROBES and the vector of every node of the devices, each once, leaving out ground and the
+    vectors that every test-mode deck saves."""
+    nodes = [node for device in devices for node in (device.drain, device.gate, device.source) if node != "0"]
+    vectors = [*PROBES, *(f"v({node})" for node in nodes)]
+    return tuple(vector for vector in dict.fromkeys(vectors) if vector not in ("v(lop)", "v(lon)", "v(divout)"))
+
+
+def peak_stress(data, devices, t_start, t_stop):
+    """[Stress] of each device over the window, highest first: its highest voltage between two
+    terminals, which pair and when."""
+    if not devices:
+        raise benches.BenchError("no device to read")
+    if "time" not in data:
+        raise benches.BenchError("the record lacks time")
+    time, _ = measure._window(data["time"], data["time"], t_start, t_stop)
+    waves = {"0": np.zeros(len(time))}
+
+    def wave(node):
+        if node not in waves:
+            vector = f"v({node})"
+            if vector not in data:
+                raise benches.BenchError(f"the record lacks {vector}")
+            waves[node] = measure._window(data["time"], data[vector], t_start, t_stop)[1]
+        return waves[node]
+
+    def pair_peak(device, pair, first, second):
+        across = np.abs(wave(getattr(device, first)) - wave(getattr(device, second)))
+        index = int(np.argmax(across))
+        return Stress(float(across[index]), device.path, pair, float(time[index]))
+
+    peaks = [max((pair_peak(device, *pair) for pair in PAIRS), key=lambda stress: stress.volts) for device in devices]
+    return sorted(peaks, key=lambda stress: (-stress.volts, stress.device))
+
+
+def report_stress(label, peaks, origin):
+    """Print each device's peak, times from origin, and return the highest."""
+    for stress in peaks:
+        benches.say(f"{label}: {stress.volts:.6f} V on {stress.device}, {stress.pair}, "
+                    f"at {(stress.time - origin) * 1e9:.3f} ns")
+    return max(stress.volts for stress in peaks)
 
 
 # ----------------------------------------------------------------------------
@@ -177,19 +253,26 @@ def part_code(setup):
 
 
 def bench_pdtest(setup):
+    devices = watched(setup.devices)
+    probes = device_probes(devices)
     code, f_free = part_code(setup)
-    first = benches.locked_run(setup, code, F_LO / 1e6, f_free, div_en=1, stop=FIRST_STOP, window=FIRST_WINDOW)
+    first = benches.locked_run(setup, code, F_LO / 1e6, f_free, div_en=1, stop=FIRST_STOP, window=FIRST_WINDOW,
+                               probes=probes)
     benches.figure("locked", int(first.result.locked))
+    steady = peak_stress(first.data, devices, *FIRST_WINDOW)
+    benches.figure("steady_stress_v", report_stress("steady test mode", steady, 0.0))
     phases = phase_times(first.data["time"], first.data["v(divout)"], setup.vdd, *PHASE_WINDOW)
 
     for prefix, high, rise in (("hi", True, phases[0]), ("lo", False, phases[1])):
         fall = rise + PD_HOLD
         schedule = counter_plan(fall)
         data, _ = benches.simulate(setup, f"pd_{prefix}", code, F_REF, setup.emf, 1, schedule.stop,
-                                   rise - SAVED_BEFORE, counter=schedule, probes=PROBES,
+                                   rise - SAVED_BEFORE, counter=schedule, probes=probes,
                                    pd=pd_source(setup.vdd, rise, fall))
         for name, value in judge(data, setup.vdd, high, rise, fall, schedule, f_free is not None):
             benches.figure(f"{prefix}_{name}", value)
+        wake = peak_stress(data, devices, fall, fall + WAKE)
+        benches.figure(f"{prefix}_wake_stress_v", report_stress(f"{prefix} wake-up, after pd falls", wake, fall))
 
 
 def main(argv=None):

@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from epilot import benches, cosim, pd_test_bench
+from epilot import benches, cosim, netlist, pd_test_bench
 from epilot.measure import MeasureError
 from epilot.pd_test_bench import edges, phase_times
 
@@ -302,3 +303,107 @@ def test_deck_drives_pd_and_saves_every_node():
     saved = next(line for line in lines if line.startswith(".save")).split()[1:]
     for vector in pd_test_bench.NODES.values():
         assert saved.count(vector) == 1
+
+
+# ----------------------------------------------------------------------------
+# Device voltages
+# ----------------------------------------------------------------------------
+
+def device(path, drain, gate, source, model="sky130_fd_pr__nfet_01v8"):
+    return netlist.Device(path, model, drain, gate, source)
+
+
+LOGIC = [device(f"xdut.xbias.{name}", "xdut.xbias.div_off", "pd", "vss") for name in pd_test_bench.ENABLE_LOGIC]
+MACRO = [device("xdut.xbias.xp_diode", "xdut.xbias.pgate", "xdut.xbias.pgate", "vdd"),
+         device("xdut.xcore.xm1", "xdut.tankp", "xdut.gp", "xdut.cs", "sky130_fd_pr__nfet_g5v0d10v5"),
+         device("xdut.xpre.xcml.xout_down", "xdut.xpre.div2", "xdut.xpre.xcml.convert_out", "vss"),
+         *LOGIC,
+         device("xdut.xpre.xtspc16.xout_down", "divout", "xdut.xpre.xtspc16.state", "0")]
+
+
+def test_watched_takes_the_prescaler_and_the_enable_logic():
+    paths = [chosen.path for chosen in pd_test_bench.watched(MACRO)]
+    assert paths == ["xdut.xpre.xcml.xout_down", *(logic.path for logic in LOGIC), "xdut.xpre.xtspc16.xout_down"]
+
+
+def test_watched_without_its_devices_fails():
+    with pytest.raises(benches.BenchError, match="xn_clamp"):
+        pd_test_bench.watched([item for item in MACRO if item.path != "xdut.xbias.xn_clamp"])
+    with pytest.raises(benches.BenchError, match="no prescaler device"):
+        pd_test_bench.watched([item for item in MACRO if not item.path.startswith("xdut.xpre.")])
+
+
+def test_device_probes_save_each_node_once_without_ground_or_the_decks_own():
+    probes = pd_test_bench.device_probes(pd_test_bench.watched(MACRO))
+    assert len(probes) == len(set(probes))
+    assert probes[:len(pd_test_bench.PROBES)] == pd_test_bench.PROBES
+    for vector in ("v(xdut.xpre.xcml.convert_out)", "v(xdut.xbias.div_off)", "v(pd)", "v(vss)"):
+        assert vector in probes
+    for vector in ("v(0)", "v(divout)", "v(lop)", "v(lon)"):
+        assert vector not in probes
+
+
+def stress_record():
+    """Three devices with known peaks inside 20 to 60 ns, and a larger one outside it."""
+    t = grid(80e-9)
+    bump = lambda at, width: np.exp(-((t - at) / width) ** 2)
+    return {"time": t,
+            "v(vdd)": np.full(len(t), VDD),
+            "v(vss)": np.zeros(len(t)),
+            "v(hold)": 0.1 * bump(10e-9, 0.2e-9) - 0.03 * bump(30e-9, 0.2e-9),   # dips below ground at 30 ns
+            "v(kicked)": VDD + 0.25 * bump(42e-9, 0.3e-9) + 0.4 * bump(70e-9, 0.3e-9),
+            "v(low)": np.full(len(t), 0.1)}
+
+
+STRESSED = [device("a", "kicked", "low", "vss"),         # drain-source 2.05 V at 42 ns
+            device("b", "vdd", "hold", "low"),           # gate-drain -1.83 V at 30 ns
+            device("c", "low", "kicked", "0")]           # gate-source 2.05 V, gate-drain 1.95 V
+
+
+def test_peak_stress_reads_each_devices_worst_pair_in_the_window():
+    peaks = pd_test_bench.peak_stress(stress_record(), STRESSED, 20e-9, 60e-9)
+    assert [(peak.device, peak.pair) for peak in peaks] == [("a", "drain-source"), ("c", "gate-source"),
+                                                            ("b", "gate-drain")]
+    assert [peak.volts for peak in peaks] == pytest.approx([VDD + 0.25, VDD + 0.25, VDD + 0.03], abs=2e-4)
+    assert [peak.time for peak in peaks] == pytest.approx([42e-9, 42e-9, 30e-9], abs=10e-12)
+
+
+def test_peak_stress_orders_by_volts_whatever_the_device_order():
+    record = stress_record()
+    forward = pd_test_bench.peak_stress(record, STRESSED[1:], 20e-9, 60e-9)
+    backward = pd_test_bench.peak_stress(record, STRESSED[:0:-1], 20e-9, 60e-9)
+    assert [peak.device for peak in forward] == [peak.device for peak in backward] == ["c", "b"]
+
+
+def test_peak_stress_leaves_out_what_lies_outside_the_window():
+    record = stress_record()
+    assert pd_test_bench.peak_stress(record, STRESSED[:1], 20e-9, 80e-9)[0].volts == pytest.approx(VDD + 0.4,
+                                                                                                    abs=2e-4)
+    assert pd_test_bench.peak_stress(record, STRESSED[1:2], 0.0, 20e-9)[0].volts == pytest.approx(VDD, abs=1e-9)
+
+
+def test_peak_stress_of_a_bad_record_fails():
+    record = stress_record()
+    del record["v(hold)"]
+    with pytest.raises(benches.BenchError, match="lacks v\\(hold\\)"):
+        pd_test_bench.peak_stress(record, STRESSED, 20e-9, 60e-9)
+    record = stress_record()
+    record["v(low)"][4000] = np.nan
+    with pytest.raises(MeasureError):
+        pd_test_bench.peak_stress(record, STRESSED, 20e-9, 60e-9)
+    with pytest.raises(MeasureError):
+        pd_test_bench.peak_stress(stress_record(), STRESSED, 20e-9, 90e-9)
+    with pytest.raises(benches.BenchError):
+        pd_test_bench.peak_stress(stress_record(), [], 20e-9, 60e-9)
+    with pytest.raises(benches.BenchError, match="lacks time"):
+        pd_test_bench.peak_stress({"v(low)": np.zeros(3)}, STRESSED, 20e-9, 60e-9)
+
+
+def test_report_stress_gives_the_highest(capsys):
+    peaks = pd_test_bench.peak_stress(stress_record(), STRESSED, 20e-9, 60e-9)
+    assert pd_test_bench.report_stress("wake-up", peaks, 40e-9) == pytest.approx(VDD + 0.25, abs=2e-4)
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 3
+    volts, at = re.fullmatch(r"# wake-up: (\S+) V on a, drain-source, at (\S+) ns", lines[0]).groups()
+    assert float(volts) == pytest.approx(VDD + 0.25, abs=2e-4)
+    assert float(at) == pytest.approx(2.0, abs=0.01)
