@@ -26,18 +26,20 @@ FIRST_STOP = benches.LOCK_STOP
 FIRST_WINDOW = benches.LOCK_WINDOW
 PHASE_WINDOW = (60e-9, 75e-9)
 
-# pd stays high for 60 ns. Every prescaler node reaches its rail within 3 ns
-# of the edge, and the tails' gate lines (gate_tail, nb_div) are within
-# 1 mV of ground after 35 ns. The buffer's common mode and the bias
-# reference node have no switch and discharge through resistors (about 150
-# and 200 ns), so they still hold part of their charge when pd falls.
+# pd stays high for 60 ns. Every prescaler node reaches its rail within
+# 10 ns of the edge (35 ns at ss_cold, where the holds' gates first stop near
+# Vt), and the tails' gate lines (gate_tail, nb_div) are within 1 mV of
+# ground after 35 ns. The buffer's common mode and the bias reference node
+# have no switch and discharge through resistors (about 150 and 200 ns), so
+# they still hold part of their charge when pd falls.
 PD_EDGE = 0.1e-9
 PD_HOLD = 60e-9
 
-# After pd falls the bias restarts in about 30 ns, divout runs at f_LO/16
-# from about 45 ns and the LO's phase is within 5 degrees of its final
-# value by about 100 ns (typical, after 250 ns of power-down). The tester's
-# window opens at the first tclk edge at least WAKE after pd falls.
+# After pd falls the bias restarts in about 30 ns and the LO's phase is
+# within 5 degrees of its final value by about 100 ns (typical, after 250 ns
+# of power-down). The prescaler's holds let go more slowly, and the divider
+# starts 55 to 77 ns after pd falls at the three corners. The tester's window
+# opens at the first tclk edge at least WAKE after pd falls.
 WAKE = 150e-9
 
 # Node levels are means over the last SETTLED of power-down, the supply

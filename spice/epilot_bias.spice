@@ -98,14 +98,14 @@ xn_buf    nb_buf  nb_buf  vss  vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.
 * ----------------------------------------------------------------------------
 
 * div_off is div_en and not pd, inverted. en, its inverse, is the one enable
-* of the prescaler: it drives every TSPC hold, the converter's hold and,
-* through div_off, the divider's clamp, so power-down with div_en high leaves
-* no dynamic node held by nothing.
+* of the prescaler: it drives every TSPC hold and the converter's hold, their
+* release slowed in the prescaler, and through div_off the divider's clamp,
+* so power-down with div_en high leaves no dynamic node held by nothing.
 xp_nand_en  div_off div_en  vdd   vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ holds div_off at vdd
 xp_nand_pd  div_off pdb     vdd   vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ as xp_nand_en
 xn_nand_en  div_off div_en  nand  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ two in series, as one of w 1
 xn_nand_pd  nand    pdb     vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ as xn_nand_en
-xp_en       en      div_off vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ drives the three TSPC holds and the converter's hold
+xp_en       en      div_off vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ drives the prescaler's enable, and its holds through 160 kohm
 xn_en       en      div_off vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ as xp_en
 xp_div    div_src pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=8 m=8      $ as xp_diode, 8 u
 xp_switch nb_div  div_off div_src vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16           $ drops 0.14 to 0.26 V, xp_div stays saturated

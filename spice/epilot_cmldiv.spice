@@ -2,7 +2,7 @@
 * epilot_cmldiv.spice    CML divide-by-2 with CMOS output
 * ----------------------------------------------------------------------------
 
-.subckt epilot_cmldiv vdd vss inp inn nb_div en pd out
+.subckt epilot_cmldiv vdd vss inp inn nb_div en en_late pd out
 
 * ----------------------------------------------------------------------------
 * Input coupling and clock bias
@@ -65,9 +65,9 @@ xconvert_n       convert_out     slave_n         convert_tail  vss  sky130_fd_pr
 xconvert_diode   convert_mirror  convert_mirror  vdd           vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ gm/ID 5: 24.5 uA/um at L 0.15, mirror pole well above 1.25 GHz
 xconvert_source  convert_out     convert_mirror  vdd           vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ gm/ID 5: 24.5 uA/um at L 0.15, mirror pole well above 1.25 GHz
 
-* Pull convert_out high while en is low, so out rests low and the TSPC
+* Pull convert_out high while en_late is low, so out rests low and the TSPC
 * chain behind it sees its clock held low.
-xconvert_hold    convert_out     en              vdd           vdd  sky130_fd_pr__pfet_01v8 w=24  l=0.15 nf=4 ad=3.48  as=5.22  pd=25.16 ps=37.74   $ wide, keeps the LO ripple on convert_out under 5 uV
+xconvert_hold    convert_out     en_late         vdd           vdd  sky130_fd_pr__pfet_01v8 w=24  l=0.15 nf=4 ad=3.48  as=5.22  pd=25.16 ps=37.74   $ wide, keeps the LO ripple on convert_out under 5 uV
 
 * output inverter
 xout_down  out  convert_out  vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives one TSPC clock input

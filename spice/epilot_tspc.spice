@@ -19,7 +19,7 @@ xstate_up     state       second  vdd         vdd  sky130_fd_pr__pfet_01v8 w=2  
 xstate_clk    state       clk     state_mid   vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ two nfets in series, speed
 xstate_down   state_mid   second  vss         vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ two nfets in series, speed
 
-* Pull state high while en (div_en and not pd) is low. With clk held low the stage then rests
+* Pull state high while en (div_en and not pd, its rise slowed) is low. With clk held low the stage then rests
 * with first low and second and state high, and no node is left floating.
 xhold         state       en      vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, only holds a level
 
