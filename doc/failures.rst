@@ -486,3 +486,29 @@ bin for that size gives a negative pclm at the ss corner, which BSIM4
 rejects. It ran at tt and ff_hot. The keeper is now 0.42 by 8 um, whose bin
 is valid at every corner, and at +3 dBm it still holds the node within
 0.25 V of cs.
+
+37. Prescaler nodes lifted over vdd when pd fell in test mode
+=============================================================
+
+The test-mode power-down bench on the schematic core found convert_out at
+2.045, 1.851 and 2.203 V at tt, ss_cold and ff_hot 0.6 to 0.8 ns after pd
+fell with div_en high, and over vdd by more than 10 mV for about 30 ns. en
+rose at once while the divider's tail was still off, and the gate charge of
+the 24 um hold lifted the floating convert_out until the tail restarted.
+The TSPC states rose 28 to 31 mV the same way, to 2.011 V at ff_hot. A
+half-width dummy on the inverse of en still left 2.008 V at ff_hot for
+about 0.3 ns, and a slower edge of en alone 2.039 V.
+
+The holds of the prescaler now take en_late, which follows en through 160
+kohm and 0.5 pF, a time constant of 90 ns, as en rises, so they let go
+slowly and after the tail has restarted. As en falls, a diode-connected NMOS
+pulls en_late to about 1 V within 3 ns, and every held node is back at its
+rail within 10 ns (35 ns at ss_cold). Over the 150 ns after pd falls,
+convert_out now peaks at 1.80017, 1.62296 and 1.98007 V (pdtest bench at
+codes 9, 5 and 14), and the divider starts 55 to 77 ns after pd falls, in
+place of 38 to 65 ns. A slow release still lifts a held node by the hold's
+gate current times its on-resistance, which leaves convert_out and the TSPC
+states up to 0.2 mV over vdd at ff_hot until the divider's clock reaches
+them. As pd falls, the bias block's own edges still take div_off to 2.04 V
+and en to -34 mV for a few tens of ps at ff_hot (-27 mV before, when en also
+carried the holds' gates), and the TSPC stages' clocking is unchanged.
