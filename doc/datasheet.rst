@@ -223,6 +223,155 @@ steps from either end with and without the MIM overlap excess of the
 extraction (Design failures, section 25). The procedure, its counts and its
 test time are in Epilot production test.
 
+3.4 Power-down mode
+-------------------
+
+pd high turns the macro off whatever div_en and the reference do. The bias
+block's PMOS mirrors are switched off at their common gate, and every node
+that they leave open is held at a rail: the reference's drain and start-up
+node, the pair current loop's first stage and output stage, vcm and the tail
+gate lines are pulled to vss. The pair's sources are cut from R1 by xsw, a
+switch of 400 um that sits in the pair's source path with cs taken below it,
+so the pair draws nothing on the reference's peaks and its on-resistance
+(1.92 ohm at tt) stays out of the drop that the pair current loop holds. The
+vmid divider of the bank and the buffer's gate divider are opened at their
+top. The oscillator and buffer tails are off, so tankp, tankn, lop and lon
+rest at vdd through the coil and the buffer's loads. The prescaler's enable
+en is div_en and not pd, formed in the bias block. It drives the divider
+tail's clamp, and every TSPC stage's hold and the converter's hold through
+en_late, which falls with en within a few ns and rises through a 90 ns time
+constant. divout is therefore low and every dynamic node of the prescaler
+is held at a rail in power-down with div_en high or low, and the holds let
+go only once the divider's tail runs again after a wake-up.
+
+When pd falls, the reference's start-up branch fires again as it does on a
+supply ramp, since its start node is held low in power-down. The reference
+settles within about 20 ns, vcm and the tails follow from 0 V, and the tank
+starts and locks to the reference.
+
+pd is a CMOS input of the vdd domain with no internal pull, and it must be
+driven. Its logic levels are given below. It switches two inverters, in the
+bias block and in the core, whose switching points lie between 0.725 and
+0.970 V, 0.45 to 0.49 of vdd, over the three corners, and it loads its
+driver with 146 fF (section 5.1, `make ports` on commit 2f86fe7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Level
+     - Min
+     - Typ
+     - Max
+   * - pd low (V)
+     - 0
+     - 
+     - 0.3·vdd
+   * - pd high (V)
+     - 0.7·vdd
+     - 
+     - vdd
+
+The supply current in power-down is the mean of i(vdd) over 39.5 ns of a
+transient that starts in power-down, never an operating point, and the
+wake-up time runs from pd falling to the LO passing the lock rule at 2442 MHz
+with the corner's code: the LO's phase stays within 5 degrees of its final
+mean for 100 ns. Both come from one transient with the reference on, from a
+settled power-down state. The rows below are the project's own. The figures
+at 0 dBm come from the CI run of commit 12d5ef3, where the powerdown bench
+runs its wake-up at ss_cold only, and the others from `make crossings` on
+commit 6a62149, whose circuit differs only in the prescaler's hold release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 46 16 16
+
+   * - Row
+     - Figure
+     - Limit
+     - Corner
+   * - idd_pd
+     - supply current in power-down, reference off (uA)
+     - 1 max
+     - tt
+   * - idd_pd_ref
+     - supply current in power-down, reference on at 0 dBm (uA)
+     - 10 max
+     - every
+   * - wake
+     - time from pd falling to lock at 2442 MHz (ns)
+     - 1000 max
+     - ss_cold
+
+The measured figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 10 20 20 20
+
+   * - Corner
+     - Reference (dBm)
+     - Code
+     - Reference off (uA)
+     - Reference on (uA)
+     - Wake-up (ns)
+   * - tt
+     - 0
+     - 6
+     - 0.0067
+     - 0.85
+     - 94.6
+   * - tt
+     - -3, +3
+     - 6
+     - 0.0067
+     - 0.089, 2.78
+     - 108.1, 84.8
+   * - ss_cold
+     - 0
+     - 2
+     - 0.0002
+     - 0.17
+     - 138.8
+   * - ss_cold
+     - -3, +3
+     - 2
+     - 0.0002
+     - 0.0086, 1.97
+     - 146.2, 136.4
+   * - ff_hot
+     - 0
+     - 10
+     - 0.85
+     - 3.00
+     - 67.6
+   * - ff_hot
+     - -3, +3
+     - 10
+     - 0.85
+     - 1.57, 4.58
+     - 77.4, 41.8
+
+With the reference off the current is leakage. With it on, the pair charges
+its open source node on the reference's peaks against the keeper, so the
+current grows with the reference. The bank bit pins are not in these
+figures: each gate divider draws about 11 uA from its pin while the pin is
+high (22.5 uA at tt with code 6), so the bits should be driven low in
+power-down.
+
+.. image:: wake_up.png
+   :width: 460
+
+The plot shows one wake-up at ss_cold (`make wake_png` on commit 2f86fe7):
+pd, the LO's envelope and its phase error against time. The bias starts
+within about 20 ns, the tank about 50 ns after pd falls, and the phase then
+settles with the pair current loop, which drives vcm high while the tank is
+still off.
+
+In test mode the counter's next reading after a wake-up is f_LO/16 within
+one, whichever phase of divout pd met (section 6.4). The tester should
+open the counter's window no sooner than 200 ns after pd falls.
+
 4. Ratings and operating conditions
 ===================================
 
@@ -647,16 +796,15 @@ centre tap. No row runs the model at ff_hot.
 ----------------
 
 The figures below describe the macro's pins for the blocks around it. They
-come from `make ports` on commit fdb1bd6, which runs benches/ports.sp
+come from `make ports` on commit 2f86fe7, which runs benches/ports.sp
 (`signoff sim benches/ports.toml ports`) at each corner with the extracted
-core. That design predates the unit array. Its target was a resistor in the
-bias block and its core was simulated without the poly contacts. The deck
-picks its bank code by interpolation in 1/f² between codes 0 and 15, as the
-tester predicts it, and applies the loads of section 4. The LO figures are
-taken locked at 2442 MHz in normal mode, the supply current in test mode is
-the mean over 64 reference periods of a locked transient, and the
-resistances and capacitances are small-signal figures at 10 MHz about the
-operating point.
+core and its poly contacts. The deck picks its bank code by interpolation in
+1/f² between codes 0 and 15, as the tester predicts it, and applies the
+loads of section 4. The LO figures are taken locked at 2442 MHz in normal
+mode, the supply current in test mode is the mean over 64 reference periods
+of a locked transient, and the resistances and capacitances are small-signal
+figures at 10 MHz about the operating point. pd's switching points come
+from a DC sweep of pd.
 
 .. list-table::
    :header-rows: 1
@@ -669,7 +817,7 @@ operating point.
    * - Bank code chosen
      - 6
      - 2
-     - 11
+     - 10
    * - LO common mode on lop and lon (V)
      - 1.333
      - 1.135
@@ -679,56 +827,65 @@ operating point.
      - 209.2
      - 161.7
    * - LO output resistance, differential (ohm)
-     - 336.9
-     - 387.7
-     - 285.6
+     - 337.1
+     - 388.0
+     - 285.8
    * - Input impedance of refp to refn at 814 MHz, locked (ohm)
-     - 11.8 + j136.1
-     - 11.7 + j135.4
      - 11.9 + j136.8
+     - 11.8 + j136.1
+     - 12.0 + j137.6
    * - Current into each bit pin when high (uA)
      - 11.3
      - 9.3
      - 13.7
    * - Capacitance of b0, low and high (fF)
-     - 75.5, 90.3
-     - 75.7, 90.2
-     - 75.5, 90.3
+     - 76.5, 91.2
+     - 76.6, 91.2
+     - 76.4, 91.2
    * - Capacitance of b1, low and high (fF)
-     - 96.1, 125.6
-     - 95.9, 125.1
-     - 96.3, 126.1
+     - 96.9, 126.5
+     - 96.8, 126.0
+     - 97.2, 127.0
    * - Capacitance of b2, low and high (fF)
-     - 133.8, 192.8
-     - 133.1, 191.3
-     - 134.7, 194.3
+     - 134.7, 193.7
+     - 134.0, 192.2
+     - 135.6, 195.2
    * - Capacitance of b3, low and high (fF)
-     - 212.1, 328.6
-     - 210.2, 324.7
-     - 214.1, 332.3
+     - 213.0, 329.5
+     - 211.2, 325.7
+     - 215.1, 333.2
    * - Capacitance of div_en, low and high (fF)
-     - 48.6, 24.7
-     - 48.3, 24.7
-     - 48.9, 25.8
+     - 5.8, 5.1
+     - 5.8, 5.0
+     - 5.9, 5.5
+   * - Capacitance of pd, low (fF)
+     - 145.9
+     - 145.8
+     - 146.4
+   * - pd's switching point, bias block and core (V)
+     - 0.870, 0.823
+     - 0.767, 0.725
+     - 0.970, 0.910
    * - Supply current, test mode, locked at 2442 MHz (mA)
-     - 7.84
-     - 7.44
-     - 8.21
+     - 7.73
+     - 7.29
+     - 8.12
    * - Supply current, normal mode, same conditions (mA)
-     - 7.33
-     - 6.96
-     - 7.65
+     - 7.21
+     - 6.82
+     - 7.56
 
 The reference input is inductive, about 12 ohm in series with 27 nH, which
 is mostly the transformer's primary. Every bit pin draws the same current
-within 0.01 uA through its gate divider, so the bits should be driven low
-whenever the LO is not needed. The bit pins carry the drawn gate lines of the
-bank, and a high bit turns its bank switches on, which adds their gate
-capacitance. div_en drives the prescaler's off-state hold devices, which are
-wide so that no 1.8 V device passes 1.98 V while the prescaler is off
-(Design failures, section 27). Test mode adds 0.48 to 0.56 mA for the
-prescaler. The unit array changed the core and the bias block, so these
-figures must be taken again with `make ports` on the present design.
+within 0.01 uA through its gate divider, in power-down too, so the bits
+should be driven low whenever the LO is not needed. The bit pins carry the
+drawn gate lines of the bank, and a high bit turns its bank switches on,
+which adds their gate capacitance. div_en now drives only the bias block's
+enable gate, which forms en (div_en and not pd) for the prescaler's holds,
+so its load fell from about 49 fF. pd drives the gates of the core's
+thick-oxide inverter, the bias block's inverter and pull-downs, and the
+divider switches' PMOS, 146 fF in all. Test mode adds 0.47 to 0.56 mA for
+the prescaler.
 
 6. Records outside CI
 =====================
@@ -870,6 +1027,12 @@ with and without the contacts. The range still narrows by 20 MHz with them,
 because R1's own value, 12.3 against 9.4 ohm, degenerates the third harmonic
 more.
 
+With the power-down switch in the pair's source path (commit e67bd7c, with
+the inverter's two devices set to thick oxide in its extraction as commit
+6a62149 then drew them), the four drops read 12.459, 9.637, 14.655 and
+10.686 mV, so the pair's current moved by under 0.1 %, since cs is taken
+below the switch. Every run locked at both edges.
+
 6.3 Held code
 -------------
 
@@ -912,6 +1075,52 @@ loop's current. The ff part's code 10 is the one that the tester's read of
 divout picks at ff_hot, so this record also covers that code at the band
 edges. At 1.98 V the worst 1.8 V device read 30 to 120 uV over 1.98 V at
 all but one extreme, the microvolt excess of section 4.2.
+
+6.4 Power-down in test mode
+---------------------------
+
+The pdtest bench locks the macro at 2442 MHz in test mode on the corner's
+code, raises pd for 60 ns once while divout is high and once while it is
+low, and lets it fall. At the end of power-down it reads every TSPC stage's
+dynamic nodes, div2, convert_out and divout, and after pd falls the counter
+counts divout over 12 tester-clock cycles, opened at least 150 ns after the
+fall (`make crossings` on commit 2f86fe7). The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 22 22 30
+
+   * - Corner
+     - Code
+     - divout low, nodes at their rails (hi, lo)
+     - Count, hi and lo (36.63 expected)
+     - LO locked again after pd falls (ns)
+   * - tt
+     - 6
+     - 1, 1
+     - 36, 37
+     - 40.5
+   * - ss_cold
+     - 2
+     - 1, 1
+     - 37, 37
+     - 66.3
+   * - ff_hot
+     - 10
+     - 1, 1
+     - 37, 36
+     - 31.9
+
+Every TSPC stage ends power-down with its first node at vss and its second
+and state nodes at vdd, whichever phase pd met, so the count after a wake-up
+is f_LO/16 within one. After a longer power-down the LO takes longer to lock
+again (98 ns at tt and 140 ns at ss_cold after 250 ns of power-down, on the
+schematic core), so the tester should open its window 200 ns or more after
+pd falls. The prescaler's holds let go through en_late 55 to 77 ns after pd
+falls. In steady test mode the TSPC stages' dynamic nodes pass the rails, and
+their series devices see up to 2.07, 1.86 and 2.26 V at tt, ss_cold and
+ff_hot. No sign-off row covers test mode's device voltages yet, and the
+finding stays open (Design failures, section 38).
 
 7. Mismatch
 ===========
@@ -1336,7 +1545,7 @@ The lock, range and whole benches pick the bank code as the tester does.
 The range bench predicts each edge from the chosen code's free run, the pull
 and the half range of 113 MHz, checks the bracket and bisects each edge to
 8 MHz with static runs, reporting the locked end. The lock bench's mismatch
-seeds hold their corner's code (tt 6, ss_cold 2, ff_hot 11) in place of the
+seeds hold their corner's code (tt 6, ss_cold 2, ff_hot 10) in place of the
 search, and a nominal run at one of these corners fails if its own search
 picks another code.
 
@@ -1346,14 +1555,16 @@ at the gate stopper of xn_amp, and the pair current loop at the gate stopper
 of xp_sense, closed through the drawn core, the coil and the transformer
 with the reference off. Each loop's phase margin must be 45 degrees or more.
 The startup bench ramps the bias block slowly and quickly, each time with a
-DC stand-in of the pair, R1 and the target chain. After the slow ramp the
+DC stand-in of the pair, R1 and the target chain, and a third instance
+slowly with pd high, then lets pd fall at 112 us. After the slow ramp the
 bias block must draw more than 1 uA and hold more than 5 mV on R1, and the
-fast ramp must come within 10 % of the slow one in both. On the slow ramp
-the drop on R1 reached 12.33, 14.56 and 10.03 mV against target drops of
-12.27, 14.49 and 9.95 mV at tt, ss_cold and ff_hot (CI run of commit
-ac2c181).
+fast ramp and the pd instance must come within 10 % of the slow one in both.
+On the slow ramp the drop on R1 reached 12.33, 14.56 and 10.03 mV against
+target drops of 12.27, 14.49 and 9.95 mV at tt, ss_cold and ff_hot, and the
+pd instance drew 1.8, 0.09 and 278 nA while pd was high (CI run of commit
+12d5ef3).
 
-Four faults are planted, each a patch applied to a copy, and each must fail
+Five faults are planted, each a patch applied to a copy, and each must fail
 its row:
 
 - bias_startup ties the start-up device's gate to the wrong node (startup);
@@ -1362,7 +1573,11 @@ its row:
   pair at about a tenth of its current (the model's phase noise);
 - counter_stale_count clears the count on a divout edge (counter bench);
 - layout_bank_gate wires the gates of the bit-1 bank switches to the bit-2
-  gate line in the layout script (LVS, in the core's configuration).
+  gate line in the layout script (LVS, in the core's configuration);
+- buffer_divider_on ties the gate of the buffer's divider switch to vss in
+  place of pd, which leaves its 15 uA on in power-down (the row idd_pd at
+  tt). In the CI run of commit 12d5ef3 it read 15.2 uA against the 1 uA
+  limit and was caught, with the other three of the macro's configuration.
 
 With model_target_mirror in place the model read -115.29 dBc/Hz at 1 MHz at
 ss_cold against the -128 dBc/Hz limit, and the fault was caught (CI run of

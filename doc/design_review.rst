@@ -307,7 +307,7 @@ Figures named in it come from the runs given in the README.
        power-down and recharges in tens of ns. A wide switch in the pair's
        source path, with cs taken below it, opens in power-down.
      - The rows wake at ss_cold and idd_pd_ref at every corner (powerdown
-       bench, CI run of commit CICOMMIT), and the wake-up at tt, ff_hot and
+       bench, CI run of commit 12d5ef3), and the wake-up at tt, ff_hot and
        at -3 and +3 dBm in ``make crossings`` (README, section 5.8).
    * - 29
      - The rows above cost about 173 CPU-minutes against 150 if run at

@@ -512,3 +512,18 @@ states up to 0.2 mV over vdd at ff_hot until the divider's clock reaches
 them. As pd falls, the bias block's own edges still take div_off to 2.04 V
 and en to -34 mV for a few tens of ps at ff_hot (-27 mV before, when en also
 carried the holds' gates), and the TSPC stages' clocking is unchanged.
+
+38. The TSPC stages pass 1.98 V in steady test mode (open)
+==========================================================
+
+The pdtest bench prints the highest voltage between any two terminals of
+every prescaler device in steady test mode, which no sign-off row covers,
+since the lock bench runs with div_en low. On commit 2f86fe7 it read 2.263 V
+at ff_hot, on the gate and drain of xtspc8's xsecond_eval, and 1.86 V at
+ss_cold. The TSPC stages' dynamic first and second nodes are lifted over
+vdd, and below vss, by their clock's edges through the series devices'
+gate-drain capacitance while they float. The stage predates the power-down
+work and was never run with its terminal voltages printed. It stays open
+in signoff/pending until the prescaler is redrawn, where a stage whose
+dynamic nodes are held within the rails is owed, with a row on the test
+mode's device voltages.

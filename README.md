@@ -57,67 +57,73 @@ The macro's ports are listed below.
 
 ## 3. Results
 
-The figures below come from a CI run of commit ac2c181 in a clean clone
+The figures below come from a CI run of commit 12d5ef3 in a clean clone
 beside a copy of the specification's files, with an empty HOME (`bash
 .ci/run`, which runs `make check`, so `signoff run` on
 signoff/epilot_core.toml and signoff/epilot.toml). Both ended SIGNOFF PASS,
-with 26 of 26 rows of the macro met and every planted fault caught. The
-column "Before" gives the same figure from the CI run of commit a103264,
-the last one before R1 and the target were drawn from one unit strip and
-the core was simulated with its poly contacts. The Source column gives what
+with 29 of 29 rows of the macro met and every planted fault caught. The
+column "Before" gives the same figure from the CI run of commit ac2c181,
+the last one before the power-down mode. The Source column gives what
 made each figure. "Macro" is the whole macro in ngspice with the extracted
 core, its poly contacts added, and the bias block, buffer and prescaler as
-schematics with estimated wire loads. "Model" is the Python model on block
-runs of the same netlists. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
-0 C, high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors
-and capacitors). doc/datasheet.rst holds the full tables, the crossings,
-the mismatch spread and the curves.
+schematics with estimated wire loads, with pd held low but in the
+powerdown bench. "Model" is the Python model on block runs of the same
+netlists. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high
+resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors and
+capacitors). doc/datasheet.rst holds the full tables, the crossings, the
+mismatch spread and the curves.
 
 | Figure | Source | Limit | tt | ss_cold | ff_hot | Before (tt, ss_cold, ff_hot) |
 |---|---|---|---|---|---|---|
 | Locked at 2442 MHz in test mode, count f_LO/16 within one (test_ok) | macro with the counter | 1 | 1 | 1 | 1 | 1, 1, 1 |
-| Counter's count over 240 ns (36.63 expected) | macro with the counter | within one | 37 | 36 | 37 | 37, 37, 37 |
-| Bank code of the lock bench | macro | | 6 | 2 | 11 | 6, 2, 11 |
+| Counter's count over 240 ns (36.63 expected) | macro with the counter | within one | 37 | 36 | 37 | 37, 36, 37 |
+| Bank code of the lock bench | macro | | 6 | 2 | 10 | 6, 2, 11 |
 | Locks at 2400 MHz, at 2484 MHz | macro | 1 | 1, 1 | 1, 1 | 1, 1 | all 1 |
 | Locks at 2400 MHz, at 2484 MHz, reference at -3 dBm | macro | 1 at ss_cold | | 1, 1 | | 1, 1 at ss_cold |
-| Locking range (MHz), edges bisected to 8 MHz | macro | 120 tt, 110 | 226 | 210 | 218 | 248, 250, 230 (to 2 MHz) |
-| Worst of 1st, 2nd, 4th harmonic rejection (dBc) | macro | 20 | 25.8 | 25.9 | 24.7 | 24.9, 24.8, 24.1 |
-| The same, reference at +3 dBm (dBc) | macro | 20 at ff_hot, target 23 | | | 25.2 | 24.8 at ff_hot |
-| LO amplitude, peak differential (mV) | macro | 500 | 820 | 829 | 747 | 826, 846, 748 |
-| Supply current, normal mode (mA) | macro | 8.5 at tt | 7.21 | | | 7.32 |
-| The same, reference at +3 dBm (mA) | macro | 8.5 at tt | 7.23 | | | 7.34 |
-| Drop on R1 held by the pair current loop (mV) | macro | | 12.46 | 14.67 | 10.19 | |
-| Highest voltage on a 1.8 V device (V) | macro | 1.98 | 1.80008 | 1.62008 | 1.98 | 1.8001, 1.6201, 1.98 |
-| Highest voltage on a 5 V device (V) | macro | 5.5 | 2.194 | 1.981 | 2.452 | 2.185, 1.983, 2.442 |
-| Mismatch, 10 seeds: lock at both edges, least hrr2 (dBc) | macro | 1, 20 | | 1, 59.7 | | 1, 64.6 |
-| Bias start-up, fast and slow ramps | bias schematic, pair stand-in | 1 | 1 | 1 | 1 | 1, 1, 1 |
+| Locking range (MHz), edges bisected to 8 MHz | macro | 120 tt, 110 | 218 | 210 | 210 | 226, 210, 218 |
+| Worst of 1st, 2nd, 4th harmonic rejection (dBc) | macro | 20 | 25.7 | 25.8 | 25.3 | 25.8, 25.9, 24.7 |
+| The same, reference at +3 dBm (dBc) | macro | 20 at ff_hot, target 23 | | | 26.2 | 25.2 at ff_hot |
+| LO amplitude, peak differential (mV) | macro | 500 | 825 | 835 | 730 | 820, 829, 747 |
+| Supply current, normal mode (mA) | macro | 8.5 at tt | 7.20 | | | 7.21 |
+| The same, reference at +3 dBm (mA) | macro | 8.5 at tt | 7.23 | | | 7.23 |
+| Drop on R1 held by the pair current loop (mV) | macro | | 12.46 | 14.67 | 10.20 | 12.46, 14.67, 10.19 |
+| Highest voltage on a 1.8 V device (V) | macro | 1.98 | 1.80008 | 1.62008 | 1.98 | 1.80008, 1.62008, 1.98 |
+| Highest voltage on a 5 V device (V) | macro | 5.5 | 2.194 | 1.977 | 2.483 | 2.194, 1.981, 2.452 |
+| Mismatch, 10 seeds: lock at both edges, least hrr2 (dBc) | macro | 1, 20 | | 1, 64.4 | | 1, 59.7 |
+| Supply current in power-down, reference off (uA) | macro | 1 at tt | 0.0067 | | | |
+| The same, reference on at 0 dBm (uA) | macro | 10 | 0.85 | 0.17 | 3.00 | |
+| Wake-up, pd falling to lock at 2442 MHz (ns) | macro | 1000 at ss_cold | | 138.8 | | |
+| Bias start-up, fast and slow ramps and on pd falling | bias schematic, pair stand-in | 1 | 1 | 1 | 1 | 1, 1, 1 (ramps only) |
 | Bias reference loop phase margin (deg) | bias schematic | 45 | 91.7 | 113.0 | 65.4 | 91.7, 113.0, 65.4 |
-| Pair current loop phase margin (deg) | macro's bias, core and buffer | 45 | 63.6 | 60.0 | 68.4 | 60.1, 57.5, 62.9 |
-| Bank span of the core alone (MHz) | extracted core | 250 | 523.6 | 517.4 | 526.6 | 524.9, 518.4, 528.0 |
-| Phase noise at 1 MHz, worse edge, estimate from .noise (dBc/Hz) | model | -128 at ss_cold | -130.40 | -130.41 | | -130.41, -130.42 |
-| Locking range (MHz) | model | | 212.2 | 217.9 | | 231.3, 246.4 |
-| Model's range against the transistors' at tt (%) | model, macro | 20 | -6.1 | | | -6.7 |
-| Lock yield, 200 seeds (stretch) | model | 1 | | not measured in CI; 1.00 by `make yield` (section 5.7) | | 1.00 |
+| Pair current loop phase margin (deg) | macro's bias, core and buffer | 45 | 64.1 | 60.6 | 68.9 | 63.6, 60.0, 68.4 |
+| Bank span of the core alone (MHz) | extracted core | 250 | 520.0 | 514.2 | 523.2 | 523.6, 517.4, 526.6 |
+| Phase noise at 1 MHz, worse edge, estimate from .noise (dBc/Hz) | model | -128 at ss_cold | -130.40 | -130.41 | | -130.40, -130.41 |
+| Locking range (MHz) | model | | 206.3 | 212.3 | | 212.2, 217.9 |
+| Model's range against the transistors' at tt (%) | model, macro | 20 | -5.4 | | | -6.1 |
+| Lock yield, 200 seeds (stretch) | model | 1 | | not measured in CI; 1.00 by `make yield` on commit ac2c181 (section 5.7) | | 1.00 |
 | Counter bench and reset test, failed checks | Icarus | 0 | 0 | | | 0 |
 | Counter setup, hold slack, 5 % derate (ns) | OpenROAD, sky130hd slow and fast | 0 | 0.731, 0.210 | | | 0.731, 0.210 |
 | Counter routing, antenna and unrouted violations | OpenROAD | 0 | 0 | | | 0 |
 
 The drop on R1 is the pair's average current times R1 with its contacts
-(12.34, 14.70 and 9.82 ohm), so the pair carries 1.01, 1.00 and 1.04 mA.
-The range bench now stops at 8 MHz, so its figures read up to 16 MHz short.
-Bisected to 2 MHz on commit f1783cb, the typical range is 226 MHz (section
-5.1), and on commit 85cb4ea, before the tester's pull was set again, 222 MHz
-at ss_cold and ff_hot with codes 3 and 11.
+(12.34, 14.70 and 9.82 ohm), so the pair carries 1.01, 1.00 and 1.04 mA,
+as before the power-down switch was put in its source path. The switch's
+on-resistance adds to R1's degeneration, and the range bench reads one 8 MHz
+step less at tt and ff_hot. At ff_hot the extra tank capacitance of the
+switch's risers moved the code from 11 to 10. The range bench stops at 8
+MHz, so its figures read up to 16 MHz short. Its pulls read -15, -27 and
+-11 MHz at tt, ss_cold and ff_hot, against the tester's -19 MHz.
 
-The gain margin of the pair current loop is 14.6, 13.3 and 16.8 dB at tt,
-ss_cold and ff_hot, its unity-gain frequency 17.0, 19.0 and 13.8 MHz. The
+The gain margin of the pair current loop is 14.8, 13.5 and 17.0 dB at tt,
+ss_cold and ff_hot, its unity-gain frequency 16.6, 18.5 and 13.4 MHz. The
 startup bench brings the drop on R1 to 12.33, 14.56 and 10.03 mV on the slow
-ramp, against targets of 12.27, 14.49 and 9.95 mV. The lock bench's lock
-time, from the reference's start until the phase stays within 5 degrees of
-its final value, is 21.3 to 26.3 ns at the three corners and 15 to 33 ns
-over the reference powers of section 5.3. The highest 1.8 V device voltage
-at ff_hot is 1.98 V as the bench prints it, the few microvolts over it
-coming from nodes held at a rail (doc/failures.rst, notes 27 and 35).
+ramp, against targets of 12.27, 14.49 and 9.95 mV, and its third instance,
+ramped with pd high, draws 1.8, 0.09 and 278 nA in power-down and starts
+when pd falls. The lock bench's lock time, from the reference's start until
+the phase stays within 5 degrees of its final value, is 22.5 to 36.3 ns at
+the three corners. The highest 1.8 V device voltage at ff_hot is 1.98 V as
+the bench prints it, the few microvolts over it coming from nodes held at a
+rail (doc/failures.rst, notes 27 and 35).
 
 The bank span row is the core's own configuration (signoff/epilot_core.toml):
 the extracted core alone with the coil and transformer, an ideal tail
@@ -128,10 +134,9 @@ route load each tank node and the bias block sets the tail, which narrows
 the span by about 30 MHz.
 
 The model picks code 6 at tt like the transistors and code 3 at ss_cold
-against their 2, where its free run at code 3 lies 17 MHz from the target.
-Its pull with the reference off is -29.3 and -33.1 MHz against the range
-bench's -19 and -27 MHz, and its range is 6.1 % short of the transistors' at
-tt. The pre-generator's normalised third harmonic peaks at Id3/Idmax = 0.136
+against their 2. Its pull with the reference off is -28.4 and -31.7 MHz
+against the range bench's -15 and -27 MHz, and its range is 5.4 % short of
+the transistors' at tt. The pre-generator's normalised third harmonic peaks at Id3/Idmax = 0.136
 at a conduction angle of 98 degrees (`make conduction`, pair of commit
 9a6773b), near the 100 degrees that Chen and Wu find (Section III). The pair
 current loop holds the pair's average current, so as the reference grows the
@@ -140,7 +145,8 @@ average current.
 
 ![Id3/Idmax against conduction angle](doc/conduction_angle.png)
 
-Nothing stands in signoff/pending.
+signoff/pending holds one project finding that no sign-off row judges
+yet: the TSPC stages' device voltages in steady test mode (section 5.9).
 
 ## 4. Layout
 
@@ -499,6 +505,32 @@ these figures: each high bit draws about 11 uA through its gate divider
 (22.5 uA at tt with code 6), so the bits should be driven low in
 power-down.
 
+### 5.9 Power-down in test mode
+
+The pdtest bench (benches/pdtest.toml) locks the macro at 2442 MHz in test
+mode on the corner's code, then raises pd once while divout is high (hi)
+and once while it is low (lo), each for 60 ns, and lets it fall. It prints
+each TSPC stage's dynamic nodes and divout at the end of power-down, and the
+counter's next reading over 12 tester-clock cycles opened at least 150 ns
+after pd falls. `make crossings` ran it on commit 2f86fe7, with the results
+below.
+
+| Corner | Code | divout at pd rising, hi and lo (V) | divout low in power-down | Nodes at their rails | Count, hi and lo (36.63 expected) | LO locked again after (ns) |
+|---|---|---|---|---|---|---|
+| tt | 6 | 1.800, 0.000 | 1, 1 | 1, 1 | 36, 37 | 40.5 |
+| ss_cold | 2 | 1.620, 0.000 | 1, 1 | 1, 1 | 37, 37 | 66.3 |
+| ff_hot | 10 | 1.980, 0.000 | 1, 1 | 1, 1 | 37, 36 | 31.9 |
+
+At every corner and both phases, every TSPC stage ends power-down with its
+first node at vss and its second and state nodes at vdd, div2 and divout at
+vss and convert_out at vdd, so the counter's next reading is f_LO/16 within
+one. The supply current over the 60 ns is the shutdown's, 104 to 124 uA on
+average and 12 to 14 uA over its last 8 reference periods, still falling.
+The same bench prints the highest voltage between any two terminals of the
+prescaler's devices in steady test mode: 2.072, 1.861 and 2.263 V at tt,
+ss_cold and ff_hot, on the TSPC stages' series devices, which no sign-off row
+covers yet (signoff/pending, doc/failures.rst note 38).
+
 ## 6. Tools
 
 The project needs the machine's ngspice 45 (with XSPICE's d_cosim), Icarus
@@ -516,14 +548,15 @@ typical through `signoff sim`. `make check` runs the unit tests, builds the
 core's GDS and its extraction, and runs the whole sign-off of the core and of
 the macro, which is what CI runs through `.ci/run`. One bench at a time:
 `make range`, `make whole`, `make startup`, `make stability`, `make model`
-(slow corner), `make counter`, `make flow`. `make coupling` and `make
+(slow corner), `make counter`, `make flow`, `make powerdown` (the power-down
+currents at every corner and the wake-up at ss_cold). `make coupling` and `make
 mim_overlap` read the core's extraction (section 4). Records outside CI: `make yield`
 (the model over 200 seeds), `make crossings` (section 5), `make headroom`
 (section 4), `make cosim` (the counter under
 ngspice on an ideal divout), `make ports` (the port figures of the
 datasheet, section 5.1), and `make plots`, which draws the datasheet's
 curves (`conduction`, `bank_png`, `power_png`, `spectrum_png`,
-`phase_noise_png`, `layout_png`). Benches run only through `signoff sim` or
+`phase_noise_png`, `layout_png`, `wake_png`). Benches run only through `signoff sim` or
 `signoff run`, which supply the models, the corner and ngspice's settings.
 The production test is in doc/tester.rst.
 
@@ -542,7 +575,7 @@ come from the range bench at typical on the extracted core with its poly
 contacts, bisected to 2 MHz (`signoff sim` on commit 85cb4ea), which read
 -19 MHz and 226 MHz. The specification fixes the code once per corner, so a
 mismatch seed of the lock bench reads one free run at its corner's code
-(CORNER_CODES in epilot/benches.py: tt 6, ss_cold 2, ff_hot 11) in place of
+(CORNER_CODES in epilot/benches.py: tt 6, ss_cold 2, ff_hot 10) in place of
 the search, and a nominal run at a corner of that table fails if its own
 search picks another code. A code held from an earlier
 search can be given to the lock bench as the parameter code, which `make
@@ -616,30 +649,33 @@ doc/failures.rst.
 ### 8.1 Simulation time
 
 Every transient of the macro is budgeted in simulated time at a 5 ps step:
-30 ns for a free-running read (60 ns from divout), 150 ns for a locked run and
-395 ns for the whole bench. The CPU time of each command bench in the CI run
-of commit ac2c181, summed from the cpu_s figure of its runs, is given below
-beside that of the CI run of commit a103264.
+30 ns for a free-running read (60 ns from divout), 150 ns for a locked run,
+395 ns for the whole bench, and 39.5 ns in power-down plus 400 ns after pd
+falls for the powerdown bench (a second run to 1100 ns only if the first has
+not locked). The CPU time of each command bench in the CI run of commit
+12d5ef3, summed from the cpu_s figure of its runs, is given below beside
+that of the CI run of commit ac2c181.
 
 | Bench | Runs | CPU-minutes | Before |
 |---|---|---|---|
-| lock | 3 corners, 10 seeds on the corner's code, and -3 dBm at ss_cold and +3 dBm at tt and ff_hot | 43.8 | 45.7 |
-| range | 3 corners, edges bisected to 8 MHz | 23.4 | 33.4 |
-| whole | 3 corners | 14.6 | 15.8 |
-| model | 2 corners, 200 seeds that print no figure | under 1 | 31.6 |
-| flow | once | 4.9 | 3.6 |
+| lock | 3 corners, 10 seeds on the corner's code, and -3 dBm at ss_cold and +3 dBm at tt and ff_hot | 59.7 | 43.8 |
+| range | 3 corners, edges bisected to 8 MHz | 33.1 | 23.4 |
+| whole | 3 corners | 19.0 | 14.6 |
+| powerdown | 3 corners, the wake-up at ss_cold only | 6.1 | |
+| model | 2 corners, 200 seeds that print no figure | under 1 | under 1 |
+| flow | once | 4.9 | 4.9 |
 | counter | once | under 0.1 | under 0.1 |
+| faults | buffer_divider_on (powerdown at tt) and model_target_mirror | 1.0 | 0.4 |
 
 The whole of `bash .ci/run`, builds, plain decks and faults included, took
-14.4 minutes of wall time and 94.1 CPU-minutes (user and system time of the
-run, 5,517 and 128 s) on 8 cores on an otherwise idle machine, against 19.5
-to 22.6 minutes and 136.3 to 156.2 CPU-minutes for the design of commit
-a103264. A second clean-clone run, of commit ec74dea, which changed only
-documents, comments and a fault patch's context, gave the same figures and
-verdicts in 16.5 minutes and 109.3 CPU-minutes (6,414 and 141 s), with the
-lock, range and whole benches 15 to 20 % slower in CPU time (51.3, 27.6 and
-17.5 CPU-minutes). On a 2-core machine with both cores busy that is 47 to
-55 minutes, under CI's 120 minutes. The cpu_s sums leave out the model's own
+25.5 minutes of wall time and 133.8 CPU-minutes (user and system time of
+the run, 7,869 and 160 s) on 8 cores, against 14.4 minutes and 94.1
+CPU-minutes for commit ac2c181 and 16.5 minutes and 109.3 CPU-minutes for
+commit ec74dea. A helper's simulations shared the machine for part of the
+run, and the lock, range and whole benches each took 35 to 41 % more CPU
+time than at ac2c181, 16 to 20 % more than at ec74dea, for the same
+simulated time. On a 2-core machine with both cores busy that is about 67
+minutes, under CI's 120 minutes. The cpu_s sums leave out the model's own
 process and signoff's work, which the user and system time include.
 
 Each lever below was measured with `signoff sim` on the design of commit
