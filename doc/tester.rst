@@ -42,6 +42,9 @@ The conditions below hold for every step.
    * - Test mode
      - div_en high for the whole test
      - prescaler on, so divout runs
+   * - Power-down
+     - pd low for the whole test but the power-down current step
+     - datasheet, section 3.4
    * - Tester clock tclk
      - 10 MHz
      - tester choice
@@ -180,10 +183,24 @@ quantisation of one. The lock bench's lock time at the slower band edge is
 recorded on commit 0f39055 (datasheet, section 6.1), so the window can start
 as soon as the tester's reference has settled.
 
-6. Test time
+6. Power-down current and wake-up
+=================================
+
+With the reference off, b3..b0 low and pd high, the supply current is read
+after it has settled. The powerdown bench reads 0.0067 uA at tt and 0.85 uA
+at ff_hot in simulation (datasheet, section 3.4), so a limit of 1 uA at room
+temperature leaves the simulated leakage a wide margin while a switch left
+on draws 9 to 15 uA or more. The bit pins must be low, since each high bit
+draws about 11 uA through its gate divider. pd is then taken low with the
+reference on at 814 MHz, and a window opened 200 ns or more after pd falls
+must read 3·f_ref·T/16 within one, which confirms that the part wakes and
+locks on its code.
+
+7. Test time
 ============
 
-A part needs six windows: four free-running reads and two lock reads. At
-50.5 us a window, the counting takes 0.30 ms (arithmetic). The tester's own
+A part needs seven windows: four free-running reads, two lock reads and
+the read after the wake-up. At 50.5 us a window, the counting takes 0.35 ms
+(arithmetic), and the power-down current's settling comes on top. The tester's own
 time to switch codes and to settle its reference comes on top and is not
 counted here.
