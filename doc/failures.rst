@@ -485,7 +485,7 @@ stopped the power-down run at ss_cold before its first time step: the kit's
 bin for that size gives a negative pclm at the ss corner, which BSIM4
 rejects. It ran at tt and ff_hot. The keeper is now 0.42 by 8 um, whose bin
 is valid at every corner, and at +3 dBm it still holds the node within
-0.25 V of cs.
+0.26 V of cs.
 
 37. Prescaler nodes lifted over vdd when pd fell in test mode
 =============================================================

@@ -20,7 +20,7 @@ xm2   tankn  gn      src   vss  sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=40 a
 * taken below the switch, so its on-resistance stays out of the drop that
 * the pair current loop senses and only adds to R1's degeneration.
 xsw   src    pdb     cs    vss  sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=60.9 pd=423.2 ps=444.4       $ 1.9 ohm on at typical, 2.2 at the slow corner
-xkeep src    pd      cs    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ 19 squares, holds src within 0.25 V of cs in power-down
+xkeep src    pd      cs    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ 19 squares, holds src within 0.26 V of cs in power-down at +3 dBm
 xpdbp pdb    pd      vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32          $ thick oxide, as pdb rides the switch's channel ripple up to 70 mV over vdd
 xpdbn pdb    pd      vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ as xpdbp
 
