@@ -240,9 +240,12 @@ rest at vdd through the coil and the buffer's loads. The prescaler's enable
 en is div_en and not pd, formed in the bias block. It drives the divider
 tail's clamp, and every TSPC stage's hold and the converter's hold through
 en_late, which falls with en within a few ns and rises through a 90 ns time
-constant. divout is therefore low and every dynamic node of the prescaler
-is held at a rail in power-down with div_en high or low, and the holds let
-go only once the divider's tail runs again after a wake-up.
+constant. divout is therefore low in power-down with div_en high or low,
+each TSPC stage's first, second and state nodes are held at a rail, and the
+holds let go only once the divider's tail runs again after a wake-up. The
+node between the two series NMOS of each stage's second node (second_mid)
+is not held: the stopped clock leaves it at -0.13 to -0.29 V (schematic
+core), which is open in signoff/pending.
 
 When pd falls, the reference's start-up branch fires again as it does on a
 supply ramp, since its start node is held low in power-down. The reference
@@ -1119,8 +1122,10 @@ schematic core), so the tester should open its window 200 ns or more after
 pd falls. The prescaler's holds let go through en_late 55 to 77 ns after pd
 falls. In steady test mode the TSPC stages' dynamic nodes pass the rails, and
 their series devices see up to 2.07, 1.86 and 2.26 V at tt, ss_cold and
-ff_hot. No sign-off row covers test mode's device voltages yet, and the
-finding stays open (Design failures, section 38).
+ff_hot, and in power-down each stage's second_mid rests below vss, up to
+2.12 V across xsecond_eval at ff_hot. No sign-off row covers test mode's
+device voltages yet, and both findings stay open (Design failures, section
+38).
 
 7. Mismatch
 ===========
@@ -1581,16 +1586,17 @@ its row:
 
 With model_target_mirror in place the model read -115.29 dBc/Hz at 1 MHz at
 ss_cold against the -128 dBc/Hz limit, and the fault was caught (CI run of
-commit ac2c181, faults 3 of 3 in the macro's configuration and 1 of 1 in the
-core's).
+commit ac2c181). In the CI run of commit 5d19cf1 the faults were caught 4
+of 4 in the macro's configuration and 1 of 1 in the core's.
 
 The model's 200 mismatch seeds print no figure in CI (the entry model_seeds
 of signoff/epilot.toml), so the stretch row lock_yield is noted as not
-measured there, and `make yield` runs them. In the CI run of commit ac2c181,
-in a clean clone on an otherwise idle machine with 8 cores, both
-configurations ended SIGNOFF PASS with every planted fault caught. The CPU
-time of each command bench, summed from the cpu_s figure of its runs in that
-run, is given below.
+measured there, and `make yield` runs them. The powerdown bench runs its
+wake-up only at the corners in wake_corners, ss_cold in CI. In the CI run
+of commit 5d19cf1, in a clean clone on an otherwise idle machine with 8
+cores, both configurations ended SIGNOFF PASS with every planted fault
+caught. The CPU time of each command bench, summed from the cpu_s figure of
+its runs, is given below.
 
 .. list-table::
    :header-rows: 1
@@ -1602,28 +1608,32 @@ run, is given below.
    * - lock
      - 3 corners, 10 seeds on the corner's code, -3 dBm at ss_cold, +3 dBm
        at tt and ff_hot
-     - 43.8
+     - 57.7
    * - range
      - 3 corners, edges bisected to 8 MHz
-     - 23.4
+     - 33.1
    * - whole
      - 3 corners
-     - 14.6
+     - 21.2
+   * - powerdown
+     - 3 corners, the wake-up at ss_cold
+     - 5.1
    * - model
      - 2 corners, 200 seeds that print no figure
      - 0.4
    * - flow
      - once
-     - 4.9
+     - 4.5
    * - counter
      - once
      - under 0.1
 
-That is 87.1 CPU-minutes of command benches. The whole run, with the
+That is 122.0 CPU-minutes of command benches. The whole run, with the
 builds, the plain decks, the core's configuration and the faults, took
-94.1 CPU-minutes of user and system time (5,517 and 128 s) and 864 s of wall
-time, within the 25 minutes on 8 cores and 150 CPU-minutes set for CI. A
-second clean-clone run, of commit ec74dea, gave the same figures in 990 s
-and 109.3 CPU-minutes, the benches 15 to 20 % slower in CPU time. The
-cpu_s sums leave out the model's own process and the sign-off's own work,
-which the user and system time include.
+132.4 CPU-minutes of user and system time (7,783 and 159 s) and 1,389 s of
+wall time, within the 150 CPU-minutes set for CI. Since the power-down
+work, the lock, range and whole benches take 32 to 45 % more CPU time than
+in the CI run of commit ac2c181 (94.1 CPU-minutes in all) for the same
+simulated time. The cause was not measured. The cpu_s sums leave out the model's
+own process and the sign-off's own work, which the user and system time
+include.

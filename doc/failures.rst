@@ -513,8 +513,8 @@ them. As pd falls, the bias block's own edges still take div_off to 2.04 V
 and en to -34 mV for a few tens of ps at ff_hot (-27 mV before, when en also
 carried the holds' gates), and the TSPC stages' clocking is unchanged.
 
-38. The TSPC stages pass 1.98 V in steady test mode (open)
-==========================================================
+38. The TSPC stages pass 1.98 V in test mode and float in power-down (open)
+===========================================================================
 
 The pdtest bench prints the highest voltage between any two terminals of
 every prescaler device in steady test mode, which no sign-off row covers,
@@ -527,3 +527,17 @@ work and was never run with its terminal voltages printed. It stays open
 in signoff/pending until the prescaler is redrawn, where a stage whose
 dynamic nodes are held within the rails is owed, with a row on the test
 mode's device voltages.
+
+The same runs on the schematic core (commit 319f57c) found two more things
+that no row judges. Each TSPC stage's second_mid, between the two series
+NMOS of its second node, is left by the stopped clock at -0.13 to -0.29 V
+in power-down with div_en high, held only by leakage, which puts up to
+2.118 V across xsecond_eval at ff_hot for as long as pd is high. The issue
+asked that nothing float in power-down, and this node does. And the bias
+block's enable logic overshoots for about 0.3 ns when pd falls in 0.1 ns
+from the bench's ideal source, with div_off at 2.04 V, en at -34 mV and
+2.07 V across xn_en at ff_hot. Tried in scratch decks only, 5 or 10 fF on
+each dynamic node brings tt within 1.98 V but not ff_hot. Static
+flip-flops for the divide-by-4 and divide-by-8 stages would remove the
+floating nodes, second_mid included, and a pull-down on second_mid gated by
+the inverse of en would define it in power-down. Neither was built.

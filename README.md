@@ -145,8 +145,11 @@ average current.
 
 ![Id3/Idmax against conduction angle](doc/conduction_angle.png)
 
-signoff/pending holds one project finding that no sign-off row judges
-yet: the TSPC stages' device voltages in steady test mode (section 5.9).
+signoff/pending holds three project findings that no sign-off row judges
+yet: the TSPC stages' device voltages in steady test mode (section 5.9),
+a TSPC node left floating in power-down with div_en high, and the bias
+block's enable logic overshooting for 0.3 ns on a 0.1 ns pd edge
+(doc/failures.rst, note 38).
 
 ## 4. Layout
 
@@ -524,7 +527,10 @@ below.
 At every corner and both phases, every TSPC stage ends power-down with its
 first node at vss and its second and state nodes at vdd, div2 and divout at
 vss and convert_out at vdd, so the counter's next reading is f_LO/16 within
-one. The supply current over the 60 ns is the shutdown's, 104 to 124 uA on
+one. The bench does not print each stage's second_mid, between the two
+series NMOS of its second node, which the stopped clock leaves at -0.13 to
+-0.29 V with nothing holding it (a helper's runs on the schematic core,
+signoff/pending). The supply current over the 60 ns is the shutdown's, 104 to 124 uA on
 average and 12 to 14 uA over its last 8 reference periods, still falling.
 The same bench prints the highest voltage between any two terminals of the
 prescaler's devices in steady test mode: 2.072, 1.861 and 2.263 V at tt,
@@ -653,29 +659,32 @@ Every transient of the macro is budgeted in simulated time at a 5 ps step:
 395 ns for the whole bench, and 39.5 ns in power-down plus 400 ns after pd
 falls for the powerdown bench (a second run to 1100 ns only if the first has
 not locked). The CPU time of each command bench in the CI run of commit
-12d5ef3, summed from the cpu_s figure of its runs, is given below beside
+5d19cf1, summed from the cpu_s figure of its runs, is given below beside
 that of the CI run of commit ac2c181.
 
 | Bench | Runs | CPU-minutes | Before |
 |---|---|---|---|
-| lock | 3 corners, 10 seeds on the corner's code, and -3 dBm at ss_cold and +3 dBm at tt and ff_hot | 59.7 | 43.8 |
+| lock | 3 corners, 10 seeds on the corner's code, and -3 dBm at ss_cold and +3 dBm at tt and ff_hot | 57.7 | 43.8 |
 | range | 3 corners, edges bisected to 8 MHz | 33.1 | 23.4 |
-| whole | 3 corners | 19.0 | 14.6 |
-| powerdown | 3 corners, the wake-up at ss_cold only | 6.1 | |
+| whole | 3 corners | 21.2 | 14.6 |
+| powerdown | 3 corners, the wake-up at ss_cold only | 5.1 | |
 | model | 2 corners, 200 seeds that print no figure | under 1 | under 1 |
-| flow | once | 4.9 | 4.9 |
+| flow | once | 4.5 | 4.9 |
 | counter | once | under 0.1 | under 0.1 |
-| faults | buffer_divider_on (powerdown at tt) and model_target_mirror | 1.0 | 0.4 |
+| faults | buffer_divider_on (powerdown at tt) and model_target_mirror | 0.8 | 0.4 |
 
 The whole of `bash .ci/run`, builds, plain decks and faults included, took
-25.5 minutes of wall time and 133.8 CPU-minutes (user and system time of
-the run, 7,869 and 160 s) on 8 cores, against 14.4 minutes and 94.1
-CPU-minutes for commit ac2c181 and 16.5 minutes and 109.3 CPU-minutes for
-commit ec74dea. A helper's simulations shared the machine for part of the
-run, and the lock, range and whole benches each took 35 to 41 % more CPU
-time than at ac2c181, 16 to 20 % more than at ec74dea, for the same
-simulated time. On a 2-core machine with both cores busy that is about 67
-minutes, under CI's 120 minutes. The cpu_s sums leave out the model's own
+23.2 minutes of wall time and 132.4 CPU-minutes (user and system time of
+the run, 7,783 and 159 s) on 8 cores on an otherwise idle machine, against
+14.4 minutes and 94.1 CPU-minutes for commit ac2c181 and 16.5 minutes and
+109.3 CPU-minutes for commit ec74dea. An earlier run of commit 12d5ef3, with
+the same circuits, gave every figure the same in 25.5 minutes and 133.8
+CPU-minutes. The lock, range and whole benches take 32 to 45 % more CPU time
+than at ac2c181 for the same simulated time. The power-down work added the
+switch's source node and the prescaler's slow hold release to every run,
+but which of them costs the time was not measured. On a 2-core machine with
+both cores busy that is about 66 minutes, under CI's 120 minutes, and CI
+stays under its 150 CPU-minutes. The cpu_s sums leave out the model's own
 process and signoff's work, which the user and system time include.
 
 Each lever below was measured with `signoff sim` on the design of commit
