@@ -60,11 +60,13 @@ cosim:
 ports: extracted
 	$(SIGNOFF) sim benches/ports.toml ports --out build/ports
 
-# Crossings of the corner ranges, the reference from -6 to +6 dBm, the
+# Crossings of the corner ranges, the end codes' start-up and the production
+# test's code choice at the hot crossings, the reference from -6 to +6 dBm, the
 # poly contacts, the pair current loop's step, the mismatch seeds at -3 dBm,
 # the held code, the wake-up beyond its row and power-down in test mode, once
 crossings: extracted
 	-$(SIGNOFF) sim benches/crossings.toml lock startup stability --samples 0 --out build/crossings/corners
+	-$(SIGNOFF) sim benches/crossings.toml freerun tester --corner ss_hot,ss_hot_high_rc,ff_high_rc --samples 0 --out build/crossings/start
 	-$(SIGNOFF) sim $(CONFIG) lock --corner tt,ss_cold,ff_hot --samples 0 --at ref_dbm=-6,-3,-2,2,3,4,5,6 --out build/crossings/power
 	-$(SIGNOFF) sim benches/contacts.toml lock range --corner tt --out build/crossings/contacts/tt
 	-$(SIGNOFF) sim benches/contacts.toml lock range --corner tt -D extraction=fingers --out build/crossings/contacts/tt_bare

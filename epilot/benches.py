@@ -55,6 +55,19 @@ TCLK_HZ = 50e6
 TCLK_CYCLES = 12
 WHOLE_OPENS = 60e-9
 WHOLE_REF_HZ = 814e6
+# Start-up of the end codes. The kick rings a dead tank for about 100 ns, so
+# the read opens at 150 ns, and the LO must keep one amplitude over both
+# halves of the window, so that a tank still dying or still growing fails.
+START_CODES = (0, 15)
+START_STOP = 230e-9
+START_WINDOW = (150e-9, 230e-9)
+START_SETTLED = 0.03
+# A 10 ps step halves the read's CPU time. It reads the frequency about 0.2 %
+# low and the amplitude within 1 % (both codes at tt, ss 70 C and ss 70 C
+# with high R and C), which a start-up verdict can bear.
+START_STEP = 10e-12
+# Sixteen periods of divout against the LO's, as a share
+DIVIDE_TOLERANCE = 2e-3
 
 # The drop on R1 at the core's sense port
 SENSE = "v(xdut.cs)"
@@ -175,7 +188,7 @@ def bits(code):
 
 
 def deck(setup, code, f_ref, amplitude, div_en, stop, start, stress=False, counter=None, folder=None, steps=(),
-         probes=(), pd="0"):
+         probes=(), pd="0", step=STEP):
     """One transient of the whole macro. amplitude 0 turns the reference off but for a start-up kick.
     Each (delay, share) of steps adds a sine of share times the reference in series with it from
     delay on, and probes are more vectors to record. pd is the value of the power-down pin's source,
@@ -219,7 +232,7 @@ def deck(setup, code, f_ref, amplitude, div_en, stop, start, stress=False, count
         nodes = sorted({node for device in setup.devices for node in (device.drain, device.gate, device.source)} - {"0"})
     lines.append(".save " + " ".join(saves + [f"v({node})" for node in nodes]))
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"tran {STEP} {stop} {start} {STEP}", f"wrdata wave.txt {' '.join(saves)}"]
+               f"tran {step} {stop} {start} {step}", f"wrdata wave.txt {' '.join(saves)}"]
     for index, device in enumerate(setup.devices if stress else []):
         d, g, s = (f"v({node})" if node != "0" else "0" for node in (device.drain, device.gate, device.source))
         control.append(f"let stress{index} = max(max(vecmax(abs({g}-{d})), vecmax(abs({g}-{s}))), vecmax(abs({d}-{s})))")
@@ -361,8 +374,11 @@ def lock_code(setup):
 
 
 def bench_lock(setup):
-    code, f_free = lock_code(setup)
+    band_edges(setup, *lock_code(setup))
 
+
+def band_edges(setup, code, f_free):
+    """Locked runs at both band edges on one code, with their amplitude, rejection, current and stress."""
     # Saved from the reference's start for the lock time, so the stress figures cover the start too
     edges = {edge: locked_run(setup, code, float(edge), f_free, stress=True, start=0.0, probes=(SENSE,))
              for edge in (2400, 2484)}
@@ -502,6 +518,85 @@ def bench_whole(setup):
     figure("test_ok", test_ok)
 
 
+@dataclass
+class StartRead:
+    started: bool
+    amplitude: float
+    f_lo: float | None
+    f_div: float | None
+    reason: str
+
+
+def start_verdict(data, vdd, window=START_WINDOW):
+    """Whether the free-running LO has started and divout divides it by 16 over the window.
+
+    Started needs all of: an LO of at least 10 mV peak over the window's second half, within
+    START_SETTLED of its amplitude over the first half; divout crossing vdd/2 for at least four
+    periods; and sixteen divout periods within DIVIDE_TOLERANCE of the LO's period. amplitude is
+    the LO's peak differential amplitude (V) over the second half.
+    """
+    missing = [name for name in ("time", "v(lop)", "v(lon)", "v(divout)") if name not in data]
+    if missing:
+        raise BenchError(f"the record lacks {', '.join(missing)}")
+    time, lo = differential(data)
+    middle = (window[0] + window[1]) / 2
+    early, late = (measure.peak_amplitude(time, lo, *span) for span in ((window[0], middle), (middle, window[1])))
+    f_lo = measure.frequency(time, lo, *window)
+    f_div = measure.frequency(time, data["v(divout)"], *window, min_cycles=4, min_swing=vdd / 2, level=vdd / 2)
+    if late < measure.MIN_AMPLITUDE or f_lo is None:
+        reason = f"LO dead, {late * 1e3:.3g} mV"
+    elif abs(late / early - 1) > START_SETTLED:
+        reason = f"LO amplitude moved from {early * 1e3:.4g} to {late * 1e3:.4g} mV across the window"
+    elif f_div is None:
+        reason = "divout has no edges"
+    elif abs(DIVIDE * f_div / f_lo - 1) > DIVIDE_TOLERANCE:
+        reason = f"divout at {f_div / 1e6:.6g} MHz does not divide the LO's {f_lo / 1e6:.6g} MHz by {DIVIDE}"
+    else:
+        reason = "started"
+    return StartRead(reason == "started", late, f_lo, f_div, reason)
+
+
+def worst_start(reads):
+    """(started, least amplitude in V) over the codes read, each a StartRead."""
+    if not reads:
+        raise BenchError("no code read for start-up")
+    return all(read.started for read in reads.values()), min(read.amplitude for read in reads.values())
+
+
+def start_read(setup, code, step=START_STEP):
+    data, _ = simulate(setup, f"start{code}", code, 0.0, 0.0, 1, START_STOP, START_WINDOW[0] - 10e-9, step=step)
+    read = start_verdict(data, setup.vdd)
+    say(f"code {code}: {read.reason}" + f", {read.amplitude * 1e3:.0f} mV" * read.started)
+    return read
+
+
+def bench_freerun(setup):
+    """Start-up of codes 0 and 15 in test mode with the reference off, read from divout."""
+    reads = {}
+    for code in START_CODES:
+        read = reads[code] = start_read(setup, code)
+        if read.f_div is not None:
+            figure(f"f_code{code}_mhz", DIVIDE * read.f_div / 1e6)
+        figure(f"vlo_code{code}_mv", read.amplitude * 1e3)
+    started, least = worst_start(reads)
+    figure("vlo_least_mv", least * 1e3)
+    figure("started", int(started))
+
+
+def bench_tester(setup):
+    """The production test's code choice, every code read from divout once it has started, then both
+    band edges locked on the code that it returns. The reads take the benches' 5 ps step, as the
+    choice rests on their frequencies."""
+    def read(code):
+        result = start_read(setup, code, step=STEP)
+        return DIVIDE * result.f_div / 1e6 if result.started else None
+
+    target = CENTRE_MHZ + PULL_MHZ
+    code, f_free, readings = search.nearest_code(read, target, MIN_SPAN_MHZ)
+    print_choice(Choice(code, f_free, readings[0] - target, target - readings[max(readings)]))
+    band_edges(setup, code, f_free)
+
+
 def bench_code(setup):
     """The tester's code search alone, for the bank's headroom."""
     print_choice(pick_code(setup))
@@ -516,7 +611,8 @@ def bench_bank(setup):
         figure(f"f_code{code}_mhz", f_free)
 
 
-BENCHES = {"lock": bench_lock, "range": bench_range, "whole": bench_whole, "bank": bench_bank, "code": bench_code}
+BENCHES = {"lock": bench_lock, "range": bench_range, "whole": bench_whole, "bank": bench_bank, "code": bench_code,
+           "freerun": bench_freerun, "tester": bench_tester}
 
 
 def main(argv=None):

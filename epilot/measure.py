@@ -381,6 +381,11 @@ def rejection_dbc(h):
 # Averages, frequency, counts
 # ----------------------------------------------------------------------------
 
+def peak_amplitude(t, y, t_start, t_stop):
+    """Half the peak-to-peak swing of y over the window."""
+    return float(np.ptp(_window(t, y, t_start, t_stop)[1])) / 2
+
+
 def average(t, y, t_start, t_stop):
     """Time average over the window by trapezoidal integration of the linear interpolant."""
     tw, yw = _window(t, y, t_start, t_stop)

@@ -7,6 +7,8 @@ import pytest
 
 from epilot import benches, cosim, measure, netlist, search
 
+import waveforms
+
 F_REF = 814e6
 VDD = 1.8
 SCHEDULE = cosim.plan(benches.TCLK_HZ, benches.TCLK_CYCLES, opens=benches.WHOLE_OPENS)
@@ -133,6 +135,85 @@ def test_divout_stuck_or_missing():
     assert benches.divided_frequency(stuck, VDD) is None
     with pytest.raises(benches.BenchError):
         benches.divided_frequency({"time": stuck["time"]}, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Start-up of the end codes
+# ----------------------------------------------------------------------------
+
+def start_record(f_lo=2.05e9, amplitude=0.3, growth=0.0, divide=16, divout_swing=VDD):
+    """A free-running LO whose peak differential amplitude grows at growth per second from
+    amplitude at the window's start, and divout at f_lo / divide."""
+    time = waveforms.grid(benches.START_STOP, 10e-12)
+    envelope = amplitude * np.exp(growth * (time - benches.START_WINDOW[0]))
+    lo = envelope * np.sin(2 * np.pi * f_lo * time)
+    divout = divout_swing * (np.sin(2 * np.pi * f_lo / divide * time + 0.3) > 0)
+    return {"time": time, "v(lop)": VDD + lo / 2, "v(lon)": VDD - lo / 2, "v(divout)": divout}
+
+
+@pytest.mark.parametrize("f_lo", [2.03e9, 2.8e9])
+def test_settled_lo_divided_by_16_has_started(f_lo):
+    read = benches.start_verdict(start_record(f_lo=f_lo, amplitude=0.3), VDD)
+    assert read.started, read.reason
+    assert read.amplitude == pytest.approx(0.3, rel=2e-3)
+    assert read.f_lo == pytest.approx(f_lo, rel=1e-4)
+    assert 16 * read.f_div == pytest.approx(f_lo, rel=1e-3)
+
+
+@pytest.mark.parametrize("growth, words", [
+    (-1 / 10e-9, "dead"),            # a kicked tank ringing down
+    (-1 / 300e-9, "moved"),          # still dying slowly
+    (1 / 300e-9, "moved"),           # still growing
+])
+def test_lo_not_settled_has_not_started(growth, words):
+    read = benches.start_verdict(start_record(amplitude=0.3, growth=growth), VDD)
+    assert not read.started
+    assert words in read.reason
+
+
+@pytest.mark.parametrize("divide", [8, 32])
+def test_divout_off_by_a_stage_fails(divide):
+    read = benches.start_verdict(start_record(divide=divide), VDD)
+    assert not read.started
+    assert "does not divide" in read.reason
+
+
+def test_divout_stuck_or_small_fails():
+    read = benches.start_verdict(start_record(divout_swing=0.3), VDD)
+    assert not read.started and "no edges" in read.reason
+    record = start_record()
+    record["v(divout)"][:] = 0.0
+    assert "no edges" in benches.start_verdict(record, VDD).reason
+
+
+def test_start_record_missing_or_garbled_fails():
+    record = start_record()
+    del record["v(divout)"]
+    with pytest.raises(benches.BenchError):
+        benches.start_verdict(record, VDD)
+    record = start_record()
+    record["v(lon)"][-40] = np.nan
+    with pytest.raises(measure.MeasureError):
+        benches.start_verdict(record, VDD)
+    short = {name: values[:len(values) // 2] for name, values in start_record().items()}
+    with pytest.raises(measure.MeasureError):
+        benches.start_verdict(short, VDD)
+
+
+def start_read(started, amplitude):
+    return benches.StartRead(started, amplitude, 2.4e9, 1.5e8, "started" if started else "dead")
+
+
+@pytest.mark.parametrize("order", [(0, 15), (15, 0)])
+def test_worst_start_takes_both_codes(order):
+    reads = {0: start_read(True, 0.33), 15: start_read(True, 0.19)}
+    assert benches.worst_start({code: reads[code] for code in order}) == (True, 0.19)
+    reads[15] = start_read(False, 0.0004)
+    assert benches.worst_start({code: reads[code] for code in order}) == (False, 0.0004)
+    reads = {0: start_read(False, 0.0), 15: start_read(True, 0.2)}
+    assert benches.worst_start({code: reads[code] for code in order}) == (False, 0.0)
+    with pytest.raises(benches.BenchError):
+        benches.worst_start({})
 
 
 @pytest.mark.parametrize("edge, outward, predicted", [

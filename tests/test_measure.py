@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from epilot.measure import (LockResult, MeasureError, average, count_rising, frequency, harmonics,
-                            load_wrdata, lock_time, lock_verdict, period_amplitudes, period_phases, rejection_dbc,
+                            load_wrdata, lock_time, lock_verdict, peak_amplitude, period_amplitudes, period_phases, rejection_dbc,
                             tone, uniform)
 
 import waveforms
@@ -337,6 +337,18 @@ def test_rejection_edge_cases():
 # ----------------------------------------------------------------------------
 # average, frequency, count_rising
 # ----------------------------------------------------------------------------
+
+def test_peak_amplitude_is_half_the_swing_over_the_window():
+    t = waveforms.grid(100e-9, 5e-12)
+    y = 1.8 + np.where(t < 50e-9, 0.1, 0.25) * np.sin(2 * np.pi * 2.1e9 * t)
+    assert peak_amplitude(t, y, 5e-9, 45e-9) == pytest.approx(0.1, rel=1e-3)
+    assert peak_amplitude(t, y, 55e-9, 95e-9) == pytest.approx(0.25, rel=1e-3)
+    with pytest.raises(MeasureError):
+        peak_amplitude(t, y, 60e-9, 120e-9)
+    y[300] = np.nan
+    with pytest.raises(MeasureError):
+        peak_amplitude(t, y, 5e-9, 45e-9)
+
 
 def test_average_integrates_uneven_steps():
     t = 100e-9 * np.linspace(0.0, 1.0, 200) ** 3          # samples crowd near zero
