@@ -492,3 +492,10 @@ fix and cover, or the work that will cover it.
      - Short fingers contacted at both ends, and the gate resistance of
        wide RF devices added to the simulated netlists.
      - The drawn buffer.
+   * - 50
+     - Hot, code 15 did not oscillate; short reads saw its ring-down.
+     - serious
+     - Cross-coupled pair 64 um on a 1.29 mA tail, keeping the lock range;
+       fixed capacitor trimmed.
+     - freerun rows free_start and mc_free_start; hot crossings in
+       ``make crossings``.

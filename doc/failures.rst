@@ -541,3 +541,51 @@ each dynamic node brings tt within 1.98 V but not ff_hot. Static
 flip-flops for the divide-by-4 and divide-by-8 stages would remove the
 floating nodes, second_mid included, and a pull-down on second_mid gated by
 the inverse of en would define it in power-down. Neither was built.
+
+39. The oscillator did not start at the high bank codes when hot
+================================================================
+
+At code 15 every bank switch is on, the coil's Q is at its lowest near
+2.05 GHz, and the pre-generator pair, in class A with the reference off,
+loads the tank through its gate-drain capacitance. An AC probe of the
+differential conductance across the tank at resonance, in test mode with
+the reference off (scratch decks on the extracted core), put that loss at
+2.7 to 2.9 mS without the cross-coupled pair. The pair of 24 um on 1.5 mA
+left a net gain of only 0.04 mS at ss, 1.62 V, 70 C, and a net loss of
+0.21 mS with the ss corner's high R and C there and of 0.13 mS at ff with
+high R and C, 1.98 V, 70 C, against a spread of about 0.07 mS per sigma
+over the mismatch seeds. The benches' free-running reads, from 12 to 30 ns
+at lop and lon and 25 to 60 ns at divout after a 0.3 ns kick, read the
+dead tank's ring-down, so neither CI nor the crossings record saw it. The
+freerun bench, which reads divout from 150 to 230 ns and asks for a settled
+amplitude, failed seed 6 of 10 at ss_cold (its LO at code 15 falling from
+95 to 90 mV), and at the two hot crossings with high R and C code 15 gave
+0.44 and 0.41 mV.
+
+A wider pair on the same tail current starts, but its fundamental current,
+the oscillator's I_osc, rises as it switches more fully at the locked
+swing, so the injection ratio and the lock range fall. The attempts, each
+on a copy of the core with `signoff sim` of the freerun, lock and range
+benches (ranges bisected to 8 MHz, against 218, 210 and 210 MHz at tt,
+ss_cold and ff_hot before):
+
+- 48 um (16 fingers of 3 um) on 1.5 mA, gm/ID 11.8. Net gain at code 15:
+  1.38 mS at tt, 1.05 at ss, 1.62 V, 70 C, and 0.66 and 0.57 mS at the two
+  hot crossings with high R and C (AC probe). Every corner and seed
+  started, but the range fell to 170, 178 and 138 MHz, and three of ten
+  seeds at ff_hot on code 10 did not lock at 2400 MHz at 0 dBm.
+- 40 um on 1.5 mA: the ten seeds at ff with high R and C, 1.98 V, 70 C
+  started with 230 to 325 mV of LO at code 15, but the range was 186 MHz at
+  tt and ss_cold and 138 MHz at ff_hot.
+- 48 um on 1.29 mA (12 units of the bias block's u in place of 14): the
+  range came back, 242, 242 and 218 MHz, but one of the ten seeds at ff with
+  high R and C did not start at code 15.
+- 64 um (16 fingers of 4 um) on 1.29 mA, gm/ID 13.4, so gm about that of
+  48 um on 1.5 mA at a lower I_osc: the ten seeds at ff with high R and C
+  started with 231 to 303 mV of LO at code 15, and the range read 226 MHz
+  at tt and 202 MHz at ff_hot.
+
+The last was adopted, with each fixed half trimmed from 0.233 to 0.210 pF
+for the pair's added capacitance. The lock bench's codes moved from 2 to 3
+at ss_cold and from 10 to 11 at ff_hot. A larger tail alone was not run, as
+it raises I_osc and the supply current.

@@ -82,17 +82,18 @@ HALF_RANGE_MHZ = 113.0
 # ----------------------------------------------------------------------------
 
 # The code that the nominal lock bench's own search picks at each corner of
-# the specification (signoff sim on commit a8f57ec). A mismatch seed holds its
-# corner's code, as a part keeps the code found at test, and the nominal run
-# fails when its search picks another. After any change to the core or the
-# bank, copy the nominal lock bench's code figures here.
+# the specification (signoff sim lock on the core with the 64 um pair). A
+# mismatch seed holds its corner's code, as a part keeps the code found at
+# test, and the nominal run fails when its search picks another. After any
+# change to the core or the bank, copy the nominal lock bench's code figures
+# here.
 # A row applies only at its own supply and temperature, because the held-code
 # record runs these corner names at 1.8 V and 27 C, where the codes differ.
 CORNER_CODES = {
     # corner      vdd    temp   code
     "tt":        (1.80,  27.0,   6),
-    "ss_cold":   (1.62,   0.0,   2),
-    "ff_hot":    (1.98,  70.0,  10),
+    "ss_cold":   (1.62,   0.0,   3),
+    "ff_hot":    (1.98,  70.0,  11),
 }
 
 

@@ -29,11 +29,11 @@ SIZES = {
     "xpvm":  dict(w=1,     l=0.15,  nf=1),
     "xr1":   dict(w=2,     l=8,     m=20),
     "xt":    dict(w=2,     l=8,     series=7),
-    "xm3":   dict(w=24,    l=0.15,  nf=8),
-    "xm4":   dict(w=24,    l=0.15,  nf=8),
+    "xm3":   dict(w=64,    l=0.15,  nf=16),
+    "xm4":   dict(w=64,    l=0.15,  nf=16),
     "xm5":   dict(w=80,    l=0.5,   nf=16),
-    "xcfixa": dict(w=15.4, l=7.35),
-    "xcfixb": dict(w=15.4, l=7.35),
+    "xcfixa": dict(w=15.4, l=6.6),
+    "xcfixb": dict(w=15.4, l=6.6),
     "xrm1":  dict(w=0.35,  l=100),
     "xrm2":  dict(w=0.35,  l=100),
     "xc0p":  dict(w=4.87,  l=4.87),
@@ -421,7 +421,8 @@ def build():
     size = SIZES["xm3"]
     cross = []
     row_y = tail.y1 + 3.0
-    for row in (["A", "B", "B", "A"], ["B", "A", "A", "B"]):
+    assert size["nf"] % 8 == 0
+    for row in (list("ABBA" * (size["nf"] // 8)), list("BAAB" * (size["nf"] // 8))):
         diffs, gates = ["tail", "tail"], [("tail", "dummy")]
         for unit in row:
             drain, gate = ("tankp", ("tankn", "t")) if unit == "A" else ("tankn", ("tankp", "b"))

@@ -81,8 +81,8 @@ xc_vcm    vcm     vss               sky130_fd_pr__cap_mim_m3_1 w=10 l=10        
 * ----------------------------------------------------------------------------
 
 * The core tail (W 80, nf 16, drain at 1 V) carries 16.8 times this unit
-* rather than 16, so 14 u gives the 1.5 mA.
-xp_osc    nb_osc  pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=14 m=14    $ as xp_diode, 14 u
+* rather than 16, so 12 u gives 1.29 mA.
+xp_osc    nb_osc  pgate   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=12 m=12    $ as xp_diode, 12 u
 xn_osc    nb_osc  nb_osc  vss  vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ gm/ID 8: 14.4 uA/um at L 0.5, one tail unit
 xc_osc    nb_osc  vss               sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                   $ 1 pF against drain ripple at twice the LO
 

@@ -44,9 +44,15 @@ xtd   vss    vss           sky130_fd_pr__res_generic_po w=2 l=8 mult=2 m=2      
 * Oscillator
 * ----------------------------------------------------------------------------
 
-xm3   tankp  tankn   tail  vss  sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9            $ gm/ID 9: 31 uA/um, start-up loop gain 3 on 920 ohm
-xm4   tankn  tankp   tail  vss  sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9            $ as xm3
-xm5   tail   nb_osc  vss   vss  sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22         $ gm/ID 6.5: 18.8 uA/um, 16 units of the bias diode, 1.5 mA
+* Sized for start-up at code 15 in test mode with the reference off, where
+* the tank is lossiest: the coil's Q falls with the frequency, every bank
+* switch is on, and the pre-generator pair sits in class A and loads the
+* tank through its gate-drain capacitance. The pair is wide for its current,
+* so its gm holds the start-up while its fundamental current, which sets the
+* injection ratio and with it the lock range, stays low.
+xm3   tankp  tankn   tail  vss  sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22       $ gm/ID 13.4: 10.1 uA/um
+xm4   tankn  tankp   tail  vss  sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22       $ as xm3
+xm5   tail   nb_osc  vss   vss  sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22         $ gm/ID 7.6: 16.1 uA/um, 16 units of the bias diode, 1.29 mA
 
 * ----------------------------------------------------------------------------
 * Tank capacitance
@@ -54,11 +60,11 @@ xm5   tail   nb_osc  vss   vss  sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6
 
 * Fixed part, across the tank in two antiparallel halves, so that each tank
 * node carries one top and one bottom plate. Magic's extraction adds about
-* 130 fF per tank node and the same extraction less its MIM excess about
-* 74 fF. The fixed part, 0.47 pF, puts the tester's code at least two steps
+* 147 fF per tank node and the same extraction less its MIM excess about
+* 94 fF. The fixed part, 0.42 pF, puts the tester's code at least two steps
 * from either end of the bank in both cases.
-xcfixa tankp  tankn        sky130_fd_pr__cap_mim_m3_1 w=15.4 l=7.35                                                  $ 0.233 pF
-xcfixb tankn  tankp        sky130_fd_pr__cap_mim_m3_1 w=15.4 l=7.35                                                  $ as xcfixa
+xcfixa tankp  tankn        sky130_fd_pr__cap_mim_m3_1 w=15.4 l=6.6                                                   $ 0.210 pF
+xcfixb tankn  tankp        sky130_fd_pr__cap_mim_m3_1 w=15.4 l=6.6                                                   $ as xcfixa
 
 * Off switches are biased at vdd/2. Biased at vdd, their drains would reach
 * vdd plus the coupled swing, over the 1.8 V rating. In power-down the tank

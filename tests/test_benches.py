@@ -274,8 +274,8 @@ def test_held_code_refuses_a_bad_parameter(text):
 
 def test_corner_code_reads_the_table():
     assert benches.corner_code("tt", 1.8, 27.0) == 6
-    assert benches.corner_code("ss_cold", 1.62, 0.0) == 2
-    assert benches.corner_code("ff_hot", 1.98, 70.0) == 10
+    assert benches.corner_code("ss_cold", 1.62, 0.0) == 3
+    assert benches.corner_code("ff_hot", 1.98, 70.0) == 11
 
 
 @pytest.mark.parametrize("corner, vdd, temp", [
@@ -296,7 +296,7 @@ def lock_setup(corner, vdd, temp, seed="", held=None):
 @pytest.fixture
 def bank_reads(monkeypatch):
     """Free-running reads and searches of a part whose search picks searched["code"]."""
-    reads, searched = [], {"code": 2, "count": 0}
+    reads, searched = [], {"code": 3, "count": 0}
 
     def pick_code(setup, div_en=0):
         searched["count"] += 1
@@ -311,7 +311,7 @@ def bank_reads(monkeypatch):
     return reads, searched
 
 
-@pytest.mark.parametrize("corner, vdd, temp, code", [("ss_cold", 1.62, 0.0, 2), ("ff_hot", 1.98, 70.0, 10)])
+@pytest.mark.parametrize("corner, vdd, temp, code", [("ss_cold", 1.62, 0.0, 3), ("ff_hot", 1.98, 70.0, 11)])
 def test_a_seed_holds_its_corners_code_without_a_search(bank_reads, capsys, corner, vdd, temp, code):
     reads, searched = bank_reads
     assert benches.lock_code(lock_setup(corner, vdd, temp, seed="4")) == (code, 2410.0 + code)
@@ -332,14 +332,14 @@ def test_a_held_code_wins_over_the_table(bank_reads):
 ])
 def test_search_runs_where_no_code_is_held(bank_reads, corner, vdd, temp, seed):
     reads, searched = bank_reads
-    assert benches.lock_code(lock_setup(corner, vdd, temp, seed=seed)) == (2, 2416.0)
+    assert benches.lock_code(lock_setup(corner, vdd, temp, seed=seed)) == (3, 2416.0)
     assert reads == [] and searched["count"] == 1
 
 
 def test_a_stale_table_fails_the_nominal_run(bank_reads):
     _, searched = bank_reads
-    searched["code"] = 3
-    with pytest.raises(benches.BenchError, match="picked code 3 at ss_cold, but CORNER_CODES holds 2"):
+    searched["code"] = 2
+    with pytest.raises(benches.BenchError, match="picked code 2 at ss_cold, but CORNER_CODES holds 3"):
         benches.lock_code(lock_setup("ss_cold", 1.62, 0.0))
     searched["code"] = 5
     with pytest.raises(benches.BenchError, match="picked code 5 at tt, but CORNER_CODES holds 6"):
@@ -348,9 +348,9 @@ def test_a_stale_table_fails_the_nominal_run(bank_reads):
 
 def test_another_code_off_the_tabled_conditions_passes(bank_reads):
     _, searched = bank_reads
-    searched["code"] = 3
-    assert benches.lock_code(lock_setup("ss_cold", 1.8, 27.0))[0] == 3
-    assert benches.lock_code(lock_setup("ss_hot", 1.62, 70.0))[0] == 3
+    searched["code"] = 2
+    assert benches.lock_code(lock_setup("ss_cold", 1.8, 27.0))[0] == 2
+    assert benches.lock_code(lock_setup("ss_hot", 1.62, 70.0))[0] == 2
 
 
 def signoff_environment(monkeypatch, tmp_path, **values):

@@ -280,7 +280,7 @@ def free_runs(monkeypatch):
 
 @pytest.mark.parametrize("part, code", [
     (setup(), 6),                                      # the tabled code
-    (setup(corner="ss_cold", vdd=1.62, temp=0.0), 2),
+    (setup(corner="ss_cold", vdd=1.62, temp=0.0), 3),
     (setup(held=9), 9),                                # a held code wins
     (setup(corner="ss_hot", vdd=1.62, temp=70.0, held=5), 5),
 ])
