@@ -58,9 +58,11 @@ WHOLE_REF_HZ = 814e6
 # Start-up of the end codes. The kick rings a dead tank for about 100 ns, so
 # the read opens at 150 ns, and the LO must keep one amplitude over both
 # halves of the window, so that a tank still dying or still growing fails.
+# Over 50 ns that passes only an envelope slower than about 800 ns, a net
+# tank conductance within a few uS of zero.
 START_CODES = (0, 15)
-START_STOP = 230e-9
-START_WINDOW = (150e-9, 230e-9)
+START_STOP = 200e-9
+START_WINDOW = (150e-9, 200e-9)
 START_SETTLED = 0.03
 # A 10 ps step halves the read's CPU time. It reads the frequency about 0.2 %
 # low and the amplitude within 1 % (both codes at tt, ss 70 C and ss 70 C

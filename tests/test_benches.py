@@ -161,7 +161,7 @@ def test_settled_lo_divided_by_16_has_started(f_lo):
 
 
 @pytest.mark.parametrize("growth, words", [
-    (-1 / 10e-9, "dead"),            # a kicked tank ringing down
+    (-1 / 5e-9, "dead"),             # a kicked tank ringing down
     (-1 / 300e-9, "moved"),          # still dying slowly
     (1 / 300e-9, "moved"),           # still growing
 ])
@@ -171,11 +171,14 @@ def test_lo_not_settled_has_not_started(growth, words):
     assert words in read.reason
 
 
-@pytest.mark.parametrize("divide", [8, 32])
-def test_divout_off_by_a_stage_fails(divide):
+@pytest.mark.parametrize("divide, words", [
+    (8, "does not divide"),
+    (32, "no edges"),                # about three periods of divout in the window
+])
+def test_divout_off_by_a_stage_fails(divide, words):
     read = benches.start_verdict(start_record(divide=divide), VDD)
     assert not read.started
-    assert "does not divide" in read.reason
+    assert words in read.reason
 
 
 def test_divout_stuck_or_small_fails():
