@@ -180,12 +180,10 @@ The LO locks to three times the reference at either band edge once the
 reference appears. The lock bench prints the lock time as lock_time_ns,
 taken at the slower band edge as the time from the reference's start after
 which the LO's phase stays within 5 degrees of its mean over the lock
-window. In the CI run of commit ac2c181 it read 21.25 to 26.25 ns at the
-three corners (section 5) and 18.75 to 32.5 ns over the ten mismatch seeds
-(section 7).
-Over the crossings of section 6.1 it read 17.5 to 35 ns, the longest at ff
-with high R and C (`make crossings` on commit 0f39055, before the unit
-array).
+window. In the CI run of commit 4f29bb2 it read 18.75 to 26.25 ns at the
+three corners (section 5) and 16.25 to 23.75 ns over the ten mismatch seeds
+(section 7). Over the crossings of section 6.1 it read 15 to 45 ns, the
+longest at ff with high R and C (`make crossings` on commit 2aacb89).
 
 3.2 Test mode and counter
 -------------------------
@@ -214,14 +212,20 @@ lies about 2442 MHz once the reference is on. The pull is negative because
 the pair runs in class A while the reference is off (section 3.1). It was
 read once at typical by the range bench on the extracted core with its poly
 contacts, with both edges bisected to 2 MHz (`signoff sim` on commit
-85cb4ea), which gave -19 MHz and a range of 226 MHz. The range bench
-predicts its edges from half that range, 113 MHz. The step between the two
-codes nearest the aim is 31.6, 37.9 and 26.7 MHz at tt, ss_cold and ff_hot
-(lock bench, CI run of commit ac2c181), and the chosen code's free run lies
+85cb4ea, with the earlier 24 um cross-coupled pair), which gave -19 MHz and
+a range of 226 MHz. The range bench predicts its edges from half that
+range, 113 MHz. On the present core it reads pulls of -11, -19 and -7 MHz
+at tt, ss_cold and ff_hot, each to within 4 MHz (section 5), so the fixed
+pull lies up to 12 MHz from a corner's own. The step between the two codes
+nearest the aim is 31.8, 37.0 and 26.7 MHz at tt, ss_cold and ff_hot (lock
+bench, CI run of commit 4f29bb2), and the chosen code's free run lies
 within half a step of the aim. The bank is sized so that the code keeps two
 steps from either end with and without the MIM overlap excess of the
-extraction (Design failures, section 25). The procedure, its counts and its
-test time are in Epilot production test.
+extraction (Design failures, section 25). Every code starts with the
+reference off at the corners, on the ten mismatch seeds at ss_cold and at
+the hot crossings (sections 5 and 6.1), so a good part never counts zero at
+code 0 or 15. The procedure, its counts and its test time are in Epilot
+production test.
 
 3.4 Power-down mode
 -------------------
@@ -607,9 +611,9 @@ Below the window, ss_cold loses 2400 MHz and ff_hot 2484 MHz at -6 dBm.
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and
 capacitors) and ff_hot (1.98 V, 70 C, low resistors and capacitors). Every
-figure below comes from the CI run of commit ac2c181 (`bash .ci/run` in a
+figure below comes from the CI run of commit 4f29bb2 (`bash .ci/run` in a
 clean clone, which ends with `signoff run signoff/epilot.toml`, SIGNOFF PASS
-with 26 of 26 rows met) unless the text names another run. "Macro" means the
+with every row met) unless the text names another run. "Macro" means the
 whole macro in ngspice with the extracted core, its poly contacts added, and
 the bias block, buffer and prescaler as schematics. "Model" means the Python
 model on block runs of the same netlists at the same corner. The range bench
@@ -641,9 +645,27 @@ to 16 MHz short and never long, and its pull is good to 4 MHz.
    * - Bank code chosen from divout, and its free-running LO (MHz)
      - macro with the counter
      - 
-     - 6, 2417.7
-     - 2, 2429.1
-     - 10, 2432.0
+     - 6, 2427.0
+     - 3, 2405.9
+     - 10, 2432.5
+   * - Codes 0 and 15 start in test mode with the reference off, divout f_LO/16 (free_start)
+     - macro
+     - 1
+     - 1
+     - 1
+     - 1
+   * - LO at code 0 and at code 15, free running, read from 150 to 200 ns (mV)
+     - macro
+     - 
+     - 605, 471
+     - 601, 457
+     - 591, 456
+   * - Free-running LO at code 0 and at code 15, 10 ps step (MHz)
+     - macro
+     - 
+     - 2646.6, 2161.9
+     - 2516.9, 2042.5
+     - 2787.7, 2294.9
    * - Locks at 2400 MHz and at 2484 MHz
      - macro
      - 1
@@ -659,55 +681,55 @@ to 16 MHz short and never long, and its pull is good to 4 MHz.
    * - Bank code chosen from lop and lon, and its free-running LO (MHz)
      - macro
      - 
-     - 6, 2423.9
-     - 2, 2435.3
-     - 11, 2409.8
+     - 6, 2433.5
+     - 3, 2413.1
+     - 11, 2410.4
    * - Locking range (MHz)
      - macro
      - 120 tt, 110
      - 226
-     - 210
-     - 218
+     - 226
+     - 202
    * - Lower and upper lock edge (MHz)
      - macro
      - 
-     - 2329.9, 2555.9
-     - 2357.3, 2567.3
-     - 2315.8, 2533.8
+     - 2331.5, 2557.5
+     - 2319.1, 2545.1
+     - 2316.4, 2518.4
    * - Pull, free run less range centre (MHz)
      - macro
      - 
+     - -11
      - -19
-     - -27
-     - -15
+     - -7
    * - Worst of 1st, 2nd, 4th harmonic rejection (dBc)
      - macro
      - 20
-     - 25.8
-     - 25.9
-     - 24.7
+     - 25.2
+     - 24.6
+     - 24.1
    * - The same, reference at +3 dBm (dBc)
      - macro
      - 20 at ff_hot, target 23
      - 
      - 
-     - 25.2
+     - 24.8
    * - LO amplitude, peak differential (mV)
      - macro
      - 500
-     - 820
-     - 829
-     - 747
+     - 767
+     - 824
+     - 739
    * - Supply current, normal mode (mA)
      - macro
      - 8.5 at tt
-     - 7.21
-     - 6.82
-     - 7.56
+     - 7.00
+     - 6.61
+     - 7.34
    * - The same, reference at +3 dBm (mA)
      - macro
      - 8.5 at tt
-     - 7.23
+     - 7.02
      - 
      - 
    * - Drop on R1 held by the pair current loop (mV)
@@ -719,8 +741,8 @@ to 16 MHz short and never long, and its pull is good to 4 MHz.
    * - Lock time (ns)
      - macro
      - 
-     - 22.5
-     - 21.25
+     - 23.75
+     - 18.75
      - 26.25
    * - Bias start-up from fast and slow ramps
      - bias schematic, pair stand-in
@@ -731,69 +753,75 @@ to 16 MHz short and never long, and its pull is good to 4 MHz.
    * - Bias reference loop phase margin (deg)
      - bias schematic
      - 45
-     - 91.7
-     - 113.0
-     - 65.4
+     - 92.1
+     - 113.5
+     - 65.8
    * - Bias reference loop gain margin (dB)
      - bias schematic
      - 
-     - 13.9
-     - 11.5
-     - 11.8
+     - 13.5
+     - 11.1
+     - 11.7
    * - Pair current loop phase margin (deg)
      - bias schematic, extracted core
      - 45
-     - 63.6
-     - 60.0
-     - 68.4
+     - 64.1
+     - 60.6
+     - 68.9
    * - Pair current loop gain margin (dB)
      - bias schematic, extracted core
      - 
-     - 14.6
-     - 13.3
-     - 16.8
+     - 14.8
+     - 13.5
+     - 17.0
    * - Bank span of the core alone, code 0 to 15 (MHz)
      - extracted core
      - 250
-     - 523.6
-     - 517.4
-     - 526.6
+     - 502.8
+     - 493.8
+     - 506.5
    * - Phase noise at 1 MHz, worse band edge, estimate from .noise (dBc/Hz)
      - model
      - -128 at ss_cold
      - -130.40
-     - -130.41
+     - -130.39
      - 
    * - Locking range (MHz)
      - model
      - 
-     - 212.2
-     - 217.9
+     - 238.3
+     - 244.9
      - 
    * - Model's range against the transistors' at tt (%)
      - model and macro
      - 20
-     - -6.1
+     - +5.4
      - 
      - 
 
 The whole bench reads the free run from divout in test mode, as the tester
 does, and the lock and range benches from lop and lon with div_en low. The
-divout reads lie 2.4 to 8.0 MHz below those at lop and lon for the same
-code, which is why the whole bench picks code 10 at ff_hot. There codes 10
-and 11 read at lop and lon lie within 0.3 MHz of the same distance from the
-aim.
+divout reads lie 6.5 to 7.2 MHz below those at lop and lon for the same
+code at tt and ss_cold, which is why the whole bench picks code 10 at
+ff_hot, where codes 10 and 11 read at lop and lon lie 14.1 and 12.6 MHz
+from the aim.
 
-Bisected to 2 MHz, the range at typical is 226 MHz (section 6.2). On commit
-85cb4ea, whose tester aimed with an earlier pull, it was 222 MHz at ss_cold
-and ff_hot with codes 3 and 11. The pair current loop's unity-gain
-frequency is 17.0, 19.0 and 13.8 MHz at tt, ss_cold and ff_hot.
+The freerun bench kicks the tank with a 0.3 ns reference pulse in test mode
+and reads lop - lon and divout from 150 to 200 ns, after the kick has rung
+down. A code has started only if the LO keeps its amplitude within 3 %
+over both halves of that window and sixteen divout periods match the LO's
+period. It steps at 10 ps, which reads the frequency about 0.2 % low, so
+its frequencies are not those that the tester's choice uses. Every code
+starts at the corners, on the ten mismatch seeds at ss_cold (section 7) and
+at the crossings of section 6.1. The pair current loop's unity-gain
+frequency is 16.6, 18.5 and 13.4 MHz at tt, ss_cold and ff_hot.
 
 The bank span of the core alone comes from the core's own configuration
 (signoff/epilot_core.toml) in the same CI run, which also passed its DRC,
 LVS and planted layout fault. It simulates Magic's extraction without the
 poly contacts, with an ideal tail reference and a fixed bias on the pair's
-centre tap. No row runs the model at ff_hot.
+centre tap. No row runs the model at ff_hot. The model picks code 7 at tt
+against the transistors' 6, and code 3 at ss_cold as they do.
 
 5.1 Port figures
 ----------------
@@ -894,23 +922,34 @@ the prescaler.
 =====================
 
 `make crossings` runs, once and outside CI, the lock, startup and stability
-benches at five crossings of the corner ranges, the lock bench at the three
+benches at six crossings of the corner ranges, the freerun bench and the
+production test's code choice at the three hot crossings, the lock bench at the three
 corners from -6 to +6 dBm (section 4.2), the lock and range benches with and
 without the poly contacts, the pair current loop's step response (section
 3.1), the lock bench's ten mismatch seeds at ss_cold at -3 dBm (section 7)
 and the held code. Every figure in this section is on the extracted core.
+Since the cross-coupled pair became 64 um on a 1.29 mA tail (commit
+4f29bb2), the crossings, the seeds at -3 dBm and the held code have been run
+again on commit 2aacb89. The poly contacts, the loop's step, the reference
+power window and power-down in test mode (sections 3.1, 4.2, 6.2 and 6.4)
+were not, and their figures are those of the earlier 24 um pair on the
+commits that they name.
 
 6.1 Crossings
 -------------
 
-The results at the crossings come from `make crossings` on commit ac2c181,
-the commit of the CI run of section 5. They give the phase margins of the
-bias reference's loop and of the pair current loop from the stability
-bench, and the start-up from both ramps.
+The results at the crossings come from `make crossings` on commit 2aacb89,
+whose circuits are those of the CI run of section 5 (commit 4f29bb2). They
+give the lock bench's figures, the phase margins of the bias reference's
+loop and of the pair current loop from the stability bench, and the
+start-up from both ramps. At the three hot crossings the freerun bench reads
+codes 0 and 15 with the reference off, and the tester bench then runs the
+production test's code choice from divout reads of codes that have
+started, and both band edges on the code that it returns.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 6 10 9 10 8 9 14 10
+   :widths: 20 6 9 8 9 7 8 12 7 14
 
    * - Point
      - Code
@@ -921,61 +960,83 @@ bench, and the start-up from both ramps.
      - Lock time (ns)
      - Phase margin, bias and pair loops (deg)
      - Started
+     - LO at code 15 (mV); tester's code, band edges
    * - ss, 1.62 V, 70 C
      - 6
      - 1, 1
-     - 766
-     - 24.3
-     - 7.05
-     - 26.25
-     - 77.3, 65.9
+     - 711
+     - 23.7
+     - 6.85
+     - 30
+     - 77.6, 66.5
      - 1
+     - 427; 6, locked
+   * - ss, high R and C, 1.62 V, 70 C
+     - 3
+     - 1, 1
+     - 701
+     - 24.8
+     - 5.99
+     - 31.25
+     - 84.8, 67.6
+     - 1
+     - 344; 3, locked
    * - ff, 1.98 V, 0 C
      - 6
      - 1, 1
-     - 858
-     - 26.2
-     - 7.09
-     - 20
-     - 101.2, 62.3
-     - 1
-   * - ff, 1.62 V, 70 C
-     - 6
-     - 1, 1
-     - 645
+     - 818
      - 25.8
-     - 6.12
-     - 37.5
-     - 73.9, 69.4
+     - 6.89
+     - 21.25
+     - 101.6, 62.6
      - 1
-   * - ss, low R and C, 1.62 V, 0 C
-     - 9
+     - 
+   * - ff, 1.62 V, 70 C
+     - 7
      - 1, 1
-     - 848
-     - 21.2
-     - 9.13
-     - 17.5
-     - 92.7, 57.8
+     - 642
+     - 24.3
+     - 5.94
+     - 28.75
+     - 74.2, 69.8
      - 1
+     - 
+   * - ss, low R and C, 1.62 V, 0 C
+     - 10
+     - 1, 1
+     - 877
+     - 19.7
+     - 8.81
+     - 15
+     - 93.2, 58.7
+     - 1
+     - 
    * - ff, high R and C, 1.98 V, 70 C
      - 3
      - 1, 1
-     - 663
-     - 26.3
-     - 5.49
-     - 40
-     - 79.7, 70.5
+     - 610
+     - 26.4
+     - 5.34
+     - 45
+     - 80.1, 70.8
      - 1
+     - 277; 3, locked
 
-Every crossing locked at both band edges and started from both ramps. With
-ss transistors and low resistors and capacitors every current of the bias
-block rises with 1/R, so the macro drew 9.13 mA and hrr_worst fell to
-21.2 dBc, the least of any point. The pair current loop had its least phase
-margin there too, 57.8 degrees. The gain margins were 13.6 to 14.4 dB for
-the bias reference's loop and 12.7 to 17.5 dB for the pair current loop. At
-ff, 1.98 V and 0 C the worst 1.8 V device read 1.9801 V, 0.1 mV over its
-rating, on the divider tail's switch xp_switch (section 4.1), and 1.98 V at
-ff with high R and C.
+Every crossing locked at both band edges and started from both ramps, and
+at each hot crossing codes 0 and 15 started (LO at code 0 of 571, 525 and
+490 mV) and the tester's code locked at both band edges, with the lock
+bench's figures, since it chose the same code. With ss transistors and low
+resistors and capacitors every current of the bias block rises with 1/R, so
+the macro drew 8.81 mA and hrr_worst fell to 19.7 dBc (hrr1), under the
+20 dBc that the specification sets at the corners. That point is listed in
+signoff/pending: the lower oscillator tail that keeps the lock range with
+the wider pair (Design failures, section 39) costs about 1.5 dB of hrr1
+there, where it read 21.2 dBc with the earlier pair. The pair current loop
+had its least phase margin there too, 58.7 degrees. The gain margins were
+12.8 to 14.0 dB for the bias reference's loop and 13.0 to 17.6 dB for the
+pair current loop. At ff, 1.98 V and 0 C the worst 1.8 V device read
+1.9801 V, 0.1 mV over its rating, on the divider tail's switch xp_switch
+(section 4.1), and 1.98 V at ff with high R and C.
 
 6.2 Poly contacts
 -----------------
@@ -1041,7 +1102,7 @@ below the switch. Every run locked at both edges.
 
 The held-code record takes the lock bench's code at each process at 1.8 V
 and 27 C, and runs the lock bench with that code at 1.62 and 1.98 V and at
-0 and 70 C. The table below comes from its run on commit ac2c181
+0 and 70 C. The table below comes from its run on commit 2aacb89
 (`python3 -m epilot.held_code`), whose codes were 6 at tt, 3 at ss and 10
 at ff. Each cell gives lock at both band edges, the free-running frequency,
 hrr_worst and the highest voltage on a 1.8 V device.
@@ -1056,28 +1117,29 @@ hrr_worst and the highest voltage on a 1.8 V device.
      - 70 C, 1.62 V
      - 70 C, 1.98 V
    * - tt, 6
-     - yes, 2416.4 MHz, 24.8 dBc, 1.62009 V
-     - yes, 2419.9 MHz, 25.9 dBc, 1.98008 V
-     - yes, 2429.2 MHz, 25.2 dBc, 1.62005 V
-     - yes, 2432.4 MHz, 26.3 dBc, 1.98003 V
+     - yes, 2425.3 MHz, 24.1 dBc, 1.6201 V
+     - yes, 2430.3 MHz, 25.3 dBc, 1.98009 V
+     - yes, 2436.6 MHz, 24.7 dBc, 1.62005 V
+     - yes, 2441.5 MHz, 25.8 dBc, 1.98003 V
    * - ss, 3
-     - yes, 2397.4 MHz, 24.7 dBc, 1.62007 V
-     - yes, 2401.2 MHz, 26.2 dBc, 1.98007 V
-     - yes, 2409.1 MHz, 24.5 dBc, 1.62006 V
-     - yes, 2412.7 MHz, 25.7 dBc, 1.98006 V
+     - yes, 2413.1 MHz, 24.6 dBc, 1.62008 V
+     - yes, 2418.4 MHz, 26.0 dBc, 1.98008 V
+     - yes, 2424.0 MHz, 24.8 dBc, 1.62006 V
+     - yes, 2429.3 MHz, 26.0 dBc, 1.98005 V
    * - ff, 10
-     - yes, 2419.2 MHz, 23.2 dBc, 1.62013 V
-     - yes, 2422.1 MHz, 24.0 dBc, 1.98012 V
-     - yes, 2434.1 MHz, 24.4 dBc, 1.62001 V
-     - yes, 2436.5 MHz, 25.4 dBc, 1.98 V
+     - yes, 2421.0 MHz, 22.4 dBc, 1.62014 V
+     - yes, 2425.2 MHz, 23.3 dBc, 1.98013 V
+     - yes, 2432.9 MHz, 23.7 dBc, 1.62003 V
+     - yes, 2437.1 MHz, 24.8 dBc, 1.98 V
 
 The part kept its code over supply and temperature. Its free run moved by
--8.1 to +9.2 MHz from the value at 1.8 V and 27 C (2423.9, 2404.6 and
-2427.3 MHz), since the free run is read with the pair in class A at the
+-8.2 to +8.2 MHz from the value at 1.8 V and 27 C (2433.5, 2421.1 and
+2429.0 MHz), since the free run is read with the pair in class A at the
 loop's current. The ff part's code 10 is the one that the tester's read of
 divout picks at ff_hot, so this record also covers that code at the band
-edges. At 1.98 V the worst 1.8 V device read 30 to 120 uV over 1.98 V at
-all but one extreme, the microvolt excess of section 4.2.
+edges. hrr_worst is least at ff, 0 C and 1.62 V, 22.4 dBc. At 1.98 V the
+worst 1.8 V device read 30 to 130 uV over 1.98 V at all but one extreme,
+the microvolt excess of section 4.2.
 
 6.4 Power-down in test mode
 ---------------------------
@@ -1131,8 +1193,8 @@ device voltages yet, and both findings stay open (Design failures, section
 ===========
 
 The lock bench ran ten fixed mismatch seeds at ss_cold at 0 dBm in the CI
-run of commit ac2c181, and the same seeds at -3 dBm in `make crossings` on
-commit 70059c9, each seed on the corner's code 2. Every seed locked at both
+run of commit 4f29bb2, and the same seeds at -3 dBm in `make crossings` on
+commit 2aacb89, each seed on the corner's code 3. Every seed locked at both
 band edges at both powers. The spread over the seeds is given below, with
 the figure of the same corner without mismatch.
 
@@ -1145,38 +1207,47 @@ the figure of the same corner without mismatch.
      - 0 dBm, no mismatch
      - -3 dBm, ten seeds
    * - 2nd-harmonic rejection, limit 20 (dBc)
-     - 59.7 to 81.6
-     - 88.2
-     - 58.7 to 81.5
+     - 60.4 to 74.5
+     - 77.5
+     - 61.4 to 77.2
    * - hrr_worst (dBc)
-     - 24.4 to 27.2
-     - 25.9
-     - 23.4 to 26.2
+     - 23.3 to 26.2
+     - 24.6
+     - 22.4 to 25.5
    * - Drop on R1, range and mean (mV)
-     - 11.92 to 16.94, 14.17
+     - 11.73 to 17.15, 14.29
      - 14.67
-     - 11.90 to 16.93, 14.15
+     - 11.72 to 17.13, 14.28
    * - LO amplitude (mV)
-     - 734 to 859
-     - 829
-     - 
+     - 755 to 860
+     - 824
+     - 713 to 803
    * - Supply current (mA)
-     - 6.21 to 7.07
-     - 6.82
-     - 
+     - 6.04 to 6.89
+     - 6.61
+     - 6.02 to 6.85
    * - Lock time (ns)
-     - 18.75 to 32.5
-     - 21.25
+     - 16.25 to 23.75
+     - 18.75
+     - 17.5 to 23.75
+   * - LO at code 15, free running, reference off (mV)
+     - 418 to 475
+     - 457
      - 
 
-The drop on R1 spreads by 12.8 % per sigma at 0 dBm and 12.9 % at -3 dBm
-(the drop without mismatch at -3 dBm is 14.66 mV). R1's twenty strips vary
-far less than that, so the pair's current spreads by about the same, which
-is the pair current loop's input offset (Epilot architecture, section 11.4).
+The last row comes from the freerun bench in the same CI run, on which
+every seed started at codes 0 and 15 (row mc_free_start), with 558 to
+628 mV of LO at code 0. The drop on R1 spreads by 13.2 % per sigma at
+both powers. R1's twenty strips vary far less than that, so the pair's current
+spreads by about the same, which is the pair current loop's input offset
+(Epilot architecture, section 11.4). The ten seeds at ff_hot, run once by
+hand with `signoff sim` on a copy of commit 4f29bb2 at 0 dBm on that
+corner's code 11, also locked at both band edges, with hrr_worst of 22.6
+to 26.3 dBc.
 
 The model's 200 fixed seeds at ss_cold (the stretch row lock_yield) print no
 figure in CI, and `make yield` runs them. The table below comes from its run
-on commit ac2c181, in which every seed chose code 2 or 3 and locked at both
+on commit 2aacb89, in which every seed chose code 3 or 4 and locked at both
 band edges, a yield of 200 of 200.
 
 .. list-table::
@@ -1188,27 +1259,27 @@ band edges, a yield of 200 of 200.
      - Greatest
      - Mean
    * - Locking range (MHz)
-     - 155.6
-     - 294.4
-     - 218.1
+     - 172.2
+     - 350.4
+     - 247.1
    * - Lower lock edge (MHz)
-     - 2309.0
-     - 2379.3
-     - 2341.4
+     - 2279.3
+     - 2375.7
+     - 2336.7
    * - Upper lock edge (MHz)
-     - 2523.6
-     - 2615.6
-     - 2559.6
+     - 2518.4
+     - 2629.7
+     - 2583.9
    * - Injection ratio rho
-     - 0.391
-     - 0.590
-     - 0.492
+     - 0.426
+     - 0.654
+     - 0.540
    * - Pull (MHz)
-     - -44.1
-     - -23.6
-     - -32.6
+     - -43.1
+     - -23.1
+     - -30.9
 
-The narrowest margin in that run was 20.7 MHz below 2400 MHz and 39.6 MHz
+The narrowest margin in that run was 24.3 MHz below 2400 MHz and 34.4 MHz
 above 2484 MHz.
 
 8. Model
@@ -1261,7 +1332,7 @@ phase noise is (9), with the corner of (10) and (11) falling by cos(phi) at a
 band edge, where sin(phi) is the detuning over the half range, and a
 reference of -140 dBc/Hz. It is an estimate from .noise, because ngspice has
 no periodic noise analysis. The model's figures at tt and ss_cold from the
-CI run of commit ac2c181 are given below.
+CI run of commit 4f29bb2 are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1271,57 +1342,59 @@ CI run of commit ac2c181 are given below.
      - tt
      - ss_cold
    * - Code, free-running LO with the reference off (MHz)
-     - 6, 2430.0
-     - 3, 2406.2
+     - 7, 2414.3
+     - 3, 2431.7
    * - Q, H0 (ohm), reference off, locked gate bias
-     - 8.57, 681
-     - 8.66, 683
+     - 8.47, 666
+     - 8.72, 691
    * - Q, H0 (ohm), locked
-     - 6.30, 501
-     - 6.42, 507
+     - 6.31, 496
+     - 6.51, 516
    * - Tank swing free, locked (V peak differential)
-     - 0.597, 0.413
-     - 0.577, 0.404
+     - 0.515, 0.372
+     - 0.517, 0.376
    * - Gate drive V_i (V peak differential)
+     - 1.266
      - 1.261
-     - 1.257
    * - vcm locked, reference off (V)
-     - 0.452, 0.878
-     - 0.536, 0.964
+     - 0.453, 0.880
+     - 0.537, 0.967
    * - I3 in circuit, isolated (uA)
-     - 390, 399
-     - 393, 397
+     - 390, 391
+     - 393, 388
    * - rho
-     - 0.474
-     - 0.493
+     - 0.520
+     - 0.539
    * - Pull (MHz)
      - -29.3
-     - -33.1
+     - -30.7
    * - Locking range (MHz)
-     - 212.2
-     - 217.9
+     - 238.3
+     - 244.9
    * - Corner of (10) (MHz)
-     - 63.4
-     - 63.4
+     - 66.9
+     - 67.0
    * - Free-running phase noise at 1 MHz (dBc/Hz)
-     - -115.3
-     - -115.4
+     - -113.9
+     - -114.1
    * - Pre-generator's own phase noise (dBc/Hz)
-     - -156.5
+     - -156.6
      - -156.7
    * - Close-in penalty over the reference (dB)
-     - 9.59
+     - 9.60
      - 9.59
    * - Phase noise at 1 MHz, 2400 and 2484 MHz (dBc/Hz)
-     - -130.40, -130.41
-     - -130.41, -130.41
+     - -130.40, -130.40
+     - -130.39, -130.41
 
-The model picks code 6 at tt like the transistors, and code 3 at ss_cold
-against their 2, where its free run at code 3 lies 17 MHz below the aim of
-2423 MHz. Its pull is 10.3 and 6.1 MHz more negative than the range bench's
--19 and -27 MHz. Its range is 6.1 % short of the transistors' at tt, and at
-ss_cold 3.8 % above the range bench's 210 MHz, which reads up to 16 MHz
-short. At 1 MHz the phase noise is within 0.07 dB of the floor of
+The model picks code 7 at tt against the transistors' 6, and code 3 at
+ss_cold like them. Its pull is 18.3 and 11.7 MHz more negative than the
+range bench's -11 and -19 MHz. Its range is 5.4 % wider than the
+transistors' at tt, and at ss_cold 8.4 % wider than the range bench's
+226 MHz, which reads up to 16 MHz short. With the 64 um pair on its
+1.29 mA tail the model's tank swing is lower than with the earlier pair
+(0.372 against 0.413 V locked at tt), so rho rises from 0.474 to 0.520.
+At 1 MHz the phase noise is within 0.07 dB of the floor of
 -140 + 9.54 dB, because the corner of (10) lies more than 60 MHz out.
 
 9. Curves
@@ -1330,7 +1403,8 @@ short. At 1 MHz the phase noise is within 0.07 dB of the floor of
 Each curve below is made by its own make target from runs outside CI. None
 has been drawn again on the present design. The bank, spectrum and phase-noise
 curves come from runs on commit fdb1bd6 and the lock range against reference
-power from runs on commit a103264, both before the unit array.
+power from runs on commit a103264, both before the unit array and with the
+earlier 24 um cross-coupled pair on its 1.5 mA tail.
 
 .. figure:: conduction_angle.png
 
@@ -1550,7 +1624,7 @@ The lock, range and whole benches pick the bank code as the tester does.
 The range bench predicts each edge from the chosen code's free run, the pull
 and the half range of 113 MHz, checks the bracket and bisects each edge to
 8 MHz with static runs, reporting the locked end. The lock bench's mismatch
-seeds hold their corner's code (tt 6, ss_cold 2, ff_hot 10) in place of the
+seeds hold their corner's code (tt 6, ss_cold 3, ff_hot 11) in place of the
 search, and a nominal run at one of these corners fails if its own search
 picks another code.
 
@@ -1586,14 +1660,14 @@ its row:
 
 With model_target_mirror in place the model read -115.29 dBc/Hz at 1 MHz at
 ss_cold against the -128 dBc/Hz limit, and the fault was caught (CI run of
-commit ac2c181). In the CI run of commit 5d19cf1 the faults were caught 4
+commit ac2c181). In the CI run of commit 4f29bb2 the faults were caught 4
 of 4 in the macro's configuration and 1 of 1 in the core's.
 
 The model's 200 mismatch seeds print no figure in CI (the entry model_seeds
 of signoff/epilot.toml), so the stretch row lock_yield is noted as not
 measured there, and `make yield` runs them. The powerdown bench runs its
 wake-up only at the corners in wake_corners, ss_cold in CI. In the CI run
-of commit 5d19cf1, in a clean clone on an otherwise idle machine with 8
+of commit 4f29bb2, in a clean clone on an otherwise idle machine with 8
 cores, both configurations ended SIGNOFF PASS with every planted fault
 caught. The CPU time of each command bench, summed from the cpu_s figure of
 its runs, is given below.
@@ -1608,32 +1682,35 @@ its runs, is given below.
    * - lock
      - 3 corners, 10 seeds on the corner's code, -3 dBm at ss_cold, +3 dBm
        at tt and ff_hot
-     - 57.7
+     - 54.3
    * - range
      - 3 corners, edges bisected to 8 MHz
-     - 33.1
+     - 28.1
    * - whole
      - 3 corners
-     - 21.2
+     - 19.9
+   * - freerun
+     - 3 corners and 10 seeds at ss_cold, reads to 230 ns
+     - 27.0
    * - powerdown
      - 3 corners, the wake-up at ss_cold
-     - 5.1
+     - 5.0
    * - model
      - 2 corners, 200 seeds that print no figure
      - 0.4
    * - flow
      - once
-     - 4.5
+     - 4.0
    * - counter
      - once
      - under 0.1
 
-That is 122.0 CPU-minutes of command benches. The whole run, with the
+That is 138.7 CPU-minutes of command benches. The whole run, with the
 builds, the plain decks, the core's configuration and the faults, took
-132.4 CPU-minutes of user and system time (7,783 and 159 s) and 1,389 s of
-wall time, within the 150 CPU-minutes set for CI. Since the power-down
-work, the lock, range and whole benches take 32 to 45 % more CPU time than
-in the CI run of commit ac2c181 (94.1 CPU-minutes in all) for the same
-simulated time. The cause was not measured. The cpu_s sums leave out the model's
+147.5 CPU-minutes of user and system time (8,734 and 114 s) and 1,315 s of
+wall time, within the 150 CPU-minutes set for CI but by 2.5 only, so
+commit 2aacb89 reads the start-up over 150 to 200 ns in place of 150 to
+230 ns, 13 % less simulated time in the freerun bench with the same figures
+to four digits at tt and ss_cold. The cpu_s sums leave out the model's
 own process and the sign-off's own work, which the user and system time
 include.

@@ -586,6 +586,14 @@ ss_cold and ff_hot before):
   at tt and 202 MHz at ff_hot.
 
 The last was adopted, with each fixed half trimmed from 0.233 to 0.210 pF
-for the pair's added capacitance. The lock bench's codes moved from 2 to 3
-at ss_cold and from 10 to 11 at ff_hot. A larger tail alone was not run, as
-it raises I_osc and the supply current.
+for the pair's added capacitance. A larger tail alone was not run, as it
+raises I_osc and the supply current. In the CI run of commit 4f29bb2 every
+corner and the ten seeds at ss_cold start at codes 0 and 15, with 418 to
+471 mV of LO at code 15; the range reads 226, 226 and 202 MHz and the ten
+seeds at ff_hot, run by hand on a copy of that tree, lock at both edges.
+The lock bench's codes moved from 2 to 3 at ss_cold and from 10 to 11 at
+ff_hot. The lower tail costs the tank swing: hrr_worst falls by 0.5 to
+1.2 dB at the corners, and at the crossing ss with low R and C, 1.62 V,
+0 C, it reads 19.7 dBc against 21.2 dBc before, under the 20 dBc that the
+hrr row sets at the corners (`make crossings` on commit 2aacb89). That
+crossing stays listed in signoff/pending.

@@ -18,7 +18,9 @@ from the window and the frequencies. "Whole bench" means the test-mode run of
 the macro with the extracted core and the counter in the loop (`make
 whole`), which reads the free run from divout as the tester does, and "lock
 bench" and "range bench" the runs that read it at lop and lon. Their figures
-come from the CI run of commit ac2c181. "Bank bench" means the free-running
+come from the CI run of commit 4f29bb2. "Freerun bench" means the test-mode
+read of codes 0 and 15 from 150 to 200 ns after a kick, once any ring-down
+has died, in the same CI run and in `make crossings`. "Bank bench" means the free-running
 frequencies of the whole macro read at lop and lon with div_en low at all 16
 codes by `make bank_png` (benches/plots.toml), on commit fdb1bd6, before the
 unit array. "Counter bench" means the self-checking Icarus bench of the
@@ -89,40 +91,48 @@ N = f·T/16).
      - Span (MHz, counts)
      - Chosen code (MHz, count)
    * - tt
-     - 2652.4, 8289
-     - 2156.3, 6738
-     - 496.1, 1551
-     - 6: 2417.7, 7555
+     - 2650.5, 8283
+     - 2164.6, 6764
+     - 485.9, 1519
+     - 6: 2427.0, 7584
    * - ss_cold
-     - 2520.2, 7876
-     - 2031.0, 6347
-     - 489.2, 1529
-     - 2: 2429.1, 7591
+     - 2520.4, 7876
+     - 2044.3, 6388
+     - 476.1, 1488
+     - 3: 2405.9, 7518
    * - ff_hot
-     - 2799.1, 8747
-     - 2297.2, 7179
-     - 501.9, 1568
-     - 10: 2432.0, 7600
+     - 2792.7, 8727
+     - 2298.0, 7181
+     - 494.7, 1546
+     - 10: 2432.5, 7602
 
-These reads lie 2.4 to 8.0 MHz below the lock bench's reads of the same
-codes at lop and lon with div_en low.
+These reads lie 4.6 to 7.2 MHz below the lock bench's reads of the same
+codes at lop and lon with div_en low. The whole bench reads divout from 25
+to 60 ns after the kick, which gives the same frequency as a settled read
+only because every code starts: the freerun bench finds codes 0 and 15
+oscillating at 456 to 605 mV at the corners and 418 to 628 mV over the
+ten seeds at ss_cold, and at the hot crossings of the datasheet, section
+6.1.
 
 3. Bank-span check
 ==================
 
-A part is accepted only if the free-running count falls by at least 782 from
-code 0 to code 15, which is 250 MHz at T = 50 us (arithmetic). The check
-catches a dead tank. With no LO the AC-coupled CML divider can self-oscillate
-near 3.3 GHz, and divout then shows a believable count that does not move
-with the code. A good part spans at least 1529 counts at every corner (table
-above), so the check leaves a margin of about 750 counts.
+A part is accepted only if neither end code counts zero and the
+free-running count falls by at least 782 from code 0 to code 15, which is
+250 MHz at T = 50 us (arithmetic). A zero count at either end is a dead
+tank, which no good part shows at the corners and crossings run (freerun
+bench), so it fails the part rather than entering the span. The span check
+catches a dead tank that still counts: with no LO the AC-coupled CML
+divider can self-oscillate near 3.3 GHz, and divout then shows a believable
+count that does not move with the code. A good part spans at least 1488 counts at every corner (table
+above), so the check leaves a margin of about 700 counts.
 
-The datasheet's bank span, 517.4 to 526.6 MHz over the corners from the
+The datasheet's bank span, 493.8 to 506.5 MHz over the corners from the
 core's own configuration in the same CI run, is larger because it is read
 from the extracted core alone, with an ideal tail reference and centre-tap
 bias and no buffer or top-level route on the tank. In the macro the buffer's
 input and the 25 fF route load each tank node and the bias block sets the
-tail, which narrows the span by 24.7 to 28.2 MHz. The counts above are those
+tail, which narrows the span by 11.8 to 17.7 MHz. The counts above are those
 of the macro, which is what the tester reads.
 
 4. Code choice
@@ -133,23 +143,24 @@ The code is the one whose free-running count is nearest the count of
 of -19 MHz is the free-running frequency less the centre of the lock range,
 measured once at typical by the range bench on the extracted core with its
 poly contacts, with both edges bisected to 2 MHz (`signoff sim` on commit
-85cb4ea), which read -19 MHz and a range of 226 MHz. It is negative because
-with the reference off the bias block's pair current loop holds the pair in
-class A, which lowers the free-running frequency below the locked centre.
-The range bench, bisecting to 8 MHz, read -19, -27 and -15 MHz at tt,
-ss_cold and ff_hot, each to within about 4 MHz, so one fixed pull lies within
-8 MHz of each corner's own. The code step is 22.5 to 50.2 MHz, 70 to 157
-counts (bank bench). A tie goes to the lower code. The chosen code stays on
-b3..b0 for the lock checks and in the application.
+85cb4ea, with the earlier 24 um cross-coupled pair), which read -19 MHz and
+a range of 226 MHz. It is negative because with the reference off the bias
+block's pair current loop holds the pair in class A, which lowers the
+free-running frequency below the locked centre. On the present core the
+range bench, bisecting to 8 MHz, read -11, -19 and -7 MHz at tt, ss_cold
+and ff_hot, each to within about 4 MHz, so the fixed pull lies up to 12 MHz
+from a corner's own. The code step near the aim is 26.7 to 37.0 MHz, 83 to
+116 counts (lock bench), and 22.5 to 50.2 MHz over the whole bank on
+commit fdb1bd6 (bank bench). A tie goes to the lower code. The chosen code
+stays on b3..b0 for the lock checks and in the application.
 
-The whole bench chose codes 6, 2 and 10 at tt, ss_cold and ff_hot, and each
+The whole bench chose codes 6, 3 and 10 at tt, ss_cold and ff_hot, and each
 locked at 2442 MHz. The lock bench, which reads lop and lon, chose 11 at
 ff_hot and locked at both band edges on it. Read there, codes 10 and 11 lie
-within 0.3 MHz of the same distance from the aim, and the lower divout read
-tips the choice to 10. No bench of the present design runs the band edges
-on code 10 at ff_hot. On commit fdb1bd6, before the unit array, code 10
-locked at both edges at ff, 70 C and 1.98 V (held code, datasheet section
-6.3).
+14.1 and 12.6 MHz from the aim, and the lower divout read tips the choice
+to 10. The held-code record runs code 10 on the ff part at both band edges
+at 0 and 70 C and 1.62 and 1.98 V, where it locks (datasheet, section 6.3,
+`make crossings` on commit 2aacb89).
 
 5. Lock confirmation
 ====================

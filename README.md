@@ -57,62 +57,74 @@ The macro's ports are listed below.
 
 ## 3. Results
 
-The figures below come from a CI run of commit 12d5ef3 in a clean clone
+The figures below come from a CI run of commit 4f29bb2 in a clean clone
 beside a copy of the specification's files, with an empty HOME (`bash
 .ci/run`, which runs `make check`, so `signoff run` on
 signoff/epilot_core.toml and signoff/epilot.toml). Both ended SIGNOFF PASS,
-with 29 of 29 rows of the macro met and every planted fault caught. The
-column "Before" gives the same figure from the CI run of commit ac2c181,
-the last one before the power-down mode. The Source column gives what
-made each figure. "Macro" is the whole macro in ngspice with the extracted
-core, its poly contacts added, and the bias block, buffer and prescaler as
-schematics with estimated wire loads, with pd held low but in the
-powerdown bench. "Model" is the Python model on block runs of the same
-netlists. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high
-resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors and
-capacitors). doc/datasheet.rst holds the full tables, the crossings, the
-mismatch spread and the curves.
+with every row of the macro met and every planted fault caught. The column
+"Before" gives the same figure from the CI run of commit 12d5ef3, with the
+earlier 24 um cross-coupled pair on a 1.5 mA tail (doc/failures.rst, note
+39). The Source column gives what made each figure. "Macro" is the whole
+macro in ngspice with the extracted core, its poly contacts added, and the
+bias block, buffer and prescaler as schematics with estimated wire loads,
+with pd held low but in the powerdown bench. "Model" is the Python model on
+block runs of the same netlists. Corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, 0 C, high resistors and capacitors) and ff_hot (1.98 V, 70 C, low
+resistors and capacitors). doc/datasheet.rst holds the full tables, the
+crossings, the mismatch spread and the curves.
 
 | Figure | Source | Limit | tt | ss_cold | ff_hot | Before (tt, ss_cold, ff_hot) |
 |---|---|---|---|---|---|---|
 | Locked at 2442 MHz in test mode, count f_LO/16 within one (test_ok) | macro with the counter | 1 | 1 | 1 | 1 | 1, 1, 1 |
 | Counter's count over 240 ns (36.63 expected) | macro with the counter | within one | 37 | 36 | 37 | 37, 36, 37 |
-| Bank code of the lock bench | macro | | 6 | 2 | 10 | 6, 2, 11 |
+| Codes 0 and 15 start with the reference off, divout f_LO/16, read from 150 ns (free_start) | macro | 1 | 1 | 1 | 1 | 1, 0 on seed 6, 1 (commit 37253ab) |
+| LO at code 15, free running (mV) | macro | | 471 | 457 | 456 | |
+| Mismatch, 10 seeds: codes 0 and 15 start, least LO at code 15 (mV) | macro | 1 | | 1, 418 | | |
+| Bank code of the lock bench | macro | | 6 | 3 | 11 | 6, 2, 10 |
 | Locks at 2400 MHz, at 2484 MHz | macro | 1 | 1, 1 | 1, 1 | 1, 1 | all 1 |
 | Locks at 2400 MHz, at 2484 MHz, reference at -3 dBm | macro | 1 at ss_cold | | 1, 1 | | 1, 1 at ss_cold |
-| Locking range (MHz), edges bisected to 8 MHz | macro | 120 tt, 110 | 218 | 210 | 210 | 226, 210, 218 |
-| Worst of 1st, 2nd, 4th harmonic rejection (dBc) | macro | 20 | 25.7 | 25.8 | 25.3 | 25.8, 25.9, 24.7 |
-| The same, reference at +3 dBm (dBc) | macro | 20 at ff_hot, target 23 | | | 26.2 | 25.2 at ff_hot |
-| LO amplitude, peak differential (mV) | macro | 500 | 825 | 835 | 730 | 820, 829, 747 |
-| Supply current, normal mode (mA) | macro | 8.5 at tt | 7.20 | | | 7.21 |
-| The same, reference at +3 dBm (mA) | macro | 8.5 at tt | 7.23 | | | 7.23 |
-| Drop on R1 held by the pair current loop (mV) | macro | | 12.46 | 14.67 | 10.20 | 12.46, 14.67, 10.19 |
+| Locking range (MHz), edges bisected to 8 MHz | macro | 120 tt, 110 | 226 | 226 | 202 | 218, 210, 210 |
+| Worst of 1st, 2nd, 4th harmonic rejection (dBc) | macro | 20 | 25.2 | 24.6 | 24.1 | 25.7, 25.8, 25.3 |
+| The same, reference at +3 dBm (dBc) | macro | 20 at ff_hot, target 23 | | | 24.8 | 26.2 at ff_hot |
+| LO amplitude, peak differential (mV) | macro | 500 | 767 | 824 | 739 | 825, 835, 730 |
+| Supply current, normal mode (mA) | macro | 8.5 at tt | 7.00 | | | 7.20 |
+| The same, reference at +3 dBm (mA) | macro | 8.5 at tt | 7.02 | | | 7.23 |
+| Drop on R1 held by the pair current loop (mV) | macro | | 12.46 | 14.67 | 10.19 | 12.46, 14.67, 10.20 |
 | Highest voltage on a 1.8 V device (V) | macro | 1.98 | 1.80008 | 1.62008 | 1.98 | 1.80008, 1.62008, 1.98 |
-| Highest voltage on a 5 V device (V) | macro | 5.5 | 2.194 | 1.977 | 2.483 | 2.194, 1.981, 2.452 |
-| Mismatch, 10 seeds: lock at both edges, least hrr2 (dBc) | macro | 1, 20 | | 1, 64.4 | | 1, 59.7 |
-| Supply current in power-down, reference off (uA) | macro | 1 at tt | 0.0067 | | | |
-| The same, reference on at 0 dBm (uA) | macro | 10 | 0.85 | 0.17 | 3.00 | |
-| Wake-up, pd falling to lock at 2442 MHz (ns) | macro | 1000 at ss_cold | | 138.8 | | |
-| Bias start-up, fast and slow ramps and on pd falling | bias schematic, pair stand-in | 1 | 1 | 1 | 1 | 1, 1, 1 (ramps only) |
-| Bias reference loop phase margin (deg) | bias schematic | 45 | 91.7 | 113.0 | 65.4 | 91.7, 113.0, 65.4 |
-| Pair current loop phase margin (deg) | macro's bias, core and buffer | 45 | 64.1 | 60.6 | 68.9 | 63.6, 60.0, 68.4 |
-| Bank span of the core alone (MHz) | extracted core | 250 | 520.0 | 514.2 | 523.2 | 523.6, 517.4, 526.6 |
-| Phase noise at 1 MHz, worse edge, estimate from .noise (dBc/Hz) | model | -128 at ss_cold | -130.40 | -130.41 | | -130.40, -130.41 |
-| Locking range (MHz) | model | | 206.3 | 212.3 | | 212.2, 217.9 |
-| Model's range against the transistors' at tt (%) | model, macro | 20 | -5.4 | | | -6.1 |
-| Lock yield, 200 seeds (stretch) | model | 1 | | not measured in CI; 1.00 by `make yield` on commit ac2c181 (section 5.7) | | 1.00 |
+| Highest voltage on a 5 V device (V) | macro | 5.5 | 2.197 | 1.953 | 2.463 | 2.194, 1.977, 2.483 |
+| Mismatch, 10 seeds: lock at both edges, least hrr2 (dBc) | macro | 1, 20 | | 1, 60.4 | | 1, 64.4 |
+| Supply current in power-down, reference off (uA) | macro | 1 at tt | 0.0067 | | | 0.0067 |
+| The same, reference on at 0 dBm (uA) | macro | 10 | 0.85 | 0.17 | 3.00 | 0.85, 0.17, 3.00 |
+| Wake-up, pd falling to lock at 2442 MHz (ns) | macro | 1000 at ss_cold | | 89.7 | | 138.8 |
+| Bias start-up, fast and slow ramps and on pd falling | bias schematic, pair stand-in | 1 | 1 | 1 | 1 | 1, 1, 1 |
+| Bias reference loop phase margin (deg) | bias schematic | 45 | 92.1 | 113.5 | 65.8 | 91.7, 113.0, 65.4 |
+| Pair current loop phase margin (deg) | macro's bias, core and buffer | 45 | 64.1 | 60.6 | 68.9 | 64.1, 60.6, 68.9 |
+| Bank span of the core alone (MHz) | extracted core | 250 | 502.8 | 493.8 | 506.5 | 520.0, 514.2, 523.2 |
+| Phase noise at 1 MHz, worse edge, estimate from .noise (dBc/Hz) | model | -128 at ss_cold | -130.40 | -130.39 | | -130.40, -130.41 |
+| Locking range (MHz) | model | | 238.3 | 244.9 | | 206.3, 212.3 |
+| Model's range against the transistors' at tt (%) | model, macro | 20 | +5.4 | | | -5.4 |
+| Lock yield, 200 seeds (stretch) | model | 1 | | not measured in CI; 1.00 by `make yield` on commit 2aacb89 (section 5.7) | | 1.00 |
 | Counter bench and reset test, failed checks | Icarus | 0 | 0 | | | 0 |
 | Counter setup, hold slack, 5 % derate (ns) | OpenROAD, sky130hd slow and fast | 0 | 0.731, 0.210 | | | 0.731, 0.210 |
 | Counter routing, antenna and unrouted violations | OpenROAD | 0 | 0 | | | 0 |
 
 The drop on R1 is the pair's average current times R1 with its contacts
-(12.34, 14.70 and 9.82 ohm), so the pair carries 1.01, 1.00 and 1.04 mA,
-as before the power-down switch was put in its source path. The switch's
-on-resistance adds to R1's degeneration, and the range bench reads one 8 MHz
-step less at tt and ff_hot. At ff_hot the extra tank capacitance of the
-switch's risers moved the code from 11 to 10. The range bench stops at 8
-MHz, so its figures read up to 16 MHz short. Its pulls read -15, -27 and
--11 MHz at tt, ss_cold and ff_hot, against the tester's -19 MHz.
+(12.34, 14.70 and 9.82 ohm), so the pair carries 1.01, 1.00 and 1.04 mA, as
+before. The oscillator tail is 12 units of the bias block's u in place of
+14, about 1.29 mA at typical, which with the wider pair sets a lower
+fundamental current in the tank: the range grows by 8 and 16 MHz at tt and
+ss_cold and falls by 8 MHz at ff_hot, the supply current falls by 0.2 mA,
+and hrr_worst falls by 0.5 to 1.2 dB, since hrr1 follows the tank's swing.
+The range bench stops at 8 MHz, so its figures read up to 16 MHz short. Its
+pulls read -11, -19 and -7 MHz at tt, ss_cold and ff_hot, against the
+tester's -19 MHz.
+
+The freerun bench kicks the tank in test mode with the reference off and
+reads codes 0 and 15 from divout and lop - lon from 150 to 200 ns, once a
+dead tank's ring-down has died; a code has started when its LO keeps one
+amplitude over the window and divout divides it by 16. The earlier pair
+started at every code at the three corners but not on seed 6 at ss_cold,
+nor at code 15 at two hot crossings with high R and C (section 5.5).
 
 The gain margin of the pair current loop is 14.8, 13.5 and 17.0 dB at tt,
 ss_cold and ff_hot, its unity-gain frequency 16.6, 18.5 and 13.4 MHz. The
@@ -120,7 +132,7 @@ startup bench brings the drop on R1 to 12.33, 14.56 and 10.03 mV on the slow
 ramp, against targets of 12.27, 14.49 and 9.95 mV, and its third instance,
 ramped with pd high, draws 1.8, 0.09 and 278 nA in power-down and starts
 when pd falls. The lock bench's lock time, from the reference's start until
-the phase stays within 5 degrees of its final value, is 22.5 to 36.3 ns at
+the phase stays within 5 degrees of its final value, is 18.75 to 26.25 ns at
 the three corners. The highest 1.8 V device voltage at ff_hot is 1.98 V as
 the bench prints it, the few microvolts over it coming from nodes held at a
 rail (doc/failures.rst, notes 27 and 35).
@@ -128,15 +140,15 @@ rail (doc/failures.rst, notes 27 and 35).
 The bank span row is the core's own configuration (signoff/epilot_core.toml):
 the extracted core alone with the coil and transformer, an ideal tail
 reference of 94 uA a unit and 0.48 V on the pair's centre tap. doc/tester.rst
-reads the span of the whole macro at lop and lon instead (`make bank_png` on
-commit fdb1bd6), 496.0 MHz at tt. There the buffer's input and the 25 fF
-route load each tank node and the bias block sets the tail, which narrows
-the span by about 30 MHz.
+reads the span of the whole macro at divout in test mode instead, 485.9 MHz
+at tt in the same CI run. There the buffer's input and the 25 fF route load
+each tank node and the bias block sets the tail, which narrows the span by
+12 to 18 MHz.
 
-The model picks code 6 at tt like the transistors and code 3 at ss_cold
-against their 2. Its pull with the reference off is -28.4 and -31.7 MHz
-against the range bench's -15 and -27 MHz, and its range is 5.4 % short of
-the transistors' at tt. The pre-generator's normalised third harmonic peaks at Id3/Idmax = 0.136
+The model picks code 7 at tt against the transistors' 6, and code 3 at
+ss_cold like them. Its pull with the reference off is -29.3 and -30.7 MHz
+against the range bench's -11 and -19 MHz, and its range is 5.4 % wider
+than the transistors' at tt. The pre-generator's normalised third harmonic peaks at Id3/Idmax = 0.136
 at a conduction angle of 98 degrees (`make conduction`, pair of commit
 9a6773b), near the 100 degrees that Chen and Wu find (Section III). The pair
 current loop holds the pair's average current, so as the reference grows the
@@ -216,40 +228,45 @@ about 0.7 ohm, and the whole return between the two bit 3 switches about 2
 ohm with the ground lines and their vias, against the 8.3 ohm of the two
 switches in series. Magic extracts no resistance here.
 
-The layout measures 22,323 um2 and passes Magic's and KLayout's DRC with no
-error and netgen's LVS (`signoff run signoff/epilot_core.toml` on commit
-6a62149, which also read bank spans of 520.0, 514.2 and 523.2 MHz at tt,
+The cross-coupled pair is 64 um a side in 16 fingers of 4 um, in two
+common-centroid rows of ABBA BAAB per eight fingers. The layout measures
+22,436 um2 and passes Magic's and KLayout's DRC with no error and netgen's
+LVS (`signoff run signoff/epilot_core.toml` in the CI run of commit
+4f29bb2, which also read bank spans of 502.8, 493.8 and 506.5 MHz at tt,
 ss_cold and ff_hot). `make coupling` prints the extracted capacitance of
 each tank and gate node to each neighbouring net and the worst p/n mismatch,
 and fails above 5 %. Couplings under 1 fF on both sides are printed but not
 judged. The largest couplings with the resistor array (commit 85cb4ea) and
 with the power-down switch (commit 6a62149), where the pair's source bus is
 src rather than cs, are given below, from `signoff extract` and `make
-coupling`.
+coupling`, with a third pair of columns for the 64 um cross-coupled pair
+(commit 4f29bb2).
 
-| Coupling | With the array, p (fF) | n (fF) | With the switch, p (fF) | n (fF) |
-|---|---|---|---|---|
-| tank to its own gate | 10.28 | 10.27 | 10.37 | 10.37 |
-| tank to the other gate | 1.33 | 1.33 | 1.32 | 1.33 |
-| tank to the pair's source (cs, then src) | 18.21 | 18.30 | 20.82 | 20.86 |
-| tank to tail | 7.55 | 7.72 | 7.55 | 7.72 |
-| tank to vss | 30.25 | 30.46 | 31.31 | 31.58 |
-| gate to the pair's source | 12.03 | 12.08 | 15.82 | 15.59 |
-| gate to vss | 25.32 | 25.25 | 24.97 | 24.85 |
-| tank to nb_osc | 0.43 | 0.38 | 0.42 | 0.37 |
-| gate to nb_osc | 0.56 | 0.48 | 0.50 | 0.44 |
-| gate to pd | | | 0.34 | 0.37 |
+| Coupling | With the array, p (fF) | n (fF) | With the switch, p (fF) | n (fF) | 64 um pair, p (fF) | n (fF) |
+|---|---|---|---|---|---|---|
+| tank to its own gate | 10.28 | 10.27 | 10.37 | 10.37 | 10.37 | 10.37 |
+| tank to the other gate | 1.33 | 1.33 | 1.32 | 1.33 | 1.32 | 1.33 |
+| tank to the pair's source (cs, then src) | 18.21 | 18.30 | 20.82 | 20.86 | 20.82 | 20.86 |
+| tank to tail | 7.55 | 7.72 | 7.55 | 7.72 | 16.38 | 16.53 |
+| tank to vss | 30.25 | 30.46 | 31.31 | 31.58 | 32.79 | 33.37 |
+| gate to the pair's source | 12.03 | 12.08 | 15.82 | 15.59 | 15.82 | 15.59 |
+| gate to vss | 25.32 | 25.25 | 24.97 | 24.85 | 24.97 | 24.85 |
+| tank to nb_osc | 0.43 | 0.38 | 0.42 | 0.37 | 0.51 | 0.36 |
+| gate to nb_osc | 0.56 | 0.48 | 0.50 | 0.44 | 0.50 | 0.44 |
+| gate to pd | | | 0.34 | 0.37 | 0.34 | 0.37 |
 
-The worst judged mismatch is 2.3 % (tank to tail) in both, against 34.3 %
+With the 64 um pair the worst judged mismatch is 1.7 % (tank to vss) and
+the tank to tail coupling has doubled with the pair's wider rows. Before it,
+the worst was 2.3 % (tank to tail) in both, against 34.3 %
 before the layout was mirrored (commit 79c7285), and 1.5 % between the
 gates' couplings to src. gn alone sees 0.16 fF from pdb, under the 1 fF
 floor. The extraction adds the following capacitance to each tank node,
 summed over every other net.
 
-| Node | With the array (fF) | With the switch (fF) | Plan (fF) |
-|---|---|---|---|
-| tankp | 131.4 | 135.2 | 40 |
-| tankn | 131.9 | 135.6 | 40 |
+| Node | With the array (fF) | With the switch (fF) | 64 um pair (fF) | Plan (fF) |
+|---|---|---|---|---|
+| tankp | 131.4 | 135.2 | 147.2 | 40 |
+| tankn | 131.9 | 135.6 | 147.8 | 40 |
 
 The switch measures 1.92, 2.15 and 2.03 ohm on at tt, ss_cold and ff_hot
 between src and cs in the extraction, as in the schematic, with 1 mA forced
@@ -266,7 +283,8 @@ metal 3 under each MIM top plate as well, where the capacitor's own plate
 shields it. `make mim_overlap` extracts each capacitor size of the core
 alone, through `signoff extract` as the core is, and reads the capacitance
 between its two plates on top of the device. The figures below come from
-`make mim_overlap` on the sizes of commit b6236ab.
+`make mim_overlap` on the sizes of commit b6236ab, and for the fixed half of
+0.210 pF on those of commit 4f29bb2.
 
 | Capacitor (um) | Use | Excess (fF) |
 |---|---|---|
@@ -274,34 +292,36 @@ between its two plates on top of the device. The figures below come from
 | 6.96 x 6.96 | bit 1 | 4.808 |
 | 9.91 x 9.91 | bit 2 | 9.326 |
 | 14.1 x 14.1 | bit 3 | 18.258 |
-| 15.4 x 7.35 | each fixed half | 10.453 |
+| 15.4 x 6.6 | each fixed half | 9.412 |
 
 The same target writes build/extracted/epilot_core_nooverlap.spice, the
 merged netlist with each capacitor's excess taken off the capacitance between
-its two plate nets and every other capacitor kept. That removes 55.8 fF from
+its two plate nets and every other capacitor kept. That removes 53.7 fF from
 each tank node. The sign-off still simulates Magic's netlist, so the bank is
 centred for both (doc/failures.rst, note 25). `make headroom` runs the
 tester's code search at the three corners and five crossings, once on
-Magic's netlist and once without the excess. Its results on commit edbacaa
-(the netlists of the CI run) are listed below, with the room that the
+Magic's netlist and once without the excess. Its results on commit 2aacb89
+(the netlists of the CI run of commit 4f29bb2) are listed below, with the room that the
 search leaves: how far the whole bank may move down before code 0, and up
 before code 15, misses the tester's target.
 
 | Point | Magic: code, room down, room up (MHz) | Without the excess: code, room down, room up (MHz) |
 |---|---|---|
-| tt | 6, 233, 260 | 7, 276, 215 |
-| ss_cold | 2, 102, 384 | 3, 138, 347 |
-| ff_hot | 11, 379, 121 | 12, 432, 67 |
-| ss, 1.62 V, 70 C | 6, 226, 257 | 7, 271, 213 |
-| ff, 1.98 V, 0 C | 6, 245, 260 | 7, 287, 215 |
-| ff, 1.62 V, 70 C | 6, 247, 249 | 8, 291, 204 |
-| ss, low R and C, 1.62 V, 0 C | 9, 341, 149 | 11, 394, 95 |
-| ff, high R and C, 1.98 V, 70 C | 3, 138, 361 | 4, 175, 324 |
+| tt | 6, 232, 252 | 8, 276, 209 |
+| ss_cold | 3, 102, 372 | 4, 139, 336 |
+| ff_hot | 11, 373, 120 | 12, 423, 69 |
+| ss, 1.62 V, 70 C | 6, 231, 249 | 8, 274, 207 |
+| ff, 1.98 V, 0 C | 6, 240, 252 | 8, 282, 209 |
+| ff, 1.62 V, 70 C | 7, 244, 245 | 8, 287, 203 |
+| ss, low R and C, 1.62 V, 0 C | 10, 340, 143 | 11, 390, 92 |
+| ff, high R and C, 1.98 V, 70 C | 3, 138, 354 | 4, 173, 318 |
 
-The code stays between 2 and 12, at least two steps from either end, in
-both cases. The least room is 67 MHz up at ff_hot without the excess, two to
-three steps of the bank near code 12, and 95 MHz up at ss with low R and C
-without it. Magic extracts a
+The code stays between 3 and 12, at least two steps from either end, in
+both cases. The least room is 69 MHz up at ff_hot without the excess, two to
+three steps of the bank near code 12, and 92 MHz up at ss with low R and C
+without it. The code search reads each code within 60 ns of the kick,
+which gives the frequency of a running tank only because every code starts
+(section 5.5). Magic extracts a
 device per finger, so layout/merge_fingers.py merges the fingers of each
 device before the macro's benches simulate it, keeping every extracted
 capacitor (note 9). The sign-off checks that this netlist matches the
@@ -310,13 +330,22 @@ schematic and keeps Magic's capacitance.
 ## 5. Crossings
 
 `make crossings` runs, once and outside CI, the lock, startup and stability
-benches at five crossings of the corner ranges (benches/crossings.toml), the
+benches at six crossings of the corner ranges (benches/crossings.toml), the
+freerun bench and the production test's code choice with both band edges
+at the three hot crossings, the
 lock bench at the three corners from -6 to +6 dBm, the lock and range benches
 with and without the poly contacts (benches/contacts.toml), the pair current
 loop's step response (benches/step.toml), the lock bench's ten mismatch
 seeds at ss_cold at -3 dBm, and the held code: the lock bench's code at each
 process at 1.8 V and 27 C, then the lock bench with that code at 1.62 and
 1.98 V and at 0 and 70 C. Every figure here is on the extracted core.
+Since the cross-coupled pair became 64 um on a 1.29 mA tail (commit
+4f29bb2), the crossings, the hot crossings' start-up and code choice, the
+seeds at -3 dBm and the held code have been run again (commit 2aacb89).
+The poly contacts, the loop's step, the reference power from -6 to +6 dBm,
+the wake-up beyond its row and power-down in test mode (sections 5.1 to
+5.3, 5.8 and 5.9) were not, and their figures are those of the 24 um pair
+on the commits that they name.
 
 ### 5.1 Poly contacts
 
@@ -406,54 +435,66 @@ loses 2400 MHz and ff_hot 2484 MHz at -6 dBm.
 ### 5.4 Mismatch at -3 dBm
 
 The lock bench ran its ten fixed mismatch seeds at ss_cold with the
-reference at -3 dBm on commit 70059c9, each on the corner's code 2. Every
-seed locked at both band edges, with hrr2 of 58.7 to 81.5 dBc and
-hrr_worst of 23.4 to 26.2 dBc. The drop on R1, which the pair current loop
-holds, read 11.90 to 16.93 mV against 14.66 mV without mismatch, a mean of
-14.15 mV and a spread of 12.9 % per sigma. R1's twenty strips vary far less
+reference at -3 dBm on commit 2aacb89, each on the corner's code 3. Every
+seed locked at both band edges, with hrr2 of 61.4 to 77.2 dBc and
+hrr_worst of 22.4 to 25.5 dBc. The drop on R1, which the pair current loop
+holds, read 11.72 to 17.13 mV against 14.66 mV without mismatch, a mean of
+14.28 mV and a spread of 13.2 % per sigma. R1's twenty strips vary far less
 than that, so the pair's current spreads by about the same, which is the
 loop's input offset (Epilot architecture, section 11.4).
 
 ### 5.5 Crossings and held code
 
-The lock, startup and stability benches ran at the five crossings on commit
-ac2c181, the commit of the CI run. The results are listed
-below.
+The lock, startup and stability benches ran at the six crossings on commit
+2aacb89, whose circuits are those of the CI run of section 3, and at the
+three hot crossings the freerun bench and the production test's code choice
+(the tester bench, which reads divout from 150 to 200 ns at each code it
+needs and fails on a code that has not started) followed by both band
+edges on the code that it returns. The results are listed below.
 
-| Point | code | locked 2400, 2484 | vout (mV) | hrr_worst (dBc) | idd (mA) | drop on R1 (mV) | lock time (ns) | bias, pair loop phase margin (deg) | started | 1.8 V device (V) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 70 C | 6 | 1, 1 | 766 | 24.3 | 7.05 | 13.27 | 26.3 | 77.3, 65.9 | 1 | 1.6201 |
-| ff, 1.98 V, 0 C | 6 | 1, 1 | 858 | 26.2 | 7.09 | 11.62 | 20.0 | 101.2, 62.3 | 1 | 1.9801 |
-| ff, 1.62 V, 70 C | 6 | 1, 1 | 645 | 25.8 | 6.12 | 11.14 | 37.5 | 73.9, 69.4 | 1 | 1.62 |
-| ss, low R and C, 1.62 V, 0 C | 9 | 1, 1 | 848 | 21.2 | 9.13 | 12.74 | 17.5 | 92.7, 57.8 | 1 | 1.6201 |
-| ff, high R and C, 1.98 V, 70 C | 3 | 1, 1 | 663 | 26.3 | 5.49 | 11.76 | 40.0 | 79.7, 70.5 | 1 | 1.98 |
+| Point | code | locked 2400, 2484 | vout (mV) | hrr_worst (dBc) | idd (mA) | drop on R1 (mV) | lock time (ns) | bias, pair loop phase margin (deg) | started | 1.8 V device (V) | LO at codes 0, 15 free running (mV); tester's code, edges |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 70 C | 6 | 1, 1 | 711 | 23.7 | 6.85 | 13.27 | 30.0 | 77.6, 66.5 | 1 | 1.6201 | 571, 427; 6, locked |
+| ss, high R and C, 1.62 V, 70 C | 3 | 1, 1 | 701 | 24.8 | 5.99 | 14.05 | 31.3 | 84.8, 67.6 | 1 | 1.6201 | 525, 344; 3, locked |
+| ff, 1.98 V, 0 C | 6 | 1, 1 | 818 | 25.8 | 6.89 | 11.62 | 21.3 | 101.6, 62.6 | 1 | 1.9801 | |
+| ff, 1.62 V, 70 C | 7 | 1, 1 | 642 | 24.3 | 5.94 | 11.14 | 28.8 | 74.2, 69.8 | 1 | 1.62 | |
+| ss, low R and C, 1.62 V, 0 C | 10 | 1, 1 | 877 | 19.7 | 8.81 | 12.74 | 15.0 | 93.2, 58.7 | 1 | 1.6201 | |
+| ff, high R and C, 1.98 V, 70 C | 3 | 1, 1 | 610 | 26.4 | 5.34 | 11.79 | 45.0 | 80.1, 70.8 | 1 | 1.98 | 490, 277; 3, locked |
 
-Every crossing locks at both band edges. With ss transistors and low
-resistors and capacitors, every current of the bias block rises with 1/R,
-so the macro draws 9.13 mA and hrr_worst falls to 21.2 dBc, the least of any
-point. At ff, 1.98 V and 0 C the worst 1.8 V device reads 1.9801 V, 0.1 mV
-over its rating, on the bias block's divider-tail switch xp_switch, whose
-source div_src the mirror pulls towards vdd while the prescaler is off
+Every crossing locks at both band edges, and at the hot crossings every
+end code starts and the tester's code locks at both edges. With the earlier
+24 um pair, on commit 37253ab, code 15 did not start at ss with high R and
+C nor at ff with high R and C (0.44 and 0.41 mV), and the tester's choice
+failed on it there. With ss transistors and low resistors and capacitors,
+every current of the bias block rises with 1/R, so the macro draws 8.81 mA
+and hrr_worst falls to 19.7 dBc, under the 20 dBc of the hrr row, which
+holds at the corners. It read 21.2 dBc with the earlier pair on its 1.5 mA
+tail, and it stands in signoff/pending (doc/failures.rst, note 39). At ff,
+1.98 V and 0 C the worst 1.8 V device reads 1.9801 V, 0.1 mV over its
+rating, on the bias block's divider-tail switch xp_switch, whose source
+div_src the mirror pulls towards vdd while the prescaler is off
 (doc/failures.rst, note 27).
 
-The held code ran on commit ac2c181 too. The lock bench's code at 1.8 V and
-27 C was 6 at tt, 3 at ss and 10 at ff (free runs of 2423.9, 2404.6 and
-2427.3 MHz), and each part was then run with its code at the four extremes,
+The held code ran on commit 2aacb89 too. The lock bench's code at 1.8 V and
+27 C was 6 at tt, 3 at ss and 10 at ff (free runs of 2433.5, 2421.1 and
+2429.0 MHz), and each part was then run with its code at the four extremes,
 listed below.
 
 | Process, code | 0 C, 1.62 V | 0 C, 1.98 V | 70 C, 1.62 V | 70 C, 1.98 V |
 |---|---|---|---|---|
-| tt, 6: locked, free run (MHz), hrr_worst (dBc), 1.8 V device (V) | yes, 2416.4, 24.8, 1.62009 | yes, 2419.9, 25.9, 1.98008 | yes, 2429.2, 25.2, 1.62005 | yes, 2432.4, 26.3, 1.98003 |
-| ss, 3 | yes, 2397.4, 24.7, 1.62007 | yes, 2401.2, 26.2, 1.98007 | yes, 2409.1, 24.5, 1.62006 | yes, 2412.7, 25.7, 1.98006 |
-| ff, 10 | yes, 2419.2, 23.2, 1.62013 | yes, 2422.1, 24.0, 1.98012 | yes, 2434.1, 24.4, 1.62001 | yes, 2436.5, 25.4, 1.98 |
+| tt, 6: locked, free run (MHz), hrr_worst (dBc), 1.8 V device (V) | yes, 2425.3, 24.1, 1.6201 | yes, 2430.3, 25.3, 1.98009 | yes, 2436.6, 24.7, 1.62005 | yes, 2441.5, 25.8, 1.98003 |
+| ss, 3 | yes, 2413.1, 24.6, 1.62008 | yes, 2418.4, 26.0, 1.98008 | yes, 2424.0, 24.8, 1.62006 | yes, 2429.3, 26.0, 1.98005 |
+| ff, 10 | yes, 2421.0, 22.4, 1.62014 | yes, 2425.2, 23.3, 1.98013 | yes, 2432.9, 23.7, 1.62003 | yes, 2437.1, 24.8, 1.98 |
 
 Every part locks at both band edges at every extreme with the code chosen at
-1.8 V and 27 C, and its free run moves by -8.1 to +9.2 MHz from the value at
+1.8 V and 27 C, and its free run moves by -8.2 to +8.2 MHz from the value at
 1.8 V and 27 C. The ff part's code 10 is the one that the tester's read of
 divout picks at ff_hot (section 3), so these runs also cover that code at
-the band edges. At 1.98 V the worst 1.8 V device reads 30 to 120 uV over
-1.98 V at all but one extreme, the microvolt class of doc/failures.rst,
-note 35, which the row vstress at the corners does not see.
+the band edges. hrr_worst is least at ff, 0 C and 1.62 V, 22.4 dBc, over
+the 20 dBc of the hrr row. At 1.98 V the worst 1.8 V device reads 30 to
+130 uV over 1.98 V at all but one extreme, the microvolt class of
+doc/failures.rst, note 35, which the row vstress at the corners does not
+see.
 
 ### 5.6 Lock range against reference power
 
@@ -472,10 +513,10 @@ same window at every corner.
 ### 5.7 Model yield
 
 `make yield` ran the model's 200 fixed mismatch seeds at ss_cold on commit
-ac2c181. Every seed locks at both band edges (lock_yield 1), and the
-narrowest margins are 20.7 MHz below 2400 MHz and 39.6 MHz above 2484 MHz.
-The model's range spreads from 155.6 to 294.4 MHz (27.4 MHz per sigma), and
-its code is 2 or 3.
+2aacb89. Every seed locks at both band edges (lock_yield 1), and the
+narrowest margins are 24.3 MHz below 2400 MHz and 34.4 MHz above 2484 MHz.
+The model's range spreads from 172.2 to 350.4 MHz (33.7 MHz per sigma), and
+its code is 3 or 4.
 
 ### 5.8 Power-down and wake-up
 
@@ -658,34 +699,35 @@ Every transient of the macro is budgeted in simulated time at a 5 ps step:
 30 ns for a free-running read (60 ns from divout), 150 ns for a locked run,
 395 ns for the whole bench, and 39.5 ns in power-down plus 400 ns after pd
 falls for the powerdown bench (a second run to 1100 ns only if the first has
-not locked). The CPU time of each command bench in the CI run of commit
-5d19cf1, summed from the cpu_s figure of its runs, is given below beside
-that of the CI run of commit ac2c181.
+not locked). The freerun bench's start-up read runs 200 ns at a 10 ps step
+for each end code. The CPU time of each command bench in the CI run of
+commit 4f29bb2, summed from the cpu_s figure of its runs, is given below
+beside that of the CI run of commit 5d19cf1.
 
 | Bench | Runs | CPU-minutes | Before |
 |---|---|---|---|
-| lock | 3 corners, 10 seeds on the corner's code, and -3 dBm at ss_cold and +3 dBm at tt and ff_hot | 57.7 | 43.8 |
-| range | 3 corners, edges bisected to 8 MHz | 33.1 | 23.4 |
-| whole | 3 corners | 21.2 | 14.6 |
-| powerdown | 3 corners, the wake-up at ss_cold only | 5.1 | |
+| lock | 3 corners, 10 seeds on the corner's code, and -3 dBm at ss_cold and +3 dBm at tt and ff_hot | 54.3 | 57.7 |
+| range | 3 corners, edges bisected to 8 MHz | 28.1 | 33.1 |
+| whole | 3 corners | 19.9 | 21.2 |
+| freerun | 3 corners and 10 seeds at ss_cold, reads to 230 ns | 27.0 | |
+| powerdown | 3 corners, the wake-up at ss_cold only | 5.0 | 5.1 |
 | model | 2 corners, 200 seeds that print no figure | under 1 | under 1 |
-| flow | once | 4.5 | 4.9 |
+| flow | once | 4.0 | 4.5 |
 | counter | once | under 0.1 | under 0.1 |
-| faults | buffer_divider_on (powerdown at tt) and model_target_mirror | 0.8 | 0.4 |
+| faults | buffer_divider_on (powerdown at tt) and model_target_mirror | 0.9 | 0.8 |
 
 The whole of `bash .ci/run`, builds, plain decks and faults included, took
-23.2 minutes of wall time and 132.4 CPU-minutes (user and system time of
-the run, 7,783 and 159 s) on 8 cores on an otherwise idle machine, against
-14.4 minutes and 94.1 CPU-minutes for commit ac2c181 and 16.5 minutes and
-109.3 CPU-minutes for commit ec74dea. An earlier run of commit 12d5ef3, with
-the same circuits, gave every figure the same in 25.5 minutes and 133.8
-CPU-minutes. The lock, range and whole benches take 32 to 45 % more CPU time
-than at ac2c181 for the same simulated time. The power-down work added the
-switch's source node and the prescaler's slow hold release to every run,
-but which of them costs the time was not measured. On a 2-core machine with
-both cores busy that is about 66 minutes, under CI's 120 minutes, and CI
-stays under its 150 CPU-minutes. The cpu_s sums leave out the model's own
-process and signoff's work, which the user and system time include.
+21.9 minutes of wall time and 147.5 CPU-minutes (user and system time of
+the run, 8,734 and 114 s) on 8 cores on an otherwise idle machine, against
+23.2 minutes and 132.4 CPU-minutes for commit 5d19cf1. The freerun bench
+added 27.0 CPU-minutes, and the other benches took 8 % less than before.
+That left CI only 2.5 CPU-minutes under its 150, so commit 2aacb89 reads
+the start-up over 150 to 200 ns in place of 150 to 230 ns, which cuts the
+freerun bench's simulated time by 13 % with the same figures to four digits
+at tt and ss_cold (`signoff sim` of the freerun bench). On a 2-core machine
+with both cores busy the run is about 74 minutes, under CI's 120 minutes.
+The cpu_s sums leave out the model's own process and signoff's work, which
+the user and system time include.
 
 Each lever below was measured with `signoff sim` on the design of commit
 627a012, one bench and one corner at a time, with at most three runs side by
