@@ -85,7 +85,8 @@ The counter's ports follow.
      - the macro's divided LO, up to 200 MHz
    * - start
      - input
-     - a rising edge, sampled on tclk, starts a window; ignored while one runs
+     - a rising edge, sampled on tclk, starts a window; ignored while one
+       runs; start must be low at the first tclk edge after rst_n rises
    * - window[15:0]
      - input
      - gate length in tclk cycles
@@ -383,8 +384,10 @@ open the counter's window no sooner than 200 ns after pd falls.
 ===================================
 
 The macro is specified over the conditions below. The ratings of its devices
-are those of the SKY130 PDK: 1.8 V devices are held to 1.98 V between any two
-terminals, and the thick-oxide pre-generator pair to 5.5 V.
+are those of the SKY130 PDK: 1.8 V devices are held to 1.98 V between gate,
+drain and source, and the thick-oxide pre-generator pair to 5.5 V. The
+junctions to the bulk are not held to it: the cross-coupled pair's drains
+swing well above their bulk.
 
 .. list-table::
    :header-rows: 1
@@ -427,7 +430,11 @@ terminals, and the thick-oxide pre-generator pair to 5.5 V.
      - 
      - 5.5
 
-The reference power window holds at every corner. The sign-off rows below
+The reference power window holds at every corner without mismatch. At
+ss_cold and -3 dBm a part on its own tester code can fail to lock at
+2484 MHz: one of ten mismatch seeds did so with the earlier 24 um pair, and
+on the present pair the seeds have run at -3 dBm on the corner's code only
+(section 7). The sign-off rows below
 hold each end of it at the corner where the figure is worst, and the device
 ratings at every corner at 0 dBm. `make crossings` runs the three corners
 from -6 to +6 dBm (section 4.2).
@@ -480,8 +487,8 @@ from -6 to +6 dBm (section 4.2).
 4.1 Peak device voltages
 ------------------------
 
-The lock bench prints the highest voltage between any two terminals of every
-device in the macro over both band-edge runs, as vstress_v for the 1.8 V
+The lock bench prints the highest voltage between gate, drain and source of
+every device in the macro over both band-edge runs, as vstress_v for the 1.8 V
 devices and vstress5_v for the 5 V devices. The figures below come from the
 CI run of commit ac2c181 at 0 dBm, where the rows vstress (1.98 V) and
 vstress5 (5.5 V) hold them at every corner.
@@ -1194,8 +1201,9 @@ device voltages yet, and both findings stay open (Design failures, section
 
 The lock bench ran ten fixed mismatch seeds at ss_cold at 0 dBm in the CI
 run of commit 4f29bb2, and the same seeds at -3 dBm in `make crossings` on
-commit 2aacb89, each seed on the corner's code 3. Every seed locked at both
-band edges at both powers. The spread over the seeds is given below, with
+commit 2aacb89, each seed on the corner's code 3: the -3 dBm seeds ran on
+code 3 only, not on the code that each seed's own counts give. Every seed
+locked at both band edges at both powers. The spread over the seeds is given below, with
 the figure of the same corner without mismatch.
 
 .. list-table::

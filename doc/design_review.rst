@@ -499,3 +499,9 @@ fix and cover, or the work that will cover it.
        fixed capacitor trimmed.
      - freerun rows free_start and mc_free_start; hot crossings in
        ``make crossings``.
+   * - 51
+     - Documents overstated the -3 dBm window with mismatch, the device
+       ratings, the counter's start after reset, and gave no test temperature.
+     - moderate
+     - Each statement narrowed to what was run.
+     - The datasheet and the production test.

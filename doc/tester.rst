@@ -41,6 +41,11 @@ The conditions below hold for every step.
    * - Supply
      - 1.62 to 1.98 V
      - specification
+   * - Temperature
+     - 0 to 70 C
+     - the range over which the code choice was run: at 0, 27 and 70 C at
+       the corners in CI, and at 0 and 70 C at the crossings, the
+       production test's choice itself at 70 C (datasheet, section 6.1)
    * - Test mode
      - div_en high for the whole test
      - prescaler on, so divout runs
@@ -54,8 +59,10 @@ The conditions below hold for every step.
      - 500 tclk cycles, T = 50 us
      - arithmetic: a 1 MHz LO offset then moves the count by 3.1
    * - Counter reset
-     - rst_n low for at least one tclk cycle after power-up
-     - counter bench (reset test)
+     - rst_n low for at least one tclk cycle after power-up; start is
+       raised no sooner than the second tclk edge after rst_n rises
+     - counter bench (reset test); the counter ignores a start already
+       high at the first edge
    * - Reference off
      - refp and refn undriven (source idle at 100 ohm); the pair stays biased
      - whole bench

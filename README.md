@@ -48,7 +48,7 @@ The macro's ports are listed below.
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| refp, refn | input | reference, 800 to 828 MHz, -3 to +3 dBm from 100 ohm differential |
+| refp, refn | input | reference, 800 to 828 MHz, -3 to +3 dBm from 100 ohm differential at every corner without mismatch; at ss_cold and -3 dBm a part on its own tester code can fail to lock at 2484 MHz (section 5.4) |
 | lop, lon | output | LO, 2400 to 2484 MHz, into 200 fF per side |
 | b3..b0 | input | bank code, 0 is the highest frequency |
 | div_en | input | test mode: prescaler on |
@@ -415,7 +415,7 @@ locked, hrr_worst (dBc), idd (mA) and the highest voltage on a 1.8 V device
 | +5 | yes, 27.8, 7.31, 1.80015 | yes, 27.0, 6.89, 1.62014 | yes, 23.0, 8.18, 1.98439 |
 | +6 | yes, 24.6, 8.03, 1.81323 | yes, 26.9, 7.10, 1.64219 | yes, 19.3, 9.24, 1.99905 |
 
-Every corner locks at both band edges from -3 to +3 dBm with hrr_worst of
+Without mismatch, every corner locks at both band edges from -3 to +3 dBm with hrr_worst of
 24.0 dBc or more. The loop holds the drop on R1 within 1.6 % from -6 to
 +3 dBm at every corner (10.14 to 10.30 mV at ff_hot), and within 1 % up to
 +5 dBm at ss_cold. The drop has begun to rise at +4 dBm at ff_hot
@@ -435,7 +435,10 @@ loses 2400 MHz and ff_hot 2484 MHz at -6 dBm.
 ### 5.4 Mismatch at -3 dBm
 
 The lock bench ran its ten fixed mismatch seeds at ss_cold with the
-reference at -3 dBm on commit 2aacb89, each on the corner's code 3. Every
+reference at -3 dBm on commit 2aacb89, each on the corner's code 3 only,
+not on the code that its own counts give. With the earlier 24 um pair one
+of the ten seeds, given code 3 by its own counts, did not lock at 2484 MHz
+at -3 dBm on it, so a part on its own tester code can fail there. Every
 seed locked at both band edges, with hrr2 of 61.4 to 77.2 dBc and
 hrr_worst of 22.4 to 25.5 dBc. The drop on R1, which the pair current loop
 holds, read 11.72 to 17.13 mV against 14.66 mV without mismatch, a mean of
